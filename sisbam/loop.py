@@ -116,6 +116,8 @@ def main(argv=None):
     print(f"worst carrier phase {math.degrees(phase):.1f} deg, starting state {np.round(start, 3).tolist()}")
     print(f"first resonator peak, exact 4 MHz carrier: {peak:.3f} FS "
           f"({peak * FULL_SCALE_V / 2 * 1e3:.0f} mV on each side, {swing_pct:.0f} % of the room at 1.08 V)")
+    reset_peak, reset_phase, _ = carrier_excursion(a1, a2, c2, starts=1)
+    print(f"from the reset state: worst phase {math.degrees(reset_phase):.1f} deg, peak {reset_peak:.3f} FS")
 
     print("running 65536 samples of the -6 dBFS tone at bin 16425")
     x = tone(SAMPLES)
@@ -137,6 +139,8 @@ def main(argv=None):
         "res1_peak_fs_carrier": round(peak, 4),
         "res1_swing_pct_low_supply": round(swing_pct, 1),
         "worst_carrier_phase_deg": round(math.degrees(phase), 2),
+        "reset_carrier_phase_deg": round(math.degrees(reset_phase), 2),
+        "res1_peak_fs_carrier_from_reset": round(reset_peak, 4),
         "worst_start": [round(value, 4) for value in start],
         "capacitors": caps,
     }

@@ -1,0 +1,77 @@
+"""Carrier run figures: amplitude error, power, first resonator swing."""
+
+import sys
+
+import numpy as np
+
+from sisbam import measure, wave
+
+SETTLE_CYCLES = 64
+MEASURE_CYCLES = 128
+APPLIED_FS = 0.5            # -6 dBFS carrier, 0.3 V differential peak
+SETTLED_BEFORE_EDGE = 0.3e-9
+
+
+def resonator_figures(record, start, stop, vdd, common_mode):
+    """Settled swing and waveform peak of the first resonator, in % of the room."""
+    room = wave.room(vdd, common_mode)
+    if room <= 0:
+        raise measure.MeasurementError(f"no room between the rails at vdd = {vdd}")
+    falling = record.crossings("v(clk)", vdd / 2, rising=False)
+    rising = record.crossings("v(clk)", vdd / 2, rising=True)
+    ends = np.sort(np.concatenate((falling, rising)))
+    ends = ends[(ends > start) & (ends < stop)] - SETTLED_BEFORE_EDGE
+    if ends.size < 8:
+        raise measure.MeasurementError(f"only {ends.size} phase ends between {start} and {stop}")
+
+    # settled samples at the end of each phase
+    settled = max(
+        np.max(np.abs(record.at("v(xdut.o1p)", ends) - common_mode)),
+        np.max(np.abs(record.at("v(xdut.o1n)", ends) - common_mode)))
+
+    # whole waveform
+    mask = (record.time >= start) & (record.time <= stop)
+    peak = max(
+        np.max(np.abs(record["v(xdut.o1p)"][mask] - common_mode)),
+        np.max(np.abs(record["v(xdut.o1n)"][mask] - common_mode)))
+    return 100 * settled / room, 100 * peak / room
+
+
+def main():
+    folder = wave.run_folder()
+    vdd = wave.corner_value("vdd")
+    vrefp = wave.corner_value("vrefp")
+    vrefn = wave.corner_value("vrefn")
+    print(f"reading {folder / 'carrier.txt'}")
+    record = wave.Record(folder / "carrier.txt")
+
+    # wake-up and windows
+    release = wave.first_rise(record, "v(ready)", vdd / 2)
+    reset_end = record.crossings("v(xdut.rstin)", vdd / 2, rising=False)
+    if not reset_end.size:
+        raise measure.MeasurementError("the resonators never leave reset")
+    bits, edges = wave.bits_after(record, release, SETTLE_CYCLES + MEASURE_CYCLES, vdd)
+    window_start = edges[SETTLE_CYCLES]
+    window_stop = window_start + MEASURE_CYCLES * wave.PERIOD
+    print(f"ready at {release * 1e6:.3f} us, window {window_start * 1e6:.3f} to {window_stop * 1e6:.3f} us")
+
+    # figures
+    error = measure.amplitude_error_pct(bits, SETTLE_CYCLES, MEASURE_CYCLES, APPLIED_FS)
+    amplitude, _ = measure.fs4_iq(2 * bits[SETTLE_CYCLES:] - 1)
+    power = wave.supply_power(
+        record, window_start, window_stop, {"i(vvdd)": vdd, "i(vrefp)": vrefp, "i(vrefn)": vrefn})
+    swing, peak = resonator_figures(record, reset_end[0], window_stop, vdd, (vrefp + vrefn) / 2)
+    print(f"bitstream amplitude {amplitude:.4f} FS against {APPLIED_FS} FS applied")
+    print(f"amp_err_pct = {error:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"res1_swing_pct = {swing:.3f}")
+    print(f"res1_peak_pct = {peak:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except measure.MeasurementError as error:
+        print(f"carrier: {error}", file=sys.stderr)
+        sys.exit(1)
