@@ -29,7 +29,7 @@ Xbs_load bs_next bs vdd 0 sg13g2_inv_1
 Xready_load ready_next ready vdd 0 sg13g2_inv_1
 
 * average over 8 periods after 4 periods of settling
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 save i(vvdd) i(vrefp) i(vrefn) v(ready)

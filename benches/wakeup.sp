@@ -28,7 +28,7 @@ Xdut inp inn refp refn ibias clk pd bs ready vdd 0 sisbam
 Xbs_load bs_next bs vdd 0 sg13g2_inv_1
 Xready_load ready_next ready vdd 0 sg13g2_inv_1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

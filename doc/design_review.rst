@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases
+through it by hand and with difference-equation runs of the ideal loop. A second
+review of the plan and specification found six more cases (R1 to R6). Each row
+gives the failing case, its severity, the fix and the test or run that covers
+it. Where no test exists yet, the row says so and the item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Comparator deciding at the end of phi2 made the short loop z^-1 and the
+       long loop z^-2 or z^-3, so a pole stayed on the unit circle and a 1-bit
+       run reached at most 44 dB.
+     - blocking
+     - Every reader takes its source in phi1 after the crossed reconnection, the
+       comparator decides at the end of phi1 and both DACs act in the next phi2.
+     - ``make loop`` prints the in-band SQNR of the phase table (89.6 dB) and
+       fails below 85 dB; the carrier bench holds function_typical.
+   * - DR2
+     - Carrier-side switches opening first put their channel charge on the
+       sampling capacitor, 2 to 8 % of amplitude error.
+     - serious
+     - Advanced phases phi1a and phi2a open the VREFN and summing-node switches
+       at least 0.3 ns before the signal switches.
+     - The phases bench prints advance_ns at every corner (fast included);
+       carrier_amplitude at every corner.
+   * - DR3
+     - a1 = 0.4 swung the first resonator to 98 % of its room at 1.08 V.
+     - serious
+     - a1 = 0.25 (Cf1 = 4 pF with Cs1 = 1 pF), chosen by the behavioural run.
+     - ``make loop`` prints the first resonator's peak (0.687 FS, 62 % of the
+       room at 1.08 V); first_resonator_swing at the slow corner.
+   * - DR4
+     - The kick through the storage capacitor at the start of phi2 adds 0.19 to
+       0.29 V to a settled swing of 0.23 V.
+     - serious
+     - DAC plates move with 1 to 2 ns edges; settled swing and waveform peak
+       are separate figures.
+     - carrier.res1_peak_pct (first_resonator_headroom) at every corner.
+   * - DR5
+     - Storage capacitors shorted in reset tied the op-amp inputs to 0.6 V, above
+       the PMOS pair's range at the slow corner.
+     - serious
+     - Reset charges each storage capacitor to VCMO - VCMI with the summing
+       nodes on VREFN and the outputs shorted under CMFB control.
+     - The wakeup bench prints vgcm_release_v and vgcm_ready_v;
+       wakeup_amplitude at the slow corner.
+   * - DR6
+     - Frozen in phi2, the summing and CMFB nodes had no DC path, and phi1 with
+       its real load was never run.
+     - serious
+     - Nodes held at their transient values through 1 TOhm, an operating-point
+       check of 20 mV, Tian probes, both phases, worse one reported.
+     - stability1 and stability2 print op_error_mv and both phases' margins.
+   * - DR7
+     - The power-down budget summed to 2.1 to 2.7 uA at ff, 1.32 V, 105 C.
+     - serious
+     - Clock pin gate, PMOS of L = 0.3 um or longer in logic, about eight
+       flip-flops, stacked power-down devices in the output branches.
+     - powerdown_current at every corner. The per-cell leakage table for the
+       datasheet is not built yet.
+   * - DR8
+     - Two damping definitions were mixed, which predicted 15 ns where 30 ns
+       were needed.
+     - serious
+     - One definition, zeta = 0.5 sqrt(tan PM_loop) and omega_n = 2 zeta
+       omega_u, in the sizing script and later in the model.
+     - ``make sizing`` prints the worst-step settling time of phi1 and phi2 at
+       each corner. model_agreement is not built yet.
+   * - DR9
+     - CI time did not close with whole-circuit runs of 5 to 17 minutes.
+     - serious
+     - Measure one carrier run and set the budget again from it.
+     - The README gives each bench's CPU time at typical from the CI run.
+   * - DR10
+     - Supply rejection was planned at the typical corner only.
+     - serious
+     - 20 fixed-seed samples at each of the three corners.
+     - supply_rejection lists all three corners.
+   * - DR11
+     - pd released without a synchroniser could leave the clock-gate latch
+       metastable.
+     - minor
+     - Two-flop synchroniser set by pd, unused states return to reset, wake-up
+       bench releases pd mid-phase.
+     - The wakeup bench releases pd in the middle of phi2. The logic bench
+       with short pd pulses is not built yet.
+   * - DR12
+     - The storage-switch rule used a 2.65 pF load instead of the 1 pF series
+       capacitance and gave oversized switches.
+     - minor
+     - Total series resistance below 500 Ohm at the slow corner, switch
+       parasitics counted in the op-amp load.
+     - stability1 includes the switches in the loop.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A second resonator built like the first shares one capacitor between
+       input and DAC, so c2 = a2 instead of 2 a1 a2. The first resonator's
+       carrier component then doubles and uses up the 70 % swing limit.
+     - serious
+     - The second resonator has its own DAC capacitor, Cd2 = 2 a1 Cs2
+       (0.125 pF beside a 0.25 pF input capacitor).
+     - ``tests/test_loop.py`` shows the larger swing of c2 = a2. Taking the
+       model's a2 and c2 from the netlist waits for the model.
+   * - R2
+     - Two storage phases repeating every two cycles connect each capacitor
+       the same way in every use, which gives y[k] = +y[k-2] and poles at DC
+       and fs/2. Reversing a capacitor's plates would put the op-amp inputs
+       at 0.9 V.
+     - blocking
+     - Four storage phases (A direct, B direct, A crossed, B crossed). Crossing
+       exchanges the two sides' capacitors and keeps each plate's role.
+     - The carrier bench holds function_typical on transistors.
+   * - R3
+     - With no reset pin, a power-up with pd low can start the sequencer in its
+       ready state.
+     - serious
+     - The port table requires pd to be held high from the start of the supply
+       ramp until vdd, the references and clk are valid.
+     - None in simulation. The requirement is in the README's port table.
+   * - R4
+     - An exact fs/4 carrier splits the loop into two constant-input loops, so
+       the swing depends on the carrier phase and starting state.
+     - serious
+     - The behavioural run searches phase and starting state. The carrier bench
+       uses the worst phase from reset.
+     - ``make loop`` prints the worst phase and peak; the carrier bench's
+       carrier phase is that one.
+   * - R5
+     - The crossing runs omit fast at 105 C and 1.08 V and the passives
+       against the transistors.
+     - serious
+     - These crossings are added to the runs made before the corners close.
+     - Not run yet. Listed in ``signoff/pending``.
+   * - R6
+     - The second op-amp's margin would be judged on the schematic only.
+     - serious
+     - Extract the drawn op-amp as its own cell and use it in stability2.
+     - Not built yet (no layout exists). Listed in ``signoff/pending``.

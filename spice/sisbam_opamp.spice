@@ -1,0 +1,77 @@
+* Sisbam op-amp
+
+.subckt sisbam_opamp inp inn outp outn refp refn pbias nbias phi1 phi1b phi2 phi2b pdb vdd vss
+* nbias is not used, because the first stage biases its own loads and the
+* CMFB takes its level from the replica branch.
+
+* Tail and input pair
+XMtail tail pbias vdd vdd sg13_lv_pmos w=54u l=0.5u ng=9     ; 9 fingers of the bias diode, 100 uA, 0.25 V left at ss
+XMinp firstp inp tail tail sg13_lv_pmos w=30u l=0.5u ng=4    ; gm/ID 12, VSG low enough for the 0.3 V input CM, own well
+XMinn firstn inn tail tail sg13_lv_pmos w=30u l=0.5u ng=4
+
+* First-stage loads and their common-mode sense
+XMloadp firstp firstcm vss vss sg13_lv_nmos w=5u l=1u         ; gm/ID 8, long for output resistance
+XMloadn firstn firstcm vss vss sg13_lv_nmos w=5u l=1u
+XMaveragep firstp vdd firstcm vss sg13_lv_nmos w=0.15u l=10u  ; about 0.5 MOhm triode, sets the first-stage CM
+XMaveragen firstn vdd firstcm vss sg13_lv_nmos w=0.15u l=10u
+XCaveragep firstp firstcm cap_cmim w=6.3u l=6.3u                ; 60 fF, damps the first-stage CM loop past its 25 ns RC
+XCaveragen firstn firstcm cap_cmim w=6.3u l=6.3u
+Cwirefirstp firstp vss 10f                                    ; wire estimate
+Cwirefirstn firstn vss 10f                                    ; wire estimate
+
+* Miller compensation
+XRzp firstp zerop vss rppd w=1u l=3u                          ; 840 Ohm, zero above 2.5 times the loop UGF
+XRzn firstn zeron vss rppd w=1u l=3u
+XCcp zerop outp cap_cmim w=23.1u l=23.1u                      ; 0.8 pF, 50 uA / 0.8 pF = 63 V/us on each side
+XCcn zeron outn cap_cmim w=23.1u l=23.1u
+
+* Output stage
+XMdrivep outp firstp sinkp vss sg13_lv_nmos w=34u l=0.5u ng=20 ; 400 uA mirrored from the loads, p2 at 1.5e9 rad/s
+XMdriven outn firstn sinkn vss sg13_lv_nmos w=34u l=0.5u ng=20
+XMpdp sinkp pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=20      ; power-down foot, 7 mV at 400 uA
+XMpdn sinkn pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=20
+XMsourcep outp cmfb vdd vdd sg13_lv_pmos w=135u l=0.5u ng=20  ; gm/ID 10, VDsat below 0.2 V
+XMsourcen outn cmfb vdd vdd sg13_lv_pmos w=135u l=0.5u ng=20
+Cwireoutp outp vss 20f                                        ; wire estimate
+Cwireoutn outn vss 20f                                        ; wire estimate
+
+* Replica of one output branch at 1/20
+* Each replica device is one finger of its output device, because the
+* narrow-width effect alone moved VCMO by 20 mV with unequal fingers.
+XMreplica cmref firstcm replicasink vss sg13_lv_nmos w=1.7u l=0.5u  ; 20 uA, gives the source gate for VCMO
+XMpdreplica replicasink pdb vss vss sg13_lv_nmos w=2u l=0.13u
+XMdiode cmref cmref vdd vdd sg13_lv_pmos w=6.75u l=0.5u
+
+* Switched-capacitor CMFB
+XCsensep outp cmfb cap_cmim w=10u l=10u                       ; 0.15 pF, light load on the output
+XCsensen outn cmfb cap_cmim w=10u l=10u
+XCchargep topp bottomp cap_cmim w=10u l=10u                   ; equal to the sense caps, removes about half the CM error a cycle
+XCchargen topn bottomn cap_cmim w=10u l=10u
+* CMFB switches, small because each moves 0.15 pF
+XMrefp topp phi1b refp vdd sg13_lv_pmos w=1u l=0.13u
+XMrefn topn phi1 refn vss sg13_lv_nmos w=0.5u l=0.13u
+XMlowpn bottomp phi1 cmref vss sg13_lv_nmos w=0.5u l=0.13u
+XMlowpp bottomp phi1b cmref vdd sg13_lv_pmos w=1u l=0.13u
+XMlownn bottomn phi1 cmref vss sg13_lv_nmos w=0.5u l=0.13u
+XMlownp bottomn phi1b cmref vdd sg13_lv_pmos w=1u l=0.13u
+XMoutpn topp phi2 outp vss sg13_lv_nmos w=0.5u l=0.13u
+XMoutpp topp phi2b outp vdd sg13_lv_pmos w=1u l=0.13u
+XMoutnn topn phi2 outn vss sg13_lv_nmos w=0.5u l=0.13u
+XMoutnp topn phi2b outn vdd sg13_lv_pmos w=1u l=0.13u
+XMcmpn bottomp phi2 cmfb vss sg13_lv_nmos w=0.5u l=0.13u
+XMcmpp bottomp phi2b cmfb vdd sg13_lv_pmos w=1u l=0.13u
+XMcmnn bottomn phi2 cmfb vss sg13_lv_nmos w=0.5u l=0.13u
+XMcmnp bottomn phi2b cmfb vdd sg13_lv_pmos w=1u l=0.13u
+Cwirecmfb cmfb vss 10f                                        ; wire estimate
+
+* Tie the CMFB node to the replica while no phase runs
+* Without phases the CMFB node touches only capacitors and gates, so after
+* power-down it would sit wherever leakage takes it. This path holds it at
+* the replica level until the phases start. Its 1 ns openings in each
+* non-overlap gap move it by well under 1 mV.
+XMidlep cmfb phi1b idle vss sg13_lv_nmos w=2u l=0.5u          ; 6 kOhm pair, 12 ns on the CMFB node
+XMidlen idle phi2b cmref vss sg13_lv_nmos w=2u l=0.5u
+
+* Park the CMFB node in power-down
+XMparkcmfb cmfb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+.ends sisbam_opamp

@@ -1,0 +1,85 @@
+# Sisbam
+
+Sisbam is a fourth-order switched-capacitor band-pass sigma-delta modulator for
+IHP SG13G2, built as a hard macro for an inductive position-sensor chip. It
+samples the 4 MHz carrier from the sensing coils at 16 MHz, so the carrier sits
+at fs/4, and returns a one-bit stream whose noise is shaped away from fs/4 by
+NTF = (1 + z^-2)^2. It runs from one supply of 1.08 to 1.32 V over -40 to 105 C,
+powers down to leakage and raises a ready flag once the loop is valid after
+wake-up. Every device is an sg13_lv MOS transistor, a cap_cmim capacitor or an
+rppd resistor.
+
+```
+            1 kOhm     +-----------+     +-----------+     +--------------+
+ inp/inn --/\/\/--+--->| res1      |---->| res2      |---->| comparator   |--+--> bs
+                  | +->| op-amp 1  |  +->| op-amp 2  |     | StrongARM    |  |
+                  | |  +-----------+  |  +-----------+     | + SR latch   |  |
+                  | +-- DAC ----------+---- DAC ------<----+--------------+<-+
+                  |     (refp/refn)        (refp/refn)
+ clk, pd --> pin gate, synchroniser, sequencer --> ready, reset
+               clock gate --> phase generator (phi1, phi2, advanced phases, four storage phases)
+ ibias, pd --> gated mirror bias --> op-amps
+```
+
+The loop is the z^-1 to -z^-2 transform of a second-order feedback prototype.
+Each resonator is a single-op-amp double-delay resonator, y[k] = -y[k-2] + b u[k],
+whose two storage capacitor pairs take turns over four cycles (pair A direct,
+pair B direct, pair A crossed, pair B crossed). The loop gains are a1 = 0.25,
+a2 = 0.5 and c2 = 2 a1 a2 = 0.25, chosen by `make loop`.
+
+## Results
+
+Figures from the schematic (transistors with estimated wire loads). Nothing is
+drawn or extracted yet, and the model does not exist yet, so the SNDR rows are
+open. The run that made each figure is named beside it.
+
+| Row | Limit | Typical | Slow | Fast | Source | Run |
+|---|---|---|---|---|---|---|
+| to be filled from the CI run | | | | | | |
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | one supply for analog and logic |
+| inp, inn | input | 0.6 V common mode | carrier, each side through a 1 kOhm source |
+| refp, refn | input | 0.9 V, 0.3 V | references, 20 Ohm or less, 20 pF of decoupling beside the macro |
+| ibias | input | 10 uA into the pin | bias current, removed by the chip in power-down |
+| clk | input | CMOS, 200 ps edges | 16 MHz sampling clock, duty 45 to 55 % |
+| pd | input | CMOS, asynchronous | power-down, high active |
+| bs | output | CMOS | bitstream, changes after the falling edge of clk |
+| ready | output | CMOS | high once the loop is valid |
+
+The macro has no reset pin and no power-on reset. The chip must hold pd high
+from the start of the supply ramp until vdd, the references and clk are valid,
+because the sequencer's flip-flops power up in arbitrary states and only pd
+sets them.
+
+## Running it
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Yosys with read_slang,
+and the `signoff` command installed on the machine. `signoff` is the project's
+sign-off tool: it runs the benches at the locked corners and judges every row of
+`signoff/sisbam.limits.toml`. Only a last line of SIGNOFF PASS is signed off. A
+SIGNOFF OPEN verdict means that everything that failed is listed in
+`signoff/pending`.
+
+Set up and run the main job on a fresh machine:
+
+    bash .ci/run
+
+Run the tests alone:
+
+    make test
+
+`make bench-carrier` (or any bench name) runs one bench at the typical corner,
+and `CORNER=slow_cold` or `CORNER=fast_hot` picks another. `make loop` runs the
+behavioural loop, `make tables` builds the gm/ID tables and `make sizing` sizes
+the first op-amp from them.
+
+## Packages
+
+pydsm serves as the field library for noise-transfer-function work. Its
+`simulateDSM` runs the ideal (1 + z^-2)^2 modulator beside the project's own
+phase-table run, so the two SQNR figures can be compared. It builds against
+OpenBLAS, which `.ci/run` installs. numpy and scipy carry the measurements.
