@@ -3,9 +3,10 @@
 PYTHON ?= python3
 CONFIG := signoff/sisbam.toml
 CORNER ?= typical
+JOBS ?= $(shell nproc)
 BENCHES := carrier wakeup powerdown stability1 stability2 psrr phases comparator
 
-.PHONY: all build rtl loop tables sizing test signoff pending clean $(addprefix bench-,$(BENCHES))
+.PHONY: all build rtl loop tables sizing stability-decks test signoff pending clean $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -25,11 +26,15 @@ tables:
 sizing: tables
 	$(PYTHON) -m sisbam.sizing
 
+# rewrites benches/stability1.sp and benches/stability2.sp from the op-amp netlist
+stability-decks:
+	$(PYTHON) -m sisbam.stability_decks
+
 test:
 	$(PYTHON) -m pytest -v tests
 
 signoff: build
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 pending:
 	@cat signoff/pending

@@ -1,0 +1,149 @@
+"""Known-answer tests of the supply-rejection post script on synthetic records."""
+
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from sisbam import psrr
+
+VDD = 1.2
+PERIOD = 62.5e-9
+STEPS = 250
+NAMES = ["time", "v(clk)", "v(rst)", "v(o1p)", "v(o1n)", "v(carrier_p)", "v(carrier_n)", "v(vdd)"]
+
+
+def write_record(path, cycles=24, input_gain=0.25, supply_gain=0.0025, tone=0.02, ripple=0.02,
+                 noise=0.0, runs=2):
+    """Two runs out of reset: an fs/4 input tone, then an fs/4 tone on vdd.
+
+    The output follows y[k] = -y[k-2] + g s[k] - 0.25 v, settled in phi2 of
+    cycle k. In phi1 it shows a value that the script must never read.
+    """
+    reset = 4
+    total = reset + cycles + reset + cycles + 2
+    index = np.arange(total * STEPS)
+    time = index * PERIOD / STEPS
+    cycle = index // STEPS
+    in_phi1 = (index % STEPS) < STEPS // 2
+    clk = np.where(in_phi1, VDD, 0.0)
+
+    # reset, first run, reset, second run
+    first = (cycle >= reset) & (cycle < reset + cycles)
+    second = cycle >= 2 * reset + cycles
+    if runs == 1:
+        second[:] = False
+    rst = np.where(first | second, 0.0, VDD)
+
+    # stimuli
+    omega = 2 * math.pi * 4e6
+    carrier = np.where(cycle < reset + cycles, tone * np.cos(omega * time + 0.7), 0.0)
+    supply = VDD + np.where(second, ripple * np.cos(omega * time + 2.1), 0.0)
+
+    # resonator state, one value a cycle
+    rng = np.random.default_rng(3)
+    sample_times = np.arange(total) * PERIOD + 0.5 * PERIOD - 1e-9
+    carrier_samples = np.interp(sample_times, time, carrier)
+    supply_samples = np.interp(sample_times, time, supply) - VDD
+    y = np.zeros(total)
+    for k in range(total):
+        running_first = reset <= k < reset + cycles
+        running_second = runs == 2 and k >= 2 * reset + cycles
+        if not (running_first or running_second):
+            continue
+        drive = input_gain * carrier_samples[k] if running_first else supply_gain * supply_samples[k]
+        y[k] = -y[k - 2] + drive - 0.25 * 0.6
+    read = y + noise * rng.standard_normal(total)
+    shown = np.where(in_phi1, 0.05 + rng.uniform(-0.1, 0.1, total)[cycle], read[cycle])
+    o1p = 0.6 + shown / 2
+    o1n = 0.6 - shown / 2
+
+    data = np.column_stack([time, clk, rst, o1p, o1n, 0.6 + carrier / 2, 0.6 - carrier / 2, supply])
+    with open(path, "w") as handle:
+        handle.write(" ".join(NAMES) + "\n")
+        np.savetxt(handle, data, fmt="%.12e")
+
+
+def run_post(folder):
+    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"}
+    result = subprocess.run([sys.executable, "-m", "sisbam.psrr"], env=env,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return result.returncode, figures, result.stdout + result.stderr
+
+
+def test_growth_of_a_known_phasor():
+    k = np.arange(32)
+    phasor = complex(0.3, -0.2)
+    growth = complex(0.01, 0.004)
+    samples = (0.1 + 0.05 * np.cos(math.pi * k)
+               + np.real((phasor + growth * k) * np.exp(0.5j * math.pi * k)))
+    measured, sigma = psrr.fs4_growth(samples)
+    assert abs(measured - growth) < 1e-12
+    assert sigma < 1e-12
+    assert abs(psrr.fs4_phasor(np.real(phasor * np.exp(0.5j * math.pi * k))) - phasor) < 1e-12
+
+
+def test_known_rejection(tmp_path):
+    write_record(tmp_path / "psrr.txt", supply_gain=0.0025)
+    code, figures, output = run_post(tmp_path)
+    assert code == 0, output
+    assert figures["psrr_db"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_doubled_supply_gain_costs_6_db(tmp_path):
+    write_record(tmp_path / "psrr.txt", supply_gain=0.005)
+    code, figures, output = run_post(tmp_path)
+    assert code == 0, output
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(50), abs=0.05)
+
+
+def test_input_growth_twice_the_resonator_fails(tmp_path):
+    write_record(tmp_path / "psrr.txt", input_gain=0.5)
+    code, _, output = run_post(tmp_path)
+    assert code != 0
+    assert "does not integrate" in output
+
+
+def test_swapped_sign_fails(tmp_path):
+    write_record(tmp_path / "psrr.txt", input_gain=-0.25)
+    code, _, output = run_post(tmp_path)
+    assert code != 0
+    assert "swapped sign" in output
+
+
+def test_unresolved_supply_growth_gives_a_lower_bound(tmp_path):
+    write_record(tmp_path / "psrr.txt", supply_gain=0.0, noise=1e-6)
+    code, figures, output = run_post(tmp_path)
+    assert code == 0, output
+    assert "lower bound" in output
+    assert figures["psrr_db"] > 60
+
+
+def test_missing_record_fails(tmp_path):
+    code, _, output = run_post(tmp_path)
+    assert code != 0
+    assert "no record" in output
+
+
+def test_garbled_record_fails(tmp_path):
+    write_record(tmp_path / "psrr.txt")
+    lines = (tmp_path / "psrr.txt").read_text().splitlines()
+    lines[100] = "1.0e-08 garbled"
+    (tmp_path / "psrr.txt").write_text("\n".join(lines) + "\n")
+    code, _, output = run_post(tmp_path)
+    assert code != 0
+    assert "psrr:" in output
+
+
+def test_single_run_fails(tmp_path):
+    write_record(tmp_path / "psrr.txt", runs=1)
+    code, _, output = run_post(tmp_path)
+    assert code != 0
+    assert "two runs" in output
