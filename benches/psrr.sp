@@ -1,11 +1,14 @@
 * Sisbam first resonator supply rejection
 
-* Two runs out of reset with the bit held: an fs/4 input tone of 20 mV, then
-* 20 mV at 4 MHz on vdd. Each run lasts 16 cycles after its reset.
+* Three runs out of reset with the bit held: an fs/4 input tone of 20 mV, a
+* reference with neither tone, and 20 mV at 4 MHz on vdd. The held bit
+* drives the resonator in every run, and its finite gain turns that drive
+* into a slow fs/4 drift as large as the supply's effect, so the post script
+* subtracts the reference run's growth. Each run lasts 10 cycles.
 
-* supply, tone on from the second reset
+* supply, tone on from the third reset
 Vvdd vdd_dc 0 {vdd}
-Vripple vdd vdd_dc sin(0 20m 4meg 1.5625u)
+Vripple vdd vdd_dc sin(0 20m 4meg 1.75u)
 
 * references through the chip's buffers
 Vrefp refp_src 0 {vrefp}
@@ -27,11 +30,11 @@ Xbias ibias pbias nbias pd pdb vdd 0 sisbam_bias
 Vclk clk 0 pulse(0 {vdd} 0 200p 200p 31.05n 62.5n)
 Xclkn clkn clk vdd 0 sg13g2_inv_1
 
-* Reset lasts 8 cycles, the first run 16, the second reset 3 and the second
-* run 17. rstin moves in the middle of phi2, away from the clock edges.
+* Reset lasts 4 cycles and each later reset 3; each run lasts 10 cycles.
+* rstin moves in the middle of phi2, away from the clock edges.
 Vrun_drive run_drive 0 0
 Xrun run run_drive vdd 0 sg13g2_inv_1
-Vrst_drive rst_drive 0 pwl(0 0 484.4n 0 484.6n {vdd} 1546.9n {vdd} 1547.1n 0 1734.4n 0 1734.6n {vdd})
+Vrst_drive rst_drive 0 pwl(0 0 234.4n 0 234.6n {vdd} 859.4n {vdd} 859.6n 0 1046.9n 0 1047.1n {vdd} 1671.9n {vdd} 1672.1n 0 1859.4n 0 1859.6n {vdd})
 Xrstin rstin rst_drive vdd 0 sg13g2_inv_1
 Xphases clkn run rstin phi1 phi1b phi1a phi2 phi2b phi2a
 + sad sadb sbd sbdb sac sacb sbc sbcb rst rstb strobe vdd 0 sisbam_phases
@@ -43,11 +46,11 @@ Xbitb bitb bit vdd 0 sg13g2_inv_1
 
 * Input tone through 1 kOhm a side. The second pair of sources starts a
 * whole number of tone periods later in antiphase, so the tone stops
-* exactly at the end of the first run.
+* during the reset after the first run.
 Vinp carrier_p stop_p sin({(vrefp + vrefn) / 2} 10m 4meg)
 Vinn carrier_n stop_n sin({(vrefp + vrefn) / 2} -10m 4meg)
-Vstop_p stop_p 0 sin(0 -10m 4meg 1.5u)
-Vstop_n stop_n 0 sin(0 10m 4meg 1.5u)
+Vstop_p stop_p 0 sin(0 -10m 4meg 1u)
+Vstop_n stop_n 0 sin(0 10m 4meg 1u)
 Rinp carrier_p inp 1k
 Rinn carrier_n inn 1k
 
@@ -63,14 +66,17 @@ Cw_o1n o1n 0 15f
 Cw_o2p o2p 0 25f
 Cw_o2n o2n 0 25f
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 keeps 60 runs inside the CI time; the fit's standard error of
+* the supply growth is printed beside it. rshunt lets the reset operating
+* point converge at slow_cold (capacitor-only nodes) and adds under 1 nA.
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(clk) v(rst) v(o1p) v(o1n) v(carrier_p) v(carrier_n) v(vdd)
-tran 0.1n 2.815u 0 0.5n
+tran 0.1n 2.485u 0 0.5n
 wrdata psrr.txt v(clk) v(rst) v(o1p) v(o1n) v(carrier_p) v(carrier_n) v(vdd)
 rusage time
 .endc

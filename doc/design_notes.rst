@@ -27,3 +27,105 @@ PSP devices cost about 12 us per Newton iteration
    220 clock cycles therefore takes tens of minutes on one thread. Every bench
    saves only the vectors its post script reads, and device counts in switch
    drivers and logic are kept low.
+
+Whole-circuit benches at reltol 1e-4 ran too long
+   A 3 us start-up of the whole circuit (about 890 transistors, the
+   sequencer's kit cells included) took 27.5 minutes at reltol = 1e-4 with
+   the machine loaded. Over 0.9 us the same circuit took 6821 time points at
+   1e-4 and 3412 at 1e-3, with the same bitstream. The whole-circuit decks
+   (carrier, wakeup, powerdown) therefore run at reltol = 1e-3 with Gear
+   integration; block benches keep 1e-4.
+
+Supply rejection read 31 dB from the held bit, not the supply
+   The first supply-rejection bench ran two resets with the bit held high:
+   an input-tone run and a supply-tone run, and took the supply run's fs/4
+   growth as the supply's effect. It read 29.8 to 31.5 dB at the three
+   corners with no mismatch. Moving the op-amps and bias to a clean supply
+   (31.6 dB), the phase generator to a clean supply (31.1 dB) or both
+   resonators (31.2 dB) changed nothing, and toggling the bit each cycle
+   gave 32.2 dB, so the growth did not come from the supply at all. The held
+   bit drives the resonator in every run, and the op-amp's finite gain
+   turns that drive into a slow fs/4 drift of about 74 uV a cycle at
+   typical. The bench now has a third run with neither tone, whose growth
+   the post script subtracts from the other two; the same circuit then reads
+   53.3 dB at typical, 37.4 dB at slow_cold and 53.6 dB at fast_hot with no
+   mismatch (``signoff sim`` of the psrr bench with ``--samples 0``).
+   ``tests/test_psrr.py`` plants such a drift in a leaky synthetic resonator.
+
+Supply rejection at slow_cold runs through the phase generator
+   At slow_cold the corrected bench still reads only 37.4 dB with no
+   mismatch. With the op-amps and bias on a clean supply it reads 38.1 dB,
+   and with the phase generator on a clean supply 47.4 dB, so most of the
+   supply's effect comes through the phase generator. Its gate delays move
+   with vdd at ss, 1.08 V and -40 C, which moves the end of each charge
+   transfer while the op-amp's settling is marginal there (23.6 ns worst
+   step against a 26 ns window). The fix, a supply-steady phase edge or
+   faster settling at slow_cold, is open, and supply_rejection stays in
+   ``signoff/pending``.
+
+Op-amp
+------
+
+Common-mode output moved 20 mV with the replica
+   A replica branch drawn with fewer, wider fingers than its output device
+   set VCMO 20 mV off, from the narrow-width effect alone. Each replica
+   device is now one finger of its output device.
+
+CMFB node drifted after power-down
+   Between power-down and the first phase the CMFB node touches only
+   capacitors and gates, so the first cycle after wake-up started from
+   wherever leakage had taken it. A pair of long NMOS switches
+   ties it to the replica level while neither phase runs, and a PMOS parks
+   it at vdd in power-down.
+
+Stability benches railed the op-amp
+   The first stability benches held the frozen summing and CMFB nodes at
+   their transient values through 1 TOhm, as planned against DR6. Junction
+   leakage into those nodes then moved them far enough over the AC run's
+   operating point to rail the op-amp. The hold resistors are 1 MOhm, whose
+   pole on the node capacitance lies below 1 MHz, two decades under the
+   loop's unity-gain frequency, and op_error_mv checks the operating point.
+
+Resonators
+----------
+
+Slow differential drift in reset
+   In reset the op-amp runs open loop. With the inner plates switched to the
+   summing nodes, each DAC kick reached the first stage and left a slow
+   differential drift that was still there at release. Reset now keeps the
+   inner plates on VREFN and off the summing nodes.
+
+Output switch charge scaled the stored sample
+   With the storage pair's output transmission gate opening at the same time
+   as its summing-node NMOS, the gate's signal-dependent channel charge
+   reached the floating summing node through the storage capacitor and
+   scaled -y[k-2] by several percent. The output gates now open two inverter
+   delays after the summing-node switch.
+
+Comparator
+----------
+
+Held bit pulled a small decision
+   The SR latch loads its two inputs unequally, according to the state it
+   holds, and a 1 mV input was pulled toward the previous bit. Each latch
+   node of the StrongARM now drives an idle inverter of its own, and the SR
+   latch is driven from those.
+
+Second output of the NAND latch lagged
+   The second output followed the first by 0.3 ns at the slow corner. Two
+   NMOS from the opposite precharged nodes now clear the losing output
+   directly, overpowering the latch PMOS only while it is still held on.
+
+Phase generator and sequencer
+-----------------------------
+
+Latches with two operating points
+   A failed operating point in ngspice silently becomes a transient one and
+   leaves a latch metastable. Every storage node of the phase generator is
+   now cleared by run or rstin, so the power-down and reset operating point
+   has one solution.
+
+Synthesised sequencer not found by the sign-off run
+   Listed as a ``netlist`` cell, the synthesised sequencer came without the
+   kit's standard-cell subcircuits, and the runs stopped on unknown
+   subcircuits. Listed as a ``schematic`` cell it gets them supplied.

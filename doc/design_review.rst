@@ -35,8 +35,9 @@ First review
      - serious
      - Advanced phases phi1a and phi2a open the VREFN and summing-node switches
        at least 0.3 ns before the signal switches.
-     - The phases bench prints advance_ns at every corner (fast included);
-       carrier_amplitude at every corner.
+     - The phases bench prints advance_ns at every corner (fast included),
+       and a project goal holds it at 0.3 ns or more; carrier_amplitude at
+       every corner.
    * - DR3
      - a1 = 0.4 swung the first resonator to 98 % of its room at 1.08 V.
      - serious
@@ -62,9 +63,12 @@ First review
      - Frozen in phi2, the summing and CMFB nodes had no DC path, and phi1 with
        its real load was never run.
      - serious
-     - Nodes held at their transient values through 1 TOhm, an operating-point
-       check of 20 mV, Tian probes, both phases, worse one reported.
-     - stability1 and stability2 print op_error_mv and both phases' margins.
+     - Nodes held at their transient values, an operating-point check of
+       20 mV, Tian probes, both phases, worse one reported. The hold
+       resistors are 1 MOhm, not the planned 1 TOhm, through which junction
+       leakage railed the op-amp (see the design notes).
+     - stability1 and stability2 print op_error_mv and both phases' margins;
+       project goals hold op_error_mv at 20 mV or less.
    * - DR7
      - The power-down budget summed to 2.1 to 2.7 uA at ff, 1.32 V, 105 C.
      - serious
@@ -120,13 +124,18 @@ Second review
      - Test or run
    * - R1
      - A second resonator built like the first shares one capacitor between
-       input and DAC, so c2 = a2 instead of 2 a1 a2. The first resonator's
-       carrier component then doubles and uses up the 70 % swing limit.
+       input and DAC, so c2 = a2 instead of 2 a1 a2. The review estimated a
+       doubled carrier component in the first resonator. The behavioural run
+       of the -6 dBFS tone gives a smaller but real effect: the first
+       resonator's peak rises from 0.68 to 0.81 of full scale (73 % of the
+       room at 1.08 V, over the 70 % limit) and the SQNR falls from 89.6 to
+       84.9 dB.
      - serious
      - The second resonator has its own DAC capacitor, Cd2 = 2 a1 Cs2
        (0.125 pF beside a 0.25 pF input capacitor).
-     - ``tests/test_loop.py`` shows the larger swing of c2 = a2. Taking the
-       model's a2 and c2 from the netlist waits for the model.
+     - ``tests/test_loop.py`` shows the larger swing of c2 = a2; the carrier
+       bench runs the built loop with Cd2. Taking the model's a2 and c2 from
+       the netlist waits for the model (``model`` in ``signoff/pending``).
    * - R2
      - Two storage phases repeating every two cycles connect each capacitor
        the same way in every use, which gives y[k] = +y[k-2] and poles at DC

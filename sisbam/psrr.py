@@ -66,17 +66,27 @@ def fs4_growth(samples):
     return complex(coef[4], coef[5]), sigma
 
 
+RUNS = ("input", "reference", "supply")
+
+
 def windows(record, vdd):
-    """Intervals in which the resonators run, between falls and rises of rst."""
+    """Intervals in which the resonators run, between falls and rises of rst.
+
+    The three runs are the input tone, a reference with neither tone and the
+    supply tone. The held bit drives the resonator in every run, and its
+    finite gain turns that drive into a slow fs/4 drift, so the reference's
+    growth is subtracted from the other two.
+    """
     falls = record.crossings("v(rst)", vdd / 2, rising=False)
     rises = record.crossings("v(rst)", vdd / 2, rising=True)
     spans = []
     for start in falls:
         later = rises[rises > start]
         spans.append((float(start), float(later[0]) if later.size else float(record.time[-1])))
-    if len(spans) != 2:
+    if len(spans) != len(RUNS):
         raise measure.MeasurementError(
-            f"{record.path}: expected two runs out of reset, found {len(spans)}")
+            f"{record.path}: expected three runs out of reset ({', '.join(RUNS)}), "
+            f"found {len(spans)}")
     return spans
 
 
@@ -116,19 +126,30 @@ def main():
     vdd = wave.corner_value("vdd")
     print(f"reading {folder / RECORD}")
     record = wave.Record(folder / RECORD)
-    input_span, supply_span = windows(record, vdd)
+    spans = windows(record, vdd)
     differential = lambda times: record.at("v(o1p)", times) - record.at("v(o1n)", times)
 
-    # input tone, taken at the end of phi1 where the resonator samples it
-    sampled, ends = phase_ends(record, input_span, vdd)
-    growth_in, sigma_in = fs4_growth(differential(ends))
+    # the end of phi1, where the resonator samples its input, and the end of
+    # phi2, where its output is settled; every run keeps its first n cycles
+    phases = [phase_ends(record, span, vdd) for span in spans]
+    cycles = min(ends.size for _, ends in phases)
+    growth = {}
+    for name, (_, ends) in zip(RUNS, phases):
+        growth[name] = fs4_growth(differential(ends[:cycles]))
+        print(f"{name} run: fs/4 growth {abs(growth[name][0]) * 1e6:.3f} uV a cycle "
+              f"(+/- {growth[name][1] * 1e6:.3f}) over {cycles} cycles")
+    reference, sigma_reference = growth["reference"]
+
+    # input tone, taken at the end of phi1
+    sampled = phases[0][0][:cycles]
+    growth_in = growth["input"][0] - reference
+    sigma_in = math.hypot(growth["input"][1], sigma_reference)
     tone = fs4_phasor(record.at("v(carrier_p)", sampled) - record.at("v(carrier_n)", sampled))
     if abs(tone) == 0:
         raise measure.MeasurementError(f"{record.path}: no fs/4 input tone in the first run")
     gain_in = growth_in / tone
     print(f"input tone {abs(tone) * 1e3:.3f} mV, growth {abs(growth_in) * 1e6:.2f} uV a cycle "
-          f"(+/- {sigma_in * 1e6:.2f}), gain {gain_in.real:+.5f} {gain_in.imag:+.5f}j "
-          f"over {ends.size} cycles")
+          f"(+/- {sigma_in * 1e6:.2f}), gain {gain_in.real:+.5f} {gain_in.imag:+.5f}j")
     if gain_in.real <= 0:
         raise measure.MeasurementError(
             f"the output grows against the input tone (gain {gain_in.real:+.4f}), a swapped sign")
@@ -137,16 +158,13 @@ def main():
             f"input gain {abs(gain_in):.4f} a cycle lies outside {INPUT_GAIN_BAND[0]:.4f} to "
             f"{INPUT_GAIN_BAND[1]:.4f}, so the resonator does not integrate as a1 = {A1}")
 
-    # supply tone over the same number of cycles
-    _, supply_ends = phase_ends(record, supply_span, vdd)
-    if supply_ends.size < ends.size:
-        raise measure.MeasurementError(
-            f"{record.path}: the supply run has {supply_ends.size} cycles, the input run {ends.size}")
-    supply_ends = supply_ends[:ends.size]
-    growth_supply, sigma_supply = fs4_growth(differential(supply_ends))
+    # supply tone over the same cycles
+    supply_ends = phases[2][1][:cycles]
+    growth_supply = growth["supply"][0] - reference
+    sigma_supply = math.hypot(growth["supply"][1], sigma_reference)
     ripple = abs(fs4_phasor(record.at("v(vdd)", supply_ends)))
     if ripple == 0:
-        raise measure.MeasurementError(f"{record.path}: no fs/4 tone on vdd in the second run")
+        raise measure.MeasurementError(f"{record.path}: no fs/4 tone on vdd in the supply run")
     floor = RESOLUTION_SIGMAS * sigma_supply
     if max(abs(growth_supply), floor) == 0:
         raise measure.MeasurementError(f"{record.path}: the supply run shows no growth and no noise")

@@ -1,4 +1,7 @@
 * Sisbam op-amp
+* Junction areas: the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute
+* as, ad, ps and pd from w and ng when none is given (sg13g2_moslv_mod.lib),
+* so no device here writes them. Wire loads are estimates until layout.
 
 .subckt sisbam_opamp inp inn outp outn refp refn pbias nbias phi1 phi1b phi2 phi2b pdb vdd vss
 * nbias is not used, because the first stage biases its own loads and the

@@ -1,4 +1,7 @@
 * Sisbam first resonator
+* Junction areas: the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute
+* as, ad, ps and pd from w and ng when none is given (sg13g2_moslv_mod.lib),
+* so no device here writes them. Wire loads are estimates until layout.
 
 .subckt sisbam_res1 inp inn outp outn refp refn bit bitb phi1 phi1b phi1a phi2 phi2b phi2a
 + sad sadb sbd sbdb sac sacb sbc sbcb rst rstb pbias nbias pdb vdd vss

@@ -16,31 +16,35 @@ NAMES = ["time", "v(clk)", "v(rst)", "v(o1p)", "v(o1n)", "v(carrier_p)", "v(carr
 
 
 def write_record(path, cycles=24, input_gain=0.25, supply_gain=0.0025, tone=0.02, ripple=0.02,
-                 noise=0.0, runs=2):
-    """Two runs out of reset: an fs/4 input tone, then an fs/4 tone on vdd.
+                 noise=0.0, runs=3, leak=0.0):
+    """Three runs out of reset: an fs/4 input tone, neither tone, an fs/4 tone on vdd.
 
-    The output follows y[k] = -y[k-2] + g s[k] - 0.25 v, settled in phi2 of
-    cycle k. In phi1 it shows a value that the script must never read.
+    The output follows y[k] = -(1 - leak) y[k-2] + g s[k] - 0.25 v with the
+    bit v held, settled in phi2 of cycle k. A leak turns the held bit into an
+    fs/4 drift that the reference run must remove. In phi1 the output shows
+    a value that the script must never read.
     """
     reset = 4
-    total = reset + cycles + reset + cycles + 2
+    total = runs * (reset + cycles) + 2
     index = np.arange(total * STEPS)
     time = index * PERIOD / STEPS
     cycle = index // STEPS
     in_phi1 = (index % STEPS) < STEPS // 2
     clk = np.where(in_phi1, VDD, 0.0)
 
-    # reset, first run, reset, second run
-    first = (cycle >= reset) & (cycle < reset + cycles)
-    second = cycle >= 2 * reset + cycles
-    if runs == 1:
-        second[:] = False
-    rst = np.where(first | second, 0.0, VDD)
+    # reset then run, once for each run
+    run_of_cycle = np.full(total, -1)
+    for run in range(runs):
+        first = run * (reset + cycles) + reset
+        run_of_cycle[first:first + cycles] = run
+    # rst moves in the middle of phi2 before a run's first cycle, as in the bench
+    rst_cycle = np.minimum((index + STEPS // 4) // STEPS, total - 1)
+    rst = np.where(run_of_cycle[rst_cycle] >= 0, 0.0, VDD)
 
     # stimuli
     omega = 2 * math.pi * 4e6
-    carrier = np.where(cycle < reset + cycles, tone * np.cos(omega * time + 0.7), 0.0)
-    supply = VDD + np.where(second, ripple * np.cos(omega * time + 2.1), 0.0)
+    carrier = np.where(run_of_cycle[cycle] == 0, tone * np.cos(omega * time + 0.7), 0.0)
+    supply = VDD + np.where(run_of_cycle[cycle] == 2, ripple * np.cos(omega * time + 2.1), 0.0)
 
     # resonator state, one value a cycle
     rng = np.random.default_rng(3)
@@ -49,12 +53,13 @@ def write_record(path, cycles=24, input_gain=0.25, supply_gain=0.0025, tone=0.02
     supply_samples = np.interp(sample_times, time, supply) - VDD
     y = np.zeros(total)
     for k in range(total):
-        running_first = reset <= k < reset + cycles
-        running_second = runs == 2 and k >= 2 * reset + cycles
-        if not (running_first or running_second):
+        run = run_of_cycle[k]
+        if run < 0:
             continue
-        drive = input_gain * carrier_samples[k] if running_first else supply_gain * supply_samples[k]
-        y[k] = -y[k - 2] + drive - 0.25 * 0.6
+        drive = {0: input_gain * carrier_samples[k], 1: 0.0,
+                 2: supply_gain * supply_samples[k]}[run]
+        previous = y[k - 2] if run_of_cycle[k - 2] == run else 0.0
+        y[k] = -(1 - leak) * previous + drive - 0.25 * 0.6
     read = y + noise * rng.standard_normal(total)
     shown = np.where(in_phi1, 0.05 + rng.uniform(-0.1, 0.1, total)[cycle], read[cycle])
     o1p = 0.6 + shown / 2
@@ -95,6 +100,15 @@ def test_known_rejection(tmp_path):
     code, figures, output = run_post(tmp_path)
     assert code == 0, output
     assert figures["psrr_db"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_reference_run_removes_the_held_bit_drift(tmp_path):
+    # a leaky resonator turns the held bit into an fs/4 drift far larger than
+    # the supply's growth; the reference run must take it out
+    write_record(tmp_path / "psrr.txt", supply_gain=0.0025, leak=0.004)
+    code, figures, output = run_post(tmp_path)
+    assert code == 0, output
+    assert figures["psrr_db"] == pytest.approx(40.0, abs=0.3)
 
 
 def test_doubled_supply_gain_costs_6_db(tmp_path):
@@ -142,8 +156,8 @@ def test_garbled_record_fails(tmp_path):
     assert "psrr:" in output
 
 
-def test_single_run_fails(tmp_path):
-    write_record(tmp_path / "psrr.txt", runs=1)
+def test_missing_reference_run_fails(tmp_path):
+    write_record(tmp_path / "psrr.txt", runs=2)
     code, _, output = run_post(tmp_path)
     assert code != 0
-    assert "two runs" in output
+    assert "three runs" in output

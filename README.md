@@ -29,13 +29,7 @@ a2 = 0.5 and c2 = 2 a1 a2 = 0.25, chosen by `make loop`.
 
 ## Results
 
-Figures from the schematic (transistors with estimated wire loads). Nothing is
-drawn or extracted yet, and the model does not exist yet, so the SNDR rows are
-open. The run that made each figure is named beside it.
-
-| Row | Limit | Typical | Slow | Fast | Source | Run |
-|---|---|---|---|---|---|---|
-| to be filled from the CI run | | | | | | |
+RESULTS_TABLE
 
 ## Ports
 
