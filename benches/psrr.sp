@@ -66,10 +66,12 @@ Cw_o1n o1n 0 15f
 Cw_o2p o2p 0 25f
 Cw_o2n o2n 0 25f
 
-* reltol 1e-3 keeps 60 runs inside the CI time; the fit's standard error of
-* the supply growth is printed beside it. rshunt lets the reset operating
-* point converge at slow_cold (capacitor-only nodes) and adds under 1 nA.
-.option method=gear reltol=1e-3 rshunt=1e12
+* reltol 1e-3 keeps 60 runs inside the CI time, and the fit's standard
+* error of each growth is printed beside it. 1 GOhm from every node to
+* ground lets the reset operating point converge at slow_cold, which one
+* mismatch sample missed with 1 TOhm. Its 1 ms time constant on the storage
+* capacitors is far beyond the 2.5 us run.
+.option method=gear reltol=1e-3 rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale

@@ -59,9 +59,26 @@ Supply rejection at slow_cold runs through the phase generator
    supply's effect comes through the phase generator. Its gate delays move
    with vdd at ss, 1.08 V and -40 C, which moves the end of each charge
    transfer while the op-amp's settling is marginal there (23.6 ns worst
-   step against a 26 ns window). The fix, a supply-steady phase edge or
-   faster settling at slow_cold, is open, and supply_rejection stays in
-   ``signoff/pending``.
+   step against a 26 ns window). The 20 mismatch samples at slow_cold meet
+   the 35 dB row with little margin, so a supply-steady phase edge or faster
+   settling at slow_cold is still wanted.
+
+Fast_hot carrier run stopped on a timestep too small
+   The carrier bench at fast_hot stopped at 3.30 us, mid-phi2 and after
+   ready, with a timestep of 6e-22 s and node refp named. Over the first
+   3.6 us the same deck ran through with abstol = 1e-10 and chgtol = 1e-13,
+   and stopped at the same instant with Gear's order held at 2. The
+   whole-circuit decks now set those two tolerances, which are far below
+   the currents and charges that the figures depend on.
+
+One psrr sample had no operating point at slow_cold
+   Mismatch sample 16 of the psrr bench at slow_cold found no operating
+   point with 1 TOhm from every node to ground, although the nominal run and
+   the other 19 samples did. With 1 GOhm it converged and read 38.2 dB, and
+   the same sample converged at -39.9 C, so the failure was numerical. The
+   psrr deck uses 1 GOhm, whose 1 ms time constant on the storage
+   capacitors is far beyond its 2.5 us. The power-down deck keeps 1 TOhm,
+   because 1 GOhm on every node would add about 0.5 uA to its figure.
 
 Op-amp
 ------

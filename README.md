@@ -56,7 +56,7 @@ and the `signoff` command installed on the machine. `signoff` is the project's
 sign-off tool: it runs the benches at the locked corners and judges every row of
 `signoff/sisbam.limits.toml`. Only a last line of SIGNOFF PASS is signed off. A
 SIGNOFF OPEN verdict means that everything that failed is listed in
-`signoff/pending`.
+`signoff/pending`, which CI prints at the end.
 
 Set up and run the main job on a fresh machine:
 
@@ -66,10 +66,29 @@ Run the tests alone:
 
     make test
 
+`make signoff` runs the whole sign-off on every core (`JOBS=4` limits it).
 `make bench-carrier` (or any bench name) runs one bench at the typical corner,
 and `CORNER=slow_cold` or `CORNER=fast_hot` picks another. `make loop` runs the
-behavioural loop, `make tables` builds the gm/ID tables and `make sizing` sizes
-the first op-amp from them.
+behavioural loop, `make tables` builds the gm/ID tables, `make sizing` sizes
+the first op-amp from them and `make stability-decks` writes the two stability
+decks from the op-amp netlist.
+
+## Benches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| carrier | whole circuit from power-down, -6 dBFS carrier at 4 MHz at its worst phase from reset, 14.4 us | amp_err_pct, power_mw, res1_swing_pct, res1_peak_pct |
+| wakeup | whole circuit, pd released in the middle of phi2 with the carrier running | t_ready_us, amp_err_pct, vgcm_release_v, vgcm_ready_v |
+| powerdown | whole circuit with pd high and the clock and carrier running | ipd_ua |
+| stability1, stability2 | each resonator frozen in phi1 and in phi2 after a short switching run, loops broken at the op-amp | pm_deg, cm_pm_deg, op_error_mv |
+| psrr | both resonators with the phase generator, three runs out of reset (input tone, reference, 4 MHz supply tone), 20 mismatch samples a corner | psrr_db |
+| phases | phase generator with both resonators' and the comparator's gate loads | advance_ns, nonoverlap_ns, storage phase order |
+| comparator | comparator on a 1 mV input alternating each cycle, driven through 300 Ohm and 1 pF | t_decide_ns, decide_errors, kick_mv |
+
+The whole-circuit decks and psrr run at reltol = 1e-3, the other block decks at
+1e-4, all with Gear integration. Every deck that holds a resonator adds 1 TOhm
+from each node to ground, because capacitor-only nodes left the power-down and
+reset operating points without a solution at slow_cold.
 
 ## Packages
 
