@@ -69,7 +69,13 @@ Fast_hot carrier run stopped on a timestep too small
    3.6 us the same deck ran through with abstol = 1e-10 and chgtol = 1e-13,
    and stopped at the same instant with Gear's order held at 2. The
    whole-circuit decks now set those two tolerances, which are far below
-   the currents and charges that the figures depend on.
+   the currents and charges that the figures depend on. With them the
+   typical and fast_hot carrier runs complete, but the slow_cold run stops
+   at 13.74 us in the same way, again at node refp and again within 1 ns
+   after a falling clk edge, where the comparator is strobed and phi1 ends.
+   Both stops fall at that instant of the cycle, so the cause is sought
+   there. The carrier rows stay in ``signoff/pending`` for slow_cold until
+   the run completes.
 
 One psrr sample had no operating point at slow_cold
    Mismatch sample 16 of the psrr bench at slow_cold found no operating
@@ -78,7 +84,7 @@ One psrr sample had no operating point at slow_cold
    the same sample converged at -39.9 C, so the failure was numerical. The
    psrr deck uses 1 GOhm, whose 1 ms time constant on the storage
    capacitors is far beyond its 2.5 us. The power-down deck keeps 1 TOhm,
-   because 1 GOhm on every node would add about 0.5 uA to its figure.
+   because 1 GOhm on every node could add up to about 0.5 uA to its figure.
 
 Op-amp
 ------

@@ -25,11 +25,24 @@ The loop is the z^-1 to -z^-2 transform of a second-order feedback prototype.
 Each resonator is a single-op-amp double-delay resonator, y[k] = -y[k-2] + b u[k],
 whose two storage capacitor pairs take turns over four cycles (pair A direct,
 pair B direct, pair A crossed, pair B crossed). The loop gains are a1 = 0.25,
-a2 = 0.5 and c2 = 2 a1 a2 = 0.25, chosen by `make loop`.
+a2 = 0.5 and c2 = 2 a1 a2 = 0.25, chosen by `make loop`. The first resonator
+samples the carrier on 1 pF and stores on 4 pF pairs. The second samples the
+first on 0.25 pF, takes its feedback through a DAC capacitor of its own
+(0.125 pF) and stores on 0.5 pF pairs. The comparator decides at the falling
+edge of clk, and both DACs act in the following phi2.
 
 ## Results
 
 RESULTS_TABLE
+
+## Status
+
+The whole circuit works on transistors at the three locked corners. Nothing is
+drawn or extracted yet, so every figure comes from the schematic with
+estimated wire loads. The behavioural model, the sequencer's own bench and
+flow, the first resonator's layout and the planted faults are not built yet.
+`signoff/pending` lists them with every row that waits on them, and CI prints
+it at the end.
 
 ## Ports
 
