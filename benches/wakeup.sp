@@ -31,9 +31,9 @@ Xready_load ready_next ready vdd 0 sg13g2_inv_1
 * Add 1 TOhm from every node to ground so that the power-down operating
 * point converges at slow_cold, where switches that are off leave
 * capacitor-only nodes with no conductance. It adds about 1 nA in all.
-* abstol and chgtol are raised to 100 pA and 0.1 fC because the default
-* floors stopped the fast_hot carrier run with a timestep too small.
-.option method=gear reltol=1e-3 rshunt=1e12 abstol=1e-10 chgtol=1e-13
+* abstol and chgtol stay at their defaults here, because the carrier deck's
+* raised values stopped this run at slow_cold 80 ns after the release.
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

@@ -60,12 +60,16 @@ Supply rejection at slow_cold runs through the phase generator
    with vdd at ss, 1.08 V and -40 C, which moves the end of each charge
    transfer while the op-amp's settling is marginal there (23.6 ns worst
    step against a 26 ns window). The 20 mismatch samples at slow_cold meet
-   the 35 dB row with little margin, so a supply-steady phase edge or faster
-   settling at slow_cold is still wanted.
+   the 35 dB row with little margin (36.7 dB worst in the CI run). The same
+   samples read up to 2 dB differently with 1 TOhm shunts in place of
+   1 GOhm, so that margin lies within the bench's numerical spread, and a
+   supply-steady phase edge or faster settling at slow_cold is still
+   wanted.
 
 Fast_hot carrier run stopped on a timestep too small
-   The carrier bench at fast_hot stopped at 3.30 us, mid-phi2 and after
-   ready, with a timestep of 6e-22 s and node refp named. Over the first
+   The carrier bench at fast_hot stopped at 3.30 us, 0.35 ns after a
+   falling clk edge and after ready, with a timestep of 6e-22 s and node
+   refp named. Over the first
    3.6 us the same deck ran through with abstol = 1e-10 and chgtol = 1e-13,
    and stopped at the same instant with Gear's order held at 2. The
    whole-circuit decks now set those two tolerances, which are far below
@@ -75,7 +79,10 @@ Fast_hot carrier run stopped on a timestep too small
    after a falling clk edge, where the comparator is strobed and phi1 ends.
    Both stops fall at that instant of the cycle, so the cause is sought
    there. The carrier rows stay in ``signoff/pending`` for slow_cold until
-   the run completes.
+   the run completes. The wakeup deck took the same tolerances at first and
+   then stopped at slow_cold 80 ns after the pd release, on node inp, while
+   it had run through at slow_cold and fast_hot with the defaults, so it
+   keeps the defaults.
 
 One psrr sample had no operating point at slow_cold
    Mismatch sample 16 of the psrr bench at slow_cold found no operating
