@@ -93,6 +93,17 @@ One psrr sample had no operating point at slow_cold
    capacitors is far beyond its 2.5 us. The power-down deck keeps 1 TOhm,
    because 1 GOhm on every node could add up to about 0.5 uA to its figure.
 
+Goals on block benches ended the sign-off in FAIL
+   Goals were written on the phase generator's advance and non-overlap, its
+   storage-phase order, the comparator's decisions and the stability
+   benches' operating-point error. In the CI run of commit aec08fe every
+   locked row that failed was on the pending list, but all eight goals
+   errored, because signoff run skips benches that no row uses and a goal
+   sees only row figures. The goals were taken out of the configuration and
+   stand in ``signoff/pending`` as ``block_goals``, with ``make
+   bench-phases`` and ``make bench-comparator`` at each corner in their
+   place.
+
 Op-amp
 ------
 

@@ -35,9 +35,9 @@ First review
      - serious
      - Advanced phases phi1a and phi2a open the VREFN and summing-node switches
        at least 0.3 ns before the signal switches.
-     - The phases bench prints advance_ns at every corner (fast included),
-       and a project goal holds it at 0.3 ns or more; carrier_amplitude at
-       every corner.
+     - The phases bench prints advance_ns at every corner (0.53 ns at fast);
+       signoff run does not run it yet (``block_goals`` in
+       ``signoff/pending``); carrier_amplitude at every corner.
    * - DR3
      - a1 = 0.4 swung the first resonator to 98 % of its room at 1.08 V.
      - serious
@@ -67,8 +67,9 @@ First review
        20 mV, Tian probes, both phases, worse one reported. The hold
        resistors are 1 MOhm, not the planned 1 TOhm, through which junction
        leakage railed the op-amp (see the design notes).
-     - stability1 and stability2 print op_error_mv and both phases' margins;
-       project goals hold op_error_mv at 20 mV or less.
+     - stability1 and stability2 print op_error_mv and both phases' margins
+       at every corner in CI; the 20 mV bound is not yet a gate
+       (``block_goals`` in ``signoff/pending``).
    * - DR7
      - The power-down budget summed to 2.1 to 2.7 uA at ff, 1.32 V, 105 C.
      - serious

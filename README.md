@@ -33,7 +33,76 @@ edge of clk, and both DACs act in the following phi2.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors with estimated wire
+loads) in the CI run of commit aec08fe (`bash .ci/run` in a fresh clone with an
+empty HOME, 2026-12-20). That run left every failed row on the pending list but
+ended SIGNOFF FAIL on the project's own goals, which signoff could not collect
+(see `block_goals` in `signoff/pending`). The goals were then taken out of the
+configuration, and the configuration as committed has not had a whole CI run
+yet. Nothing is drawn or extracted yet, and the model does not exist yet.
+Mismatch rows give the worst of 20 fixed-seed samples.
+
+| Row | Limit | Typical | Slow cold | Fast hot |
+|---|---|---|---|---|
+| function_typical, carrier amplitude error | at most 3 % | 0.080 | | |
+| carrier_amplitude | at most 3 % | 0.080 | no figure (run stops) | 0.241 |
+| first_resonator_swing | at most 70 % | 49.3 | no figure (run stops) | 43.6 |
+| first_resonator_headroom | at most 100 % | 65.5 | no figure (run stops) | 61.9 |
+| active_power | at most 4.6 mW | 2.29 | | |
+| phase_margin_res1 | at least 55 deg | 74.9 | 70.6 | 72.6 |
+| phase_margin_res2 | at least 55 deg | 87.3 | 85.2 | 85.4 |
+| cm_phase_margin_res1 | at least 45 deg | 108.4 | 99.7 | 112.6 |
+| cm_phase_margin_res2 | at least 45 deg | 111.9 | 103.6 | 116.2 |
+| supply_rejection | at least 35 dB | 45.7 | 36.7 | 44.0 |
+| wakeup_time | at most 2 us | 1.642 | 1.642 | 1.642 |
+| wakeup_amplitude | at most 3 % | 0.509 | 0.275 | 0.213 |
+| powerdown_current | at most 2 uA | 0.038 | 0.003 | 1.72 |
+
+The carrier run at slow_cold stops at 13.74 us, within 1 ns after a falling
+clk edge, on a timestep too small at node refp, so the three carrier rows have
+no figure there and stay in `signoff/pending`. The SNDR, model agreement, logic
+and flow rows wait on parts that are not built yet.
+
+The block benches' own figures come from `signoff sim` runs of each bench at
+each corner (2026-12-20) and, for the stability benches, from the CI run.
+signoff run skips the phases and comparator benches, because no locked row
+uses them.
+
+| Figure | Bound | Typical | Slow cold | Fast hot |
+|---|---|---|---|---|
+| advance of phi1a and phi2a (phases.advance_ns) | at least 0.3 ns | 0.72 | 1.08 | 0.53 |
+| non-overlap of phi1 and phi2 (phases.nonoverlap_ns) | at least 0.5 ns | 1.35 | 1.86 | 1.13 |
+| storage-phase order and reset state errors (phases) | 0 | 0 | 0 | 0 |
+| operating-point error of stability1 (op_error_mv) | at most 20 mV | 3.84 | 0.07 | 5.17 |
+| operating-point error of stability2 (op_error_mv) | at most 20 mV | 0.28 | 0.07 | 1.70 |
+| comparator decision errors on 1 mV (decide_errors) | 0 | 0 | 0 | 0 |
+| comparator decision time (t_decide_ns) | | 0.79 | 1.20 | 0.61 |
+
+![Carrier run at typical](doc/carrier_typical.png)
+
+The plot shows the first resonator's outputs and the bitstream of the carrier
+run at typical in the same CI run, with the room to 0.15 V from either rail
+dashed. It is made by `python3 -m sisbam.plots` from that run's record. The outputs dip
+toward vss for about 100 ns after the pd release, while the op-amps start up
+in reset; the swing and headroom rows count from the end of reset.
+
+## Run time
+
+The CI run took 97 minutes on 8 cores (549 minutes of CPU). The whole-circuit benches set that time,
+and the carrier run alone takes about 40 minutes of one core, so the 30-minute
+aim for CI is out of reach with the carrier on transistors. The CPU time of
+each bench at the typical corner in that run was:
+
+| Bench | CPU time at typical |
+|---|---|
+| carrier (14.4 us) | 2426 s |
+| wakeup (10.6 us) | 2478 s |
+| powerdown (0.75 us) | 43 s |
+| psrr (2.5 us, each of 20 samples) | 305 s on average |
+| stability1, stability2, phases, comparator | under 1 minute each (46 s and 30 s of wall time for the stability benches) |
+
+Each ngspice run uses one thread, and `signoff run` spreads the runs over the
+cores that `make signoff` gives it.
 
 ## Status
 
