@@ -168,9 +168,11 @@ decks from the op-amp netlist.
 | comparator | comparator on a 1 mV input alternating each cycle, driven through 300 Ohm and 1 pF | t_decide_ns, decide_errors, kick_mv |
 
 The whole-circuit decks and psrr run at reltol = 1e-3, the other block decks at
-1e-4, all with Gear integration. Every deck that holds a resonator adds 1 TOhm
-from each node to ground, because capacitor-only nodes left the power-down and
-reset operating points without a solution at slow_cold.
+1e-4, all with Gear integration. Every deck that holds a resonator adds a
+shunt from each node to ground (1 TOhm, 1 GOhm in psrr), because
+capacitor-only nodes left the power-down and reset operating points without a
+solution at slow_cold. The carrier and powerdown decks also raise abstol and
+chgtol (see `doc/design_notes.rst`).
 
 ## Packages
 
