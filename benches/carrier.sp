@@ -1,4 +1,4 @@
-* Sisbam carrier amplitude, whole circuit from reset
+* Sisbam carrier amplitude and wake-up, whole circuit from power-down
 .include spice/sisbam.spice
 
 * chip supply and references
@@ -12,11 +12,11 @@ Crefn refn 0 20p
 
 * bias current, removed while pd is high
 Vbias_supply bias_supply 0 {vdd}
-Ibias bias_supply ibias pwl(0 0 285n 0 335n {ibias})
+Ibias bias_supply ibias pwl(0 0 315n 0 365n {ibias})
 
-* clock and power-down with 200 ps edges
+* clock and power-down; pd falls in the middle of phi2
 Vclk clk 0 pulse(0 {vdd} 18.65n 200p 200p 31.05n 62.5n)
-Vpd pd 0 pwl(0 {vdd} 285n {vdd} 285.2n 0)
+Vpd pd 0 pwl(0 {vdd} 315n {vdd} 315.2n 0)
 
 * -6 dBFS carrier at exactly 4 MHz through 1 kOhm a side
 * The phase puts the samples at 2.5 deg, the worst from reset in the behavioural search.
@@ -32,17 +32,15 @@ Xready_load ready_next ready vdd 0 sg13g2_inv_1
 * Add 1 TOhm from every node to ground so that the power-down operating
 * point converges at slow_cold, where switches that are off leave
 * capacitor-only nodes with no conductance. It adds about 1 nA in all.
-* abstol and chgtol are raised to 100 pA and 0.1 fC because the default
-* floors stopped the fast_hot carrier run with a timestep too small.
-.option method=gear reltol=1e-3 rshunt=1e12 abstol=1e-10 chgtol=1e-13
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(bs) v(ready) v(clk) v(xdut.o1p) v(xdut.o1n) v(xdut.rstin) i(vvdd) i(vrefp) i(vrefn) v(refp) v(refn) v(vdd)
-tran 0.1n 14.4u 0 0.5n
-wrdata carrier.txt v(bs) v(ready) v(clk) v(xdut.o1p) v(xdut.o1n) v(xdut.rstin) i(vvdd) i(vrefp) i(vrefn) v(refp) v(refn) v(vdd)
+save v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.platep) v(xdut.xres1.platen) v(xdut.xres2.platep) v(xdut.xres2.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
+tran 0.1n 14.1u 0 0.5n
+wrdata carrier.txt v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.platep) v(xdut.xres1.platen) v(xdut.xres2.platep) v(xdut.xres2.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
 rusage time
 .endc
 .end

@@ -116,6 +116,9 @@ cstrobe strobe 0 40f
 .meas tran reset_rstb find v(rstb) at=275.10n
 .meas tran reset_errors param='(reset_sad < vdd/2) + (reset_sbd < vdd/2) + (reset_sac > vdd/2) + (reset_sbc > vdd/2) + (reset_rst < vdd/2) + (reset_rstb > vdd/2)'
 
+* Order and reset errors together
+.meas tran order_errors param='sequence_errors + sequence_errors2 + reset_errors'
+
 * Edges, 10 to 90 %, cycle 10
 .meas tran rise_phi1 trig v(phi1) val={0.1*vdd} rise=1 td=634.10n targ v(phi1) val={0.9*vdd} rise=1 td=634.10n
 .meas tran fall_phi1 trig v(phi1) val={0.9*vdd} fall=1 td=640.10n targ v(phi1) val={0.1*vdd} fall=1 td=640.10n

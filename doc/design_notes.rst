@@ -84,6 +84,69 @@ Fast_hot carrier run stopped on a timestep too small
    it had run through at slow_cold and fast_hot with the defaults, so it
    keeps the defaults.
 
+Carrier runs stopped on a NaN, whatever the step
+   With the raised abstol and chgtol, the carrier deck with its release in
+   the middle of phi2 stopped at slow_cold 79 ns after the release, on a
+   timestep too small of 6.25e-22 s. This reproduces in one minute, and
+   ngspice's debug output shows every node as NaN at the stop. The node that
+   the message names (refp, inp or a sequencer net in different runs) is
+   only the first one that ngspice checks. ngspice retries a rejected time
+   point from the last Newton iterate, not from the last accepted solution,
+   so once one iterate holds a NaN every smaller step fails as well and the
+   step falls to its floor. Ten times the iteration limit (itl4 = 50) and a
+   hundred times gmin stopped at the same instant, because the NaN is there
+   before either can act.
+
+   Every stop came within 1 ns of a clock edge, where the sequencer's
+   flip-flops switch and the comparator's strobe moves. In the steps before
+   the slow_cold stop an internal node of the run flip-flop was kicked
+   0.23 V below ground and then swung 1.02 V in one 227 ps step, so the next
+   Newton iterate started far from its solution. A chgtol of 1e-13 C allows
+   about 100 mV of error on a 1 fF node, so the raised tolerances let the
+   steps on small digital nodes grow that coarse. Over the first microsecond
+   at slow_cold the largest step of the same node was 1.02 V with the raised
+   tolerances, 0.71 V with the defaults and 0.51 V with chgtol = 1e-15,
+   which cost 46 % more time points. A 10 aF capacitor on every node
+   (cshunt) got past the slow_cold stop but stopped at fast_hot 0.89 us in.
+   The carrier deck now keeps ngspice's default abstol and chgtol (reltol is
+   still 1e-3), and with them it ran to the end at slow_cold and fast_hot
+   (``signoff sim`` of the carrier bench, runs cD of 2026-12-21). No device
+   that returns the first NaN was identified, so a later change of the
+   circuit or of the steps can meet such a stop again. ngspice's runs are
+   repeatable, so a deck and netlist that ran to the end once do so in CI.
+
+The settled swing at slow_cold depends on the loop's start
+   At slow_cold the first resonator's settled swing read 71.1 % of its room
+   with the raised tolerances and 61.2 % with the defaults, on the same
+   circuit. With an exact fs/4 carrier the even and odd samples form two
+   loops with constant inputs, and which limit cycle each settles into
+   depends on small differences early in the run. The output common mode
+   at the end of phi2 also moves between 0.571 and 0.625 V at slow_cold in
+   both runs, which adds to the larger side's excursion. The row's margin at
+   slow_cold is therefore smaller than one run shows. Both are listed in
+   ``signoff/pending`` for the slow-corner repairs.
+
+Plates read at the phi1a crossing gave the first resonator a 0.2 % residual
+   Read where phi1a crosses vdd / 2, the sampling plates gave a one-step
+   residual of 0.207 % of full scale at typical on a correct first
+   resonator, largest near the carrier's zero crossings. When the inner
+   switch starts to open, the plates lose the load of the sampling
+   capacitors and jump toward their sources, so at the crossing they no
+   longer hold the sampled value. The residual reads the plates 0.3 ns
+   before the crossing, and the same run then gives 0.075 %.
+
+The comparator's precharge kicks the second resonator before phi2a falls
+   The comparator starts to precharge at the rising clk edge, 1.1 ns
+   (typical) to 1.4 ns (slow_cold) before phi2a falls, and kicks o2 by up to
+   0.25 % of full scale. A sample taken just before phi2a fell moved the
+   second residual between 0.08 and 0.16 % with 0.3 ns shifts of the
+   instant. The residual reads both outputs at the rising clk edge, where
+   the transfer has settled. What remains is the op-amps' finite gain. A
+   least-squares fit of each step gives -0.9986 on y[k-2] and 0.2493 and
+   -0.2491 on x and v for the first resonator, about 0.33 % short, and about
+   0.6 to 0.8 % short for the second, whose feedback factor is about half
+   as large.
+
 One psrr sample had no operating point at slow_cold
    Mismatch sample 16 of the psrr bench at slow_cold found no operating
    point with 1 TOhm from every node to ground, although the nominal run and
@@ -126,6 +189,34 @@ Stability benches railed the op-amp
    operating point to rail the op-amp. The hold resistors are 1 MOhm, whose
    pole on the node capacitance lies below 1 MHz, two decades under the
    loop's unity-gain frequency, and op_error_mv checks the operating point.
+
+Frozen operating point fell back to the reset state
+   At the typical corner the phi2 operating point of stability1 failed Newton,
+   both gmin steppings and source stepping, and ngspice's transient fallback
+   then solved the circuit with every source at its time-zero value, which is
+   the reset state (rst high, phi2 low, outputs shorted). The summing nodes sit
+   on VREFN there, near their held values, so op_error_mv read 3.84 mV and
+   passed while the outputs were shorted (49 mV from the transient). The
+   margins were right only because the AC runs converged again from there.
+   The cause was the storage pair that the frozen cycle leaves open, whose
+   plates touch only open switches and were set by leakage alone. Those
+   plates, and the second resonator's joined input or DAC plates, are now held
+   at their transient values through 1 MOhm in the phase where they float, and
+   each frozen operating point compares every control line with its frozen
+   level (control_error_mv). Above 1 mV the bench voids its margins, so a
+   fallback can no longer pass. With the holds removed, every frozen operating
+   point fell back and the check voided the run (1200 mV). stability1 at
+   typical now reads op_error_mv = 0.40 mV with the same margins as before.
+
+Bias diode and comparator latch in the frozen operating point
+   Started from 0 V, the bias input diode sent every frozen operating point
+   at slow_cold into gmin stepping, which left the comparator's StrongARM
+   latch in stability2 metastable in phi2 (both latch nodes at 0.46 V while
+   the transient had decided). The bias nodes and the latch nodes now start
+   from their transient values through .nodeset. stability1's phi1 operating
+   point at typical and the transient's own first operating point still use
+   dynamic gmin stepping, which ends at the normal gmin, so both are true
+   operating points.
 
 Resonators
 ----------

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases
 through it by hand and with difference-equation runs of the ideal loop. A second
-review of the plan and specification found six more cases (R1 to R6). Each row
+review of the plan and specification found six more cases (R1 to R6), and a
+review of the first whole circuit on transistors found nine (RV1 to RV9). Each row
 gives the failing case, its severity, the fix and the test or run that covers
 it. Where no test exists yet, the row says so and the item stands in
 ``signoff/pending``.
@@ -172,3 +173,79 @@ Second review
      - serious
      - Extract the drawn op-amp as its own cell and use it in stability2.
      - Not built yet (no layout exists). Listed in ``signoff/pending``.
+
+Review of the first whole circuit
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV1
+     - The carrier transmission gates read 0.94 to 1.96 kOhm over the input
+       range at slow_cold, so the sampled carrier carries a third harmonic of
+       about -41 dBc there.
+     - serious
+     - A carrier sampler whose resistance does not follow the signal, such as
+       a bootstrapped NMOS switch.
+     - Not built yet. The sampler bench and its row are listed as
+       ``sampler`` in ``signoff/pending``.
+   * - RV2
+     - No transistor bench could fail on a settling or coefficient fault,
+       because the carrier amplitude at exactly fs/4 hardly depends on the loop.
+     - serious
+     - The carrier bench prints each resonator's one-step residual against its
+       difference equation.
+     - Rows res1_residual and res2_residual (at most 0.5 % of full scale) at
+       every corner; ``tests/test_residual.py`` plants a 96 % transfer and
+       c2 = a2.
+   * - RV3
+     - The DAC's refn edge takes 8 to 10 ns at slow_cold.
+     - serious
+     - Plate edges of 1 to 3 ns at every corner.
+     - Not built yet. The dac bench and its row are listed as ``dac`` in
+       ``signoff/pending``.
+   * - RV4
+     - The op-amp as built carries other currents than its comments and the
+       sizing script say.
+     - serious
+     - Tables at the drawn finger widths, sizes from simulated currents.
+     - Not built yet. Listed as ``opamp_as_built`` in ``signoff/pending``.
+   * - RV5
+     - Supply rejection at slow_cold has 1.7 dB of margin and reaches the
+       resonator through the phase edges.
+     - serious
+     - Transfers settled well before the phase edge, and phase edges that move
+       less with vdd.
+     - supply_rejection at every corner in CI. The run at reltol 1e-4 with
+       both shunt values is not made yet (``psrr_shunts`` in
+       ``signoff/pending``).
+   * - RV6
+     - The pending list said that signoff could not gate the block figures,
+       but a row of the project's own can.
+     - serious
+     - Rows of the project's own on each block figure.
+     - Rows phase_advance, phase_nonoverlap, storage_phase_order,
+       comparator_decisions, operating_point_res1 and operating_point_res2 at
+       every corner.
+   * - RV7
+     - The carrier run stopped at slow_cold on a timestep too small.
+     - serious
+     - See the design note on the carrier run's stop.
+     - The carrier bench's figures at every corner in CI.
+   * - RV8
+     - Capacitor arrays written with m share one mismatch draw.
+     - minor
+     - Each matched array written so that its mismatch is that of its area.
+     - Not built yet. Listed as ``capacitor_mismatch`` in
+       ``signoff/pending``.
+   * - RV9
+     - CI took 549 CPU-minutes and 97 minutes of wall time.
+     - serious
+     - Wake-up rows read the carrier run, and a cheaper psrr sample.
+     - The README's CPU table from the CI run.

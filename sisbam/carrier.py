@@ -1,10 +1,10 @@
-"""Carrier run figures: amplitude error, power, first resonator swing."""
+"""Carrier run figures"""
 
 import sys
 
 import numpy as np
 
-from sisbam import measure, wave
+from sisbam import measure, residual, wave
 
 SETTLE_CYCLES = 64
 MEASURE_CYCLES = 128
@@ -37,6 +37,13 @@ def resonator_figures(record, start, stop, vdd, common_mode):
     return 100 * settled / room, 100 * peak / room
 
 
+def summing_common_mode(record, when):
+    """Common mode of the first resonator's summing nodes at one instant."""
+    sump = record.at("v(xdut.xres1.sump)", [when])[0]
+    sumn = record.at("v(xdut.xres1.sumn)", [when])[0]
+    return 0.5 * (sump + sumn)
+
+
 def main():
     folder = wave.run_folder()
     vdd = wave.corner_value("vdd")
@@ -45,27 +52,45 @@ def main():
     print(f"reading {folder / 'carrier.txt'}")
     record = wave.Record(folder / "carrier.txt")
 
-    # wake-up and windows
-    release = wave.first_rise(record, "v(ready)", vdd / 2)
+    # release, reset end and ready
+    falls = record.crossings("v(pd)", vdd / 2, rising=False)
+    if not falls.size:
+        raise measure.MeasurementError("pd never falls")
+    released = float(falls[0])
+    ready = wave.first_rise(record, "v(ready)", vdd / 2, after=released)
     reset_end = record.crossings("v(xdut.rstin)", vdd / 2, rising=False)
+    reset_end = reset_end[reset_end > released]
     if not reset_end.size:
         raise measure.MeasurementError("the resonators never leave reset")
-    bits, edges = wave.bits_after(record, release, SETTLE_CYCLES + MEASURE_CYCLES, vdd)
+    print(f"pd falls at {released * 1e6:.4f} us, reset ends at {reset_end[0] * 1e6:.4f} us, "
+          f"ready at {ready * 1e6:.4f} us ({(ready - released) / wave.PERIOD:.2f} cycles)")
+
+    # windows after ready
+    bits, edges = wave.bits_after(record, ready, SETTLE_CYCLES + MEASURE_CYCLES, vdd)
     window_start = edges[SETTLE_CYCLES]
     window_stop = window_start + MEASURE_CYCLES * wave.PERIOD
-    print(f"ready at {release * 1e6:.3f} us, window {window_start * 1e6:.3f} to {window_stop * 1e6:.3f} us")
+    print(f"wake-up window {edges[0] * 1e6:.3f} to {edges[0] * 1e6 + MEASURE_CYCLES * wave.PERIOD * 1e6:.3f} us, "
+          f"settled window {window_start * 1e6:.3f} to {window_stop * 1e6:.3f} us")
 
     # figures
+    wake_error = measure.amplitude_error_pct(bits, 0, MEASURE_CYCLES, APPLIED_FS)
     error = measure.amplitude_error_pct(bits, SETTLE_CYCLES, MEASURE_CYCLES, APPLIED_FS)
     amplitude, _ = measure.fs4_iq(2 * bits[SETTLE_CYCLES:] - 1)
     power = wave.supply_power(
         record, window_start, window_stop, {"i(vvdd)": vdd, "i(vrefp)": vrefp, "i(vrefn)": vrefn})
     swing, peak = resonator_figures(record, reset_end[0], window_stop, vdd, (vrefp + vrefn) / 2)
+    first, second = residual.residuals(record, ready, window_stop, vdd)
     print(f"bitstream amplitude {amplitude:.4f} FS against {APPLIED_FS} FS applied")
+    print(f"t_ready_us = {(ready - released) * 1e6:.4f}")
+    print(f"wake_amp_err_pct = {wake_error:.4f}")
     print(f"amp_err_pct = {error:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"res1_swing_pct = {swing:.3f}")
     print(f"res1_peak_pct = {peak:.3f}")
+    print(f"res1_residual_pct = {first:.4f}")
+    print(f"res2_residual_pct = {second:.4f}")
+    print(f"vgcm_release_v = {summing_common_mode(record, reset_end[0]):.4f}")
+    print(f"vgcm_ready_v = {summing_common_mode(record, ready):.4f}")
     return 0
 
 

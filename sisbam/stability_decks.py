@@ -12,6 +12,8 @@ LAST = CYCLES - 1
 STORAGE = ("sad", "sbd", "sac", "sbc")
 HOLD = "1meg"
 PROBE_NODES = ("firstp", "firstn", "firstcm", "tail", "cmref")
+BIAS_GUESSES = (("ibias", 0.45), ("pbias", 0.65), ("nbias", 0.45))
+LATCH_GUESSES = (("xcomparator.latchp", 1.1), ("xcomparator.latchn", 1.1), ("decision", 1.1), ("decisionb", 0))
 
 
 def fmt(value):
@@ -49,6 +51,30 @@ def bit_levels():
 def source(name, node, points, invert, param):
     levels = [(t, ("{vdd}" if (v ^ invert) else "0")) for t, v in points]
     return f"V{name} {node} 0 dc {{{param}}} {pwl(levels)}"
+
+
+def idle_plates():
+    """Plates of the storage pair that the frozen cycle leaves open."""
+    idle = "b" if STORAGE[LAST % 4][1] == "a" else "a"
+    return tuple(f"{side}_{idle}{number}" for number in (1, 2) for side in ("top", "bottom"))
+
+
+def floating(cell, phase):
+    """Capacitor plates that touch only open switches in a frozen phase."""
+    plates = idle_plates()
+    if cell == "sisbam_res2":
+        plates += ("dacp", "dacn") if phase == "phi1" else ("platep", "platen")
+    return plates
+
+
+def floating_all(cell):
+    return tuple(dict.fromkeys(floating(cell, "phi1") + floating(cell, "phi2")))
+
+
+def guides(strobe):
+    """(node, parameter, first guess) of nodes that .nodeset starts at their transient values."""
+    return [(node, "guess_" + node.replace("xcomparator.", ""), guess)
+            for node, guess in BIAS_GUESSES + (LATCH_GUESSES if strobe else ())]
 
 
 def frozen(phase):
@@ -93,25 +119,40 @@ def param_lines(resonators, strobe):
         names.append("strobe")
     defaults = " ".join(f"{n}_dc=0" for n in names)
     lines = [f".param {defaults}", ".param hold=1e15"]
-    for tag, instance in resonators:
+    lines.append(".param " + " ".join(f"{param}={guess}" for node, param, guess in guides(strobe)))
+    for tag, instance, cell in resonators:
         held = " ".join(f"{tag}_{n}=0.3" for n in ("sump", "sumn")) + f" {tag}_cmfb=0.65"
         guesses = " ".join(f"{tag}_{n}=0.5" for n in PROBE_NODES + ("outp", "outn"))
         lines.append(f".param {held} {guesses}")
+        plates = " ".join(f"{tag}_{n}=0.6 hold_{tag}_{n}=1e15" for n in floating_all(cell))
+        lines.append(f".param {plates}")
     return lines
 
 
-def holds(resonators, outputs):
+def holds(resonators, outputs, strobe):
     lines = ["* hold the floating nodes, open in the switching transient",
              "* They are 1 MOhm when frozen, because through 1 TOhm the kit's gate and",
              "* junction leakage moved the summing nodes by millivolts, which rails the",
              "* op-amp in open loop. The hold pole stays below 200 kHz."]
-    for tag, instance in resonators:
+    for tag, instance, cell in resonators:
         for node, path in (("sump", f"{instance}.sump"), ("sumn", f"{instance}.sumn"),
                            ("cmfb", f"{instance}.xopamp.cmfb")):
             lines.append(f"Rhold_{tag}_{node} {path} hold_{tag}_{node} {{hold}}")
             lines.append(f"Vhold_{tag}_{node} hold_{tag}_{node} 0 {{{tag}_{node}}}")
-    nodeset = []
-    for tag, instance in resonators:
+    lines += ["",
+              "* hold the open capacitor plates in the frozen phase",
+              "* Left to leakage, these plates made the frozen .op fail at tt, and",
+              "* ngspice's transient fallback then solved the reset state instead."]
+    for tag, instance, cell in resonators:
+        for node in floating_all(cell):
+            lines.append(f"Rhold_{tag}_{node} {instance}.{node} hold_{tag}_{node} {{hold_{tag}_{node}}}")
+            lines.append(f"Vhold_{tag}_{node} hold_{tag}_{node} 0 {{{tag}_{node}}}")
+    lines += ["",
+              "* start the bias and the latch at their transient values",
+              "* From 0 V the bias diode sent the frozen .op into gmin stepping, which at",
+              "* ss left the comparator's StrongARM latch metastable in phi2."]
+    nodeset = [f"v({node})={{{param}}}" for node, param, guess in guides(strobe)]
+    for tag, instance, cell in resonators:
         for node in PROBE_NODES:
             nodeset.append(f"v({instance}.xopamp.{node})={{{tag}_{node}}}")
         outp, outn = outputs[tag]
@@ -162,12 +203,39 @@ def nulls(instance):
             for device in ("xminp", "xminn", "xmsourcep", "xmsourcen")]
 
 
+def control_lines(levels, strobe):
+    """(line, level) of every control source in a frozen phase."""
+    lines = []
+    for name, level in levels.items():
+        if name == "strobe" and not strobe:
+            continue
+        lines.append((name, level))
+        if name in ("phi1", "phi2", "rst", "bit") + STORAGE:
+            lines.append((name + "b", not level))
+    return lines
+
+
+def control_levels(levels, strobe):
+    return [f"alterparam {name}_dc={'$supply' if level else '0'}" for name, level in control_lines(levels, strobe)]
+
+
+def control_check(levels, strobe, phase):
+    """Largest departure of a control line from its frozen level in the .op."""
+    lines = control_lines(levels, strobe)
+    check = [f"let control_{phase} = vector({len(lines)})"]
+    for index, (name, level) in enumerate(lines):
+        check.append(f"let control_{phase}[{index}] = abs(v({name}) - {'$supply' if level else '0'})")
+    check += [f"let control_error_{phase} = vecmax(control_{phase})*1e3",
+              f'set control_error_{phase} = "$&control_error_{phase}"']
+    return check
+
+
 def freeze(phase, resonators, outputs, instance, strobe, index):
     """Control lines for one frozen phase."""
     at = LAST * T + (29.5 if phase == "phi1" else 60.8)
     levels = frozen(phase)
     lines = [f"* freeze {phase} at {at} ns, before its advanced phase opens", "setplot tran1"]
-    for tag, inst in resonators:
+    for tag, inst, cell in resonators:
         for node, path in (("sump", f"{inst}.sump"), ("sumn", f"{inst}.sumn"), ("cmfb", f"{inst}.xopamp.cmfb")):
             lines.append(f"meas tran {tag}_{node}_{phase} find v({path}) at={at}n >> frozen.txt")
         for node in PROBE_NODES:
@@ -175,15 +243,22 @@ def freeze(phase, resonators, outputs, instance, strobe, index):
         outp, outn = outputs[tag]
         lines.append(f"meas tran {tag}_outp_{phase} find v({outp}) at={at}n >> frozen.txt")
         lines.append(f"meas tran {tag}_outn_{phase} find v({outn}) at={at}n >> frozen.txt")
-    for name, level in levels.items():
-        if name == "strobe" and not strobe:
-            continue
-        lines.append(f"alterparam {name}_dc={'$supply' if level else '0'}")
-        if name in ("phi1", "phi2", "rst", "bit") + STORAGE:
-            lines.append(f"alterparam {name}b_dc={'0' if level else '$supply'}")
-    for tag, inst in resonators:
+        for node in floating(cell, phase):
+            lines.append(f"meas tran {tag}_{node}_{phase} find v({inst}.{node}) at={at}n >> frozen.txt")
+    for node, param, guess in guides(strobe):
+        lines.append(f"meas tran {param}_{phase} find v({node}) at={at}n >> frozen.txt")
+    lines += control_levels(levels, strobe)
+    for node, param, guess in guides(strobe):
+        lines.append(f"alterparam {param}=$&{param}_{phase}")
+    for tag, inst, cell in resonators:
         for node in ("sump", "sumn", "cmfb") + PROBE_NODES + ("outp", "outn"):
             lines.append(f"alterparam {tag}_{node}=$&{tag}_{node}_{phase}")
+        for node in floating_all(cell):
+            if node in floating(cell, phase):
+                lines.append(f"alterparam {tag}_{node}=$&{tag}_{node}_{phase}")
+                lines.append(f"alterparam hold_{tag}_{node}={HOLD}")
+            else:
+                lines.append(f"alterparam hold_{tag}_{node}=1e15")
     lines.append(f"alterparam hold={HOLD}")
     for node in ("sump", "sumn", "cmfb", "outp", "outn"):
         lines.append(f'set held_{node} = "$&dut_{node}_{phase}"')
@@ -202,6 +277,7 @@ def freeze(phase, resonators, outputs, instance, strobe, index):
         f'set op_error_{phase} = "$&op_error_{phase}"',
         f'set out_cm_{phase} = "$&out_cm_{phase}"',
     ]
+    lines += control_check(levels, strobe, phase)
     first = 4 * index + 1
     lines += [
         "",
@@ -295,7 +371,7 @@ def deck(number):
                   "Cw_o1p o1p 0 15f",
                   "Cw_o1n o1n 0 15f",
                   ""]
-        resonators = [("dut", "xdut"), ("load", "xload")]
+        resonators = [("dut", "xdut", "sisbam_res1"), ("load", "xload", "sisbam_res2")]
         outputs = {"dut": ("o1p", "o1n"), "load": ("o2p", "o2n")}
     else:
         lines += ["* first-resonator output stand-in at 0.6 V through 200 Ohm a side",
@@ -309,24 +385,27 @@ def deck(number):
                   "Cw_o2p o2p 0 10f",
                   "Cw_o2n o2n 0 10f",
                   ""]
-        resonators = [("dut", "xdut")]
+        resonators = [("dut", "xdut", "sisbam_res2")]
         outputs = {"dut": ("o2p", "o2n")}
     lines += probes("xdut", *outputs["dut"])
     lines.append("")
-    lines += holds(resonators, outputs)
+    lines += holds(resonators, outputs, strobe)
     lines.append("")
     lines += param_lines(resonators, strobe)
-    lines += ["", "* A shunt on every node gives the floating capacitor plates of unused", "* storage pairs a DC level, without which the frozen .op does not converge at ss.", ".option method=gear reltol=1e-4 rshunt=1e12", ".control", "set num_threads=1"]
+    lines += ["", "* A shunt on every node gives the capacitor plates that reset leaves open a", "* DC level, without which the first .op of the transient does not converge at ss.", ".option method=gear reltol=1e-4 rshunt=1e12", ".control", "set num_threads=1"]
     saves = ["v(vdd)"]
-    for tag, inst in resonators:
+    for tag, inst, cell in resonators:
         saves += [f"v({inst}.sump)", f"v({inst}.sumn)", f"v({inst}.xopamp.cmfb)"]
         saves += [f"v({inst}.xopamp.{node})" for node in PROBE_NODES]
+        saves += [f"v({inst}.{node})" for node in floating_all(cell)]
         saves += [f"v({n})" for n in outputs[tag]]
     saves += ["v(gate_inp)", "v(gate_inn)", "i(vtian_p)", "i(vtian_n)", "i(vtian_cm)"]
+    saves += [f"v({name})" for name, level in control_lines(frozen("phi1"), strobe)]
+    saves += [f"v({node})" for node, param, guess in guides(strobe)]
     lines.append("save " + " ".join(saves))
     lines += nulls("xdut")
     lines += ["", "* start every figure failing, so a missing one stays failing"]
-    for name in ("op_error", "out_error"):
+    for name in ("op_error", "out_error", "control_error"):
         lines += [f"set {name}_{phase} = 1e3" for phase in ("phi1", "phi2")]
     for name in ("pm", "cm_pm", "ugf", "cm_ugf", "gain", "out_cm"):
         lines += [f"set {name}_{phase} = 0" for phase in ("phi1", "phi2")]
@@ -346,6 +425,9 @@ def deck(number):
         "let both[0] = $out_error_phi1",
         "let both[1] = $out_error_phi2",
         "let out_error_mv = vecmax(both)",
+        "let both[0] = $control_error_phi1",
+        "let both[1] = $control_error_phi2",
+        "let control_error_mv = vecmax(both)",
         "let both[0] = $gain_phi1",
         "let both[1] = $gain_phi2",
         "let gain_db = vecmin(both)",
@@ -364,8 +446,14 @@ def deck(number):
         "  let pm_deg = 0",
         "  let cm_pm_deg = 0",
         "end",
+        "if control_error_mv > 1",
+        "  echo \"error: a control line of the frozen operating point is off its level\"",
+        "  let pm_deg = 0",
+        "  let cm_pm_deg = 0",
+        "end",
         'echo "op_error_mv = $&op_error_mv"',
         'echo "out_error_mv = $&out_error_mv"',
+        'echo "control_error_mv = $&control_error_mv"',
         'echo "out_cm_phi1 = $out_cm_phi1"',
         'echo "out_cm_phi2 = $out_cm_phi2"',
         'echo "gain_db = $&gain_db"',

@@ -1,47 +1,0 @@
-* Sisbam wake-up from power-down
-.include spice/sisbam.spice
-
-* chip supply and references
-Vvdd vdd 0 {vdd}
-Vrefp refp_src 0 {vrefp}
-Vrefn refn_src 0 {vrefn}
-Rrefp refp_src refp 20
-Rrefn refn_src refn 20
-Crefp refp 0 20p
-Crefn refn 0 20p
-
-* bias current, removed while pd is high
-Vbias_supply bias_supply 0 {vdd}
-Ibias bias_supply ibias pwl(0 0 315n 0 365n {ibias})
-
-* clock and power-down; pd falls in the middle of phi2
-Vclk clk 0 pulse(0 {vdd} 18.65n 200p 200p 31.05n 62.5n)
-Vpd pd 0 pwl(0 {vdd} 315n {vdd} 315.2n 0)
-
-* -6 dBFS carrier at exactly 4 MHz through 1 kOhm a side, running through power-down
-Vinp carrier_p 0 sin({(vrefp + vrefn) / 2} {(vrefp - vrefn) / 4} 4meg 0 0 20.5)
-Vinn carrier_n 0 sin({(vrefp + vrefn) / 2} {-(vrefp - vrefn) / 4} 4meg 0 0 20.5)
-Rinp carrier_p inp 1k
-Rinn carrier_n inn 1k
-
-Xdut inp inn refp refn ibias clk pd bs ready vdd 0 sisbam
-Xbs_load bs_next bs vdd 0 sg13g2_inv_1
-Xready_load ready_next ready vdd 0 sg13g2_inv_1
-
-* Add 1 TOhm from every node to ground so that the power-down operating
-* point converges at slow_cold, where switches that are off leave
-* capacitor-only nodes with no conductance. It adds about 1 nA in all.
-* abstol and chgtol stay at their defaults here, because the carrier deck's
-* raised values stopped this run at slow_cold 80 ns after the release.
-.option method=gear reltol=1e-3 rshunt=1e12
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-save v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.xres1.sump) v(xdut.xres1.sumn)
-tran 0.1n 10.6u 0 0.5n
-wrdata wakeup.txt v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.xres1.sump) v(xdut.xres1.sumn)
-rusage time
-.endc
-.end
