@@ -32,6 +32,9 @@ Xready_load ready_next ready vdd 0 sg13g2_inv_1
 * Add 1 TOhm from every node to ground so that the power-down operating
 * point converges at slow_cold, where switches that are off leave
 * capacitor-only nodes with no conductance. It adds about 1 nA in all.
+* Keep the default abstol and chgtol and a 0.5 ns TMAX. Raised tolerances
+* and a 2 ns TMAX let steps on the flip-flops' small nodes grow coarse
+* enough for a Newton iterate to reach NaN, which stops the run.
 .option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1

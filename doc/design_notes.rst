@@ -109,8 +109,16 @@ Carrier runs stopped on a NaN, whatever the step
    which cost 46 % more time points. A 10 aF capacitor on every node
    (cshunt) got past the slow_cold stop but stopped at fast_hot 0.89 us in.
    The carrier deck now keeps ngspice's default abstol and chgtol (reltol is
-   still 1e-3), and with them it ran to the end at slow_cold and fast_hot
-   (``signoff sim`` of the carrier bench, runs cD of 2026-12-21). No device
+   still 1e-3) and a 0.5 ns TMAX, and with them it ran to the end at every
+   corner (``signoff sim`` runs of the carrier bench on 2026-12-21). The
+   same options with a 2 ns TMAX stopped at slow_cold 83 ns into the run,
+   still in power-down. The defaults cost about 40 % more CPU time than the
+   raised tolerances (68 against 47 CPU-minutes at slow_cold on a loaded
+   machine). With the raised tolerances the comparator in the loop also
+   decided against the sign of o2 at the falling clk edge in 22 of 189
+   cycles at typical, with inputs up to 15 mV, and with the defaults in
+   none of 189 at slow_cold and fast_hot, so those wrong decisions came
+   from the coarse steps and not from the comparator. No device
    that returns the first NaN was identified, so a later change of the
    circuit or of the steps can meet such a stop again. ngspice's runs are
    repeatable, so a deck and netlist that ran to the end once do so in CI.
@@ -146,6 +154,55 @@ The comparator's precharge kicks the second resonator before phi2a falls
    -0.2491 on x and v for the first resonator, about 0.33 % short, and about
    0.6 to 0.8 % short for the second, whose feedback factor is about half
    as large.
+
+Supply rejection read the reset's leftover state, not the supply
+   The three-run psrr bench subtracted a reference run's fs/4 growth from
+   the supply run's. The held bit's drift is the decay of the fs/4 state
+   that each reset leaves behind, about 4e-4 of its amplitude a cycle at
+   slow_cold, and the resets left 171 mV before the reference run and
+   201 mV before the supply run. Run twice in one deck from the same
+   operating point, with the supply tone on and then off, the three-run
+   deck still read 14.8 uV a cycle of supply growth at slow_cold with the
+   tone off, against 31.8 uV with it on. It read 37.9 dB where the
+   difference of the two transients reads 43.2 dB (both with trtol = 20 and
+   a 2 ns TMAX). The bench now runs one 18-cycle supply run whose tone flips
+   its phase halfway, and the post script takes the supply's growth from
+   the difference of the two halves, with the drift scaled by each half's
+   fs/4 amplitude. With the tone off it reads 1.1 +/- 1.4 uV at slow_cold
+   and 0.6 +/- 0.4 uV at typical. The second resonator is replaced by its
+   own sampling network, device for device, because the first resonator
+   never sees the second one's op-amp or storage, and the two summing nodes
+   of that network are joined, as the op-amp's virtual ground would hold
+   them. Without mismatch the bench reads 52.3, 40.8 and 46.8 dB at
+   typical, slow_cold and fast_hot, against 50.2 and 37.4 dB of the
+   three-run deck at typical and slow_cold (``signoff sim`` runs of
+   2026-12-21). The two do not agree within 1 dB at slow_cold, and the
+   difference lies in the three-run deck's subtraction. One sample costs
+   about 135 CPU-seconds at typical on a machine loaded to about 5 of
+   8 cores, more than the 120 s aimed at. Both stay in ``signoff/pending``.
+
+A supply run released at cycle 4 reads a settling common mode
+   The op-amps' output common mode starts at 1.04 V after the operating
+   point, and the switched-capacitor CMFB removes about half of the error
+   each cycle. A supply run released at cycle 4 fitted only to within
+   19 uV at slow_cold. The supply run now follows the 8-cycle input run and
+   is released at cycle 14.
+
+Supply rejection at typical lies below the step control's resolution
+   At typical the supply grows about 6 uV a cycle beside a drift of about
+   90 uV. The new bench reads 51.5 to 52.3 dB over trtol and 49.7 dB with a
+   5 ns TMAX, and the three-run deck read 50.2 to 55.6 dB. A figure at
+   typical is therefore good to about 3 dB, far above the 35 dB limit.
+
+The supply's growth depends on the tone's phase and on how long it has run
+   Two early variants that differed only in when the 4 MHz tone started
+   read 4.7 and 2.4 uV a cycle of supply growth at typical, so the supply's
+   effect depends on the tone's phase against the clock and the storage
+   sequence. The two halves of the supply run also grow 19.5 and 24.3 uV a
+   cycle at slow_cold, each taken against a transient with the tone off,
+   and the bench reads their mean, 0.5 dB above the worse half. A search
+   over the tone's phase is still wanted, and stands in
+   ``signoff/pending``.
 
 One psrr sample had no operating point at slow_cold
    Mismatch sample 16 of the psrr bench at slow_cold found no operating

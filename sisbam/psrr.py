@@ -12,9 +12,21 @@ A1 = 0.25
 SETTLED_BEFORE_EDGE = 0.3e-9
 LEAST_CYCLES = 8
 
+# The supply tone flips its phase after the first half of the supply run,
+# and the second half is read from this many cycles later, as the first is
+# read two cycles after the tone starts.
+FLIP_GAP = 2
+
+# rst falls in the gap after phi2, a few ns after the clk edge and before
+# phi1 rises, so the cycle that starts at that edge is already out of reset.
+RELEASE_LAG = 0.25 * wave.PERIOD
+
 # An open-loop resonator grows by a1 A / 2 a cycle on an fs/4 tone of
 # amplitude A. Outside this band the run is broken and no figure is given.
 INPUT_GAIN_BAND = (0.75 * A1 / 2, 1.25 * A1 / 2)
+
+# A supply tone smaller than this on vdd means the ripple source is missing.
+LEAST_RIPPLE = 1e-3
 
 # A supply growth below this many standard errors of the fit is taken as
 # the fit's resolution, so the figure is then a lower bound.
@@ -43,14 +55,15 @@ def fs4_phasor(samples):
     return complex(coef[2], coef[3])
 
 
-def fs4_growth(samples):
-    """Growth a cycle of the fs/4 component, as a phasor, and its standard error.
+def fs4_fit(samples, first=0):
+    """Initial fs/4 phasor, its growth a cycle and the growth's standard error.
 
     The model is y[k] = c0 + c1 (-1)^k + Re((P + G k) exp(j pi k / 2)), so G
-    is the phasor that the fs/4 amplitude gains each cycle.
+    is the phasor that the fs/4 amplitude gains each cycle and P the one it
+    has at k = 0. The samples are taken from k = first on.
     """
     data = _record_samples(samples)
-    k = np.arange(data.size)
+    k = first + np.arange(data.size)
     cosine = np.cos(0.5 * math.pi * k)
     sine = -np.sin(0.5 * math.pi * k)
     basis = np.column_stack([np.ones(k.size), np.cos(math.pi * k),
@@ -63,20 +76,20 @@ def fs4_growth(samples):
     variance = float(residual @ residual) / freedom if freedom > 0 else 0.0
     covariance = variance * np.linalg.inv(basis.T @ basis)
     sigma = math.sqrt(max(covariance[4, 4], covariance[5, 5]))
-    return complex(coef[4], coef[5]), sigma
+    return complex(coef[2], coef[3]), complex(coef[4], coef[5]), sigma
 
 
-RUNS = ("input", "reference", "supply")
+def fs4_growth(samples, first=0):
+    """Growth a cycle of the fs/4 component, as a phasor, and its standard error."""
+    _, growth, sigma = fs4_fit(samples, first)
+    return growth, sigma
+
+
+RUNS = ("input", "supply")
 
 
 def windows(record, vdd):
-    """Intervals in which the resonators run, between falls and rises of rst.
-
-    The three runs are the input tone, a reference with neither tone and the
-    supply tone. The held bit drives the resonator in every run, and its
-    finite gain turns that drive into a slow fs/4 drift, so the reference's
-    growth is subtracted from the other two.
-    """
+    """Intervals in which the resonators run, between falls and rises of rst."""
     falls = record.crossings("v(rst)", vdd / 2, rising=False)
     rises = record.crossings("v(rst)", vdd / 2, rising=True)
     spans = []
@@ -85,26 +98,26 @@ def windows(record, vdd):
         spans.append((float(start), float(later[0]) if later.size else float(record.time[-1])))
     if len(spans) != len(RUNS):
         raise measure.MeasurementError(
-            f"{record.path}: expected three runs out of reset ({', '.join(RUNS)}), "
+            f"{record.path}: expected {len(RUNS)} runs out of reset ({', '.join(RUNS)}), "
             f"found {len(spans)}")
     return spans
 
 
-def cycle_edges(record, span, vdd, rising):
+def cycle_edges(record, span, vdd, rising, least=LEAST_CYCLES):
     """Clock edges of the whole cycles inside a span."""
     edges = record.crossings("v(clk)", vdd / 2, rising=rising)
     start, stop = span
-    edges = edges[(edges - wave.PERIOD > start) & (edges < stop - SETTLED_BEFORE_EDGE)]
-    if edges.size < LEAST_CYCLES:
+    edges = edges[(edges - wave.PERIOD > start - RELEASE_LAG) & (edges < stop - SETTLED_BEFORE_EDGE)]
+    if edges.size < least:
         raise measure.MeasurementError(
             f"{record.path}: {edges.size} whole cycles between {start * 1e9:.1f} and "
-            f"{stop * 1e9:.1f} ns, needs {LEAST_CYCLES}")
+            f"{stop * 1e9:.1f} ns, needs {least}")
     return edges
 
 
-def phase_ends(record, span, vdd):
-    """End of phi2 and end of phi1 of each whole cycle inside a span."""
-    phi2_ends = cycle_edges(record, span, vdd, rising=True) - SETTLED_BEFORE_EDGE
+def phase_ends(record, span, vdd, least=LEAST_CYCLES):
+    """End of phi1 and end of phi2 of each whole cycle inside a span."""
+    phi2_ends = cycle_edges(record, span, vdd, True, least) - SETTLED_BEFORE_EDGE
     falls = record.crossings("v(clk)", vdd / 2, rising=False) - SETTLED_BEFORE_EDGE
     index = np.searchsorted(falls, phi2_ends) - 1
     if np.any(index < 0):
@@ -126,24 +139,40 @@ def main():
     vdd = wave.corner_value("vdd")
     print(f"reading {folder / RECORD}")
     record = wave.Record(folder / RECORD)
-    spans = windows(record, vdd)
+    input_span, supply_span = windows(record, vdd)
     differential = lambda times: record.at("v(o1p)", times) - record.at("v(o1n)", times)
 
     # the end of phi1, where the resonator samples its input, and the end of
-    # phi2, where its output is settled; every run keeps its first n cycles
-    phases = [phase_ends(record, span, vdd) for span in spans]
-    cycles = min(ends.size for _, ends in phases)
-    growth = {}
-    for name, (_, ends) in zip(RUNS, phases):
-        growth[name] = fs4_growth(differential(ends[:cycles]))
-        print(f"{name} run: fs/4 growth {abs(growth[name][0]) * 1e6:.3f} uV a cycle "
-              f"(+/- {growth[name][1] * 1e6:.3f}) over {cycles} cycles")
-    reference, sigma_reference = growth["reference"]
+    # phi2, where its output is settled
+    cycles = LEAST_CYCLES
+    sampled, input_ends = phase_ends(record, input_span, vdd, cycles)
+    _, supply_ends = phase_ends(record, supply_span, vdd, 2 * cycles + FLIP_GAP)
+    sampled, input_ends = sampled[:cycles], input_ends[:cycles]
+    second = cycles + FLIP_GAP
+    halves = (supply_ends[:cycles], supply_ends[second:second + cycles])
+
+    # growth in each half of the supply run, on one cycle count from its release
+    fits = [fs4_fit(differential(halves[0])), fs4_fit(differential(halves[1]), second)]
+    for name, (_, growth, sigma) in zip(("first", "second"), fits):
+        print(f"supply run, {name} half: fs/4 growth {abs(growth) * 1e6:.3f} uV a cycle "
+              f"(+/- {sigma * 1e6:.3f}) over {cycles} cycles")
+
+    # The held bit's drift is the decay of the fs/4 state, so it scales with
+    # the amplitude A in each half: G = r A + S in the first and r A - S in
+    # the second.
+    amplitudes = [start + growth * (first + (cycles - 1) / 2)
+                  for (start, growth, _), first in zip(fits, (0, second))]
+    if abs(amplitudes[0] + amplitudes[1]) == 0:
+        raise measure.MeasurementError(f"{record.path}: the held bit leaves no fs/4 state")
+    leak = (fits[0][1] + fits[1][1]) / (amplitudes[0] + amplitudes[1])
+    growth_supply = fits[0][1] - leak * amplitudes[0]
+    sigma_supply = math.hypot(fits[0][2], fits[1][2]) / 2
+    print(f"held-bit drift {abs(leak * amplitudes[0]) * 1e6:.3f} uV a cycle, "
+          f"{abs(leak) * 1e4:.3f}e-4 of the fs/4 amplitude")
 
     # input tone, taken at the end of phi1
-    sampled = phases[0][0][:cycles]
-    growth_in = growth["input"][0] - reference
-    sigma_in = math.hypot(growth["input"][1], sigma_reference)
+    start_in, raw_in, sigma_in = fs4_fit(differential(input_ends))
+    growth_in = raw_in - leak * (start_in + raw_in * (cycles - 1) / 2)
     tone = fs4_phasor(record.at("v(carrier_p)", sampled) - record.at("v(carrier_n)", sampled))
     if abs(tone) == 0:
         raise measure.MeasurementError(f"{record.path}: no fs/4 input tone in the first run")
@@ -158,13 +187,14 @@ def main():
             f"input gain {abs(gain_in):.4f} a cycle lies outside {INPUT_GAIN_BAND[0]:.4f} to "
             f"{INPUT_GAIN_BAND[1]:.4f}, so the resonator does not integrate as a1 = {A1}")
 
-    # supply tone over the same cycles
-    supply_ends = phases[2][1][:cycles]
-    growth_supply = growth["supply"][0] - reference
-    sigma_supply = math.hypot(growth["supply"][1], sigma_reference)
-    ripple = abs(fs4_phasor(record.at("v(vdd)", supply_ends)))
-    if ripple == 0:
+    # supply tone over the first half
+    ripple = abs(fs4_phasor(record.at("v(vdd)", halves[0])))
+    if ripple < LEAST_RIPPLE:
         raise measure.MeasurementError(f"{record.path}: no fs/4 tone on vdd in the supply run")
+    flipped = fs4_phasor(record.at("v(vdd)", halves[1])) * np.exp(-0.5j * math.pi * second)
+    if abs(flipped + fs4_phasor(record.at("v(vdd)", halves[0]))) > 0.1 * ripple:
+        raise measure.MeasurementError(
+            f"{record.path}: the supply tone does not flip its phase between the halves")
     floor = RESOLUTION_SIGMAS * sigma_supply
     if max(abs(growth_supply), floor) == 0:
         raise measure.MeasurementError(f"{record.path}: the supply run shows no growth and no noise")
