@@ -117,8 +117,8 @@ Carrier runs stopped on a NaN, whatever the step
    machine). With the raised tolerances the comparator in the loop also
    decided against the sign of o2 at the falling clk edge in 22 of 189
    cycles at typical, with inputs up to 15 mV, and with the defaults in
-   none of 189 at slow_cold and fast_hot, so those wrong decisions came
-   from the coarse steps and not from the comparator. No device
+   none of 189 at any corner, so those wrong decisions came from the coarse
+   steps and not from the comparator. No device
    that returns the first NaN was identified, so a later change of the
    circuit or of the steps can meet such a stop again. ngspice's runs are
    repeatable, so a deck and netlist that ran to the end once do so in CI.
@@ -219,10 +219,10 @@ Goals on block benches ended the sign-off in FAIL
    benches' operating-point error. In the CI run of commit aec08fe every
    locked row that failed was on the pending list, but all eight goals
    errored, because signoff run skips benches that no row uses and a goal
-   sees only row figures. The goals were taken out of the configuration and
-   stand in ``signoff/pending`` as ``block_goals``, with ``make
-   bench-phases`` and ``make bench-comparator`` at each corner in their
-   place.
+   sees only row figures. They are now rows of the project's own in
+   ``signoff/sisbam.toml``, beside the include of the locked limits, because
+   signoff runs every bench that a row names. The rows hold at every corner
+   in the CI run of commit ce42de3.
 
 Op-amp
 ------

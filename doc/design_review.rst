@@ -36,9 +36,8 @@ First review
      - serious
      - Advanced phases phi1a and phi2a open the VREFN and summing-node switches
        at least 0.3 ns before the signal switches.
-     - The phases bench prints advance_ns at every corner (0.53 ns at fast);
-       signoff run does not run it yet (``block_goals`` in
-       ``signoff/pending``); carrier_amplitude at every corner.
+     - Row phase_advance holds advance_ns at every corner (0.53 ns at
+       fast_hot); carrier_amplitude at every corner.
    * - DR3
      - a1 = 0.4 swung the first resonator to 98 % of its room at 1.08 V.
      - serious
@@ -58,7 +57,7 @@ First review
      - serious
      - Reset charges each storage capacitor to VCMO - VCMI with the summing
        nodes on VREFN and the outputs shorted under CMFB control.
-     - The wakeup bench prints vgcm_release_v and vgcm_ready_v;
+     - The carrier bench prints vgcm_release_v and vgcm_ready_v;
        wakeup_amplitude at the slow corner.
    * - DR6
      - Frozen in phi2, the summing and CMFB nodes had no DC path, and phi1 with
@@ -68,9 +67,10 @@ First review
        20 mV, Tian probes, both phases, worse one reported. The hold
        resistors are 1 MOhm, not the planned 1 TOhm, through which junction
        leakage railed the op-amp (see the design notes).
-     - stability1 and stability2 print op_error_mv and both phases' margins
-       at every corner in CI; the 20 mV bound is not yet a gate
-       (``block_goals`` in ``signoff/pending``).
+     - Rows operating_point_res1 and operating_point_res2 hold op_error_mv
+       at 20 mV at every corner, and each frozen operating point checks its
+       control lines (control_error_mv), so a transient fallback voids the
+       margins.
    * - DR7
      - The power-down budget summed to 2.1 to 2.7 uA at ff, 1.32 V, 105 C.
      - serious
@@ -102,7 +102,7 @@ First review
      - minor
      - Two-flop synchroniser set by pd, unused states return to reset, wake-up
        bench releases pd mid-phase.
-     - The wakeup bench releases pd in the middle of phi2. The logic bench
+     - The carrier bench releases pd in the middle of phi2. The logic bench
        with short pd pulses is not built yet.
    * - DR12
      - The storage-switch rule used a 2.65 pF load instead of the 1 pF series
@@ -236,7 +236,9 @@ Review of the first whole circuit
    * - RV7
      - The carrier run stopped at slow_cold on a timestep too small.
      - serious
-     - See the design note on the carrier run's stop.
+     - The carrier deck keeps ngspice's default abstol and chgtol and a
+       0.5 ns TMAX, with which it runs to the end at every corner. The NaN
+       that stopped it is not traced to a device (design notes).
      - The carrier bench's figures at every corner in CI.
    * - RV8
      - Capacitor arrays written with m share one mismatch draw.

@@ -34,84 +34,94 @@ edge of clk, and both DACs act in the following phi2.
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated wire
-loads) in the CI run of commit aec08fe (`bash .ci/run` in a fresh clone with an
-empty HOME, 2026-12-20). That run left every failed row on the pending list but
-ended SIGNOFF FAIL on the project's own goals, which signoff could not collect
-(see `block_goals` in `signoff/pending`). The goals were then taken out of the
-configuration, and the configuration as committed has not had a whole CI run
-yet. Nothing is drawn or extracted yet, and the model does not exist yet.
-Mismatch rows give the worst of 20 fixed-seed samples.
+loads) in the CI run of commit ce42de3 (`bash .ci/run` in a fresh clone beside
+a copy of the shared documents, with an empty HOME, 2026-12-21), which ended
+SIGNOFF OPEN with every failed row on the pending list. The commit after it
+changes only the README, the notes, the plot and `signoff/pending`. Nothing is
+drawn or extracted yet, and the model does not exist yet. Mismatch rows give
+the worst of 20 fixed-seed samples. The margin is the worst corner's distance
+to the limit.
 
-| Row | Limit | Typical | Slow cold | Fast hot |
-|---|---|---|---|---|
-| function_typical, carrier amplitude error | at most 3 % | 0.080 | | |
-| carrier_amplitude | at most 3 % | 0.080 | no figure (run stops) | 0.241 |
-| first_resonator_swing | at most 70 % | 49.3 | no figure (run stops) | 43.6 |
-| first_resonator_headroom | at most 100 % | 65.5 | no figure (run stops) | 61.9 |
-| active_power | at most 4.6 mW | 2.29 | | |
-| phase_margin_res1 | at least 55 deg | 74.9 | 70.6 | 72.6 |
-| phase_margin_res2 | at least 55 deg | 87.3 | 85.2 | 85.4 |
-| cm_phase_margin_res1 | at least 45 deg | 108.4 | 99.7 | 112.6 |
-| cm_phase_margin_res2 | at least 45 deg | 111.9 | 103.6 | 116.2 |
-| supply_rejection | at least 35 dB | 45.7 | 36.7 | 44.0 |
-| wakeup_time | at most 2 us | 1.642 | 1.642 | 1.642 |
-| wakeup_amplitude | at most 3 % | 0.509 | 0.275 | 0.213 |
-| powerdown_current | at most 2 uA | 0.038 | 0.003 | 1.72 |
+| Row | Limit | Typical | Slow cold | Fast hot | Margin |
+|---|---|---|---|---|---|
+| function_typical, carrier amplitude error | at most 3 % | 0.121 | | | 2.88 % |
+| carrier_amplitude | at most 3 % | 0.121 | 0.255 | 0.291 | 2.71 % |
+| first_resonator_swing | at most 70 % | 41.8 | 61.2 | 41.5 | 8.8 % |
+| first_resonator_headroom | at most 100 % | 56.9 | 72.9 | 60.6 | 27.1 % |
+| active_power | at most 4.6 mW | 2.29 | | | 2.31 mW |
+| phase_margin_res1 | at least 55 deg | 74.9 | 70.6 | 72.6 | 15.6 deg |
+| phase_margin_res2 | at least 55 deg | 87.3 | 85.2 | 85.4 | 30.2 deg |
+| cm_phase_margin_res1 | at least 45 deg | 108.4 | 99.7 | 112.6 | 54.7 deg |
+| cm_phase_margin_res2 | at least 45 deg | 112.0 | 103.8 | 116.3 | 58.8 deg |
+| supply_rejection | at least 35 dB | 41.6 | 36.4 | 38.3 | 1.4 dB |
+| wakeup_time | at most 2 us | 1.642 | 1.642 | 1.642 | 0.358 us |
+| wakeup_amplitude | at most 3 % | 0.509 | 0.275 | 0.213 | 2.49 % |
+| powerdown_current | at most 2 uA | 0.038 | 0.003 | 1.72 | 0.28 uA |
 
-The carrier run at slow_cold stops at 13.74 us, within 1 ns after a falling
-clk edge, on a timestep too small at node refp, so the three carrier rows have
-no figure there and stay in `signoff/pending`. The SNDR, model agreement, logic
-and flow rows wait on parts that are not built yet.
+The SNDR, model agreement, logic and flow rows wait on parts that are not
+built yet. The settled swing at slow_cold depends on the limit cycle that the
+exact fs/4 carrier leaves the loop in, and a run of the same circuit with
+coarser steps read 71.1 % (`res1_swing_margin` in `signoff/pending`). The
+supply rejection comes from the psrr bench as it is now, which does not agree
+with the three-run bench it replaced within 1 dB (see the design notes).
 
-The block benches' own figures come from `signoff sim` runs of each bench at
-each corner (2026-12-20) and, for the stability benches, from the CI run.
-signoff run skips the phases and comparator benches, because no locked row
-uses them.
+Rows of the project's own hold the block figures that the locked rows depend
+on, at every corner in the same run.
 
-| Figure | Bound | Typical | Slow cold | Fast hot |
-|---|---|---|---|---|
-| advance of phi1a and phi2a (phases.advance_ns) | at least 0.3 ns | 0.72 | 1.08 | 0.53 |
-| non-overlap of phi1 and phi2 (phases.nonoverlap_ns) | at least 0.5 ns | 1.35 | 1.86 | 1.13 |
-| storage-phase order and reset state errors (phases) | 0 | 0 | 0 | 0 |
-| operating-point error of stability1 (op_error_mv) | at most 20 mV | 3.84 | 0.07 | 5.17 |
-| operating-point error of stability2 (op_error_mv) | at most 20 mV | 0.28 | 0.07 | 1.70 |
-| comparator decision errors on 1 mV (decide_errors) | 0 | 0 | 0 | 0 |
-| comparator decision time (t_decide_ns) | | 0.79 | 1.20 | 0.61 |
+| Row | Figure | Bound | Typical | Slow cold | Fast hot |
+|---|---|---|---|---|---|
+| res1_residual | carrier.res1_residual_pct | at most 0.5 % | 0.077 | 0.073 | 0.106 |
+| res2_residual | carrier.res2_residual_pct | at most 0.5 % | 0.123 | 0.109 | 0.162 |
+| phase_advance | phases.advance_ns | at least 0.3 ns | 0.72 | 1.08 | 0.53 |
+| phase_nonoverlap | phases.nonoverlap_ns | at least 0.5 ns | 1.35 | 1.86 | 1.13 |
+| storage_phase_order | phases.order_errors | 0 | 0 | 0 | 0 |
+| comparator_decisions | comparator.decide_errors | 0 | 0 | 0 | 0 |
+| operating_point_res1 | stability1.op_error_mv | at most 20 mV | 0.40 | 0.07 | 5.24 |
+| operating_point_res2 | stability2.op_error_mv | at most 20 mV | 0.28 | 0.07 | 1.70 |
+
+The planted fault `opamp_miller_cap` (both Miller capacitors drawn at a tenth
+of their area) fails phase_margin_res1 at every corner in the same run.
 
 ![Carrier run at typical](doc/carrier_typical.png)
 
 The plot shows the first resonator's outputs and the bitstream of the carrier
 run at typical in the same CI run, with the room to 0.15 V from either rail
-dashed. It is made by `python3 -m sisbam.plots` from that run's record. The outputs dip
-toward vss for about 100 ns after the pd release, while the op-amps start up
-in reset; the swing and headroom rows count from the end of reset.
+dashed. It is made by `python3 -m sisbam.plots` from that run's record. The
+outputs dip toward vss for about 100 ns after the pd release, while the
+op-amps start up in reset. The swing and headroom rows count from the end of
+reset.
 
 ## Run time
 
-The CI run took 97 minutes on 8 cores (549 minutes of CPU). The whole-circuit benches set that time,
-and the carrier run alone takes about 40 minutes of one core, so the 30-minute
-aim for CI is out of reach with the carrier on transistors. The CPU time of
-each bench at the typical corner in that run was:
+The CI run took 64 minutes on 8 cores and 314 minutes of CPU, more than the
+60 minutes and 250 CPU-minutes aimed at (`ci_time` in `signoff/pending`).
+The three carrier runs set both. Each takes about an hour of one core, and the
+slow_cold run ends last. The times of each bench's ngspice analysis at
+typical in that run were:
 
-| Bench | CPU time at typical |
+| Bench | Analysis time at typical |
 |---|---|
-| carrier (14.4 us) | 2426 s |
-| wakeup (10.6 us) | 2478 s |
-| powerdown (0.75 us) | 43 s |
-| psrr (2.5 us, each of 20 samples) | 305 s on average |
-| stability1, stability2, phases, comparator | under 1 minute each (46 s and 30 s of wall time for the stability benches) |
+| carrier (14.1 us) | 3500 s (3586 s at slow_cold, 3458 s at fast_hot) |
+| psrr (2.0 us, each of 20 samples) | 133 s on average (127 s at slow_cold, 110 s at fast_hot) |
+| phases | 140 s |
+| powerdown (0.75 us) | 52 s |
+| comparator | 10 s |
+| stability1, stability2 | about 1 minute each, from the run folders' file times |
 
 Each ngspice run uses one thread, and `signoff run` spreads the runs over the
-cores that `make signoff` gives it.
+cores that `make signoff` gives it. The psrr samples and the short benches
+finish within the first 35 minutes, and the carrier runs take the rest.
 
 ## Status
 
-The whole circuit works on transistors at the three locked corners. Nothing is
-drawn or extracted yet, so every figure comes from the schematic with
-estimated wire loads. The behavioural model, the sequencer's own bench and
-flow, the first resonator's layout and the planted faults are not built yet.
-`signoff/pending` lists them with every row that waits on them, and CI prints
-it at the end.
+The whole circuit works on transistors at the three locked corners, and every
+locked row that has a bench is met there. Nothing is drawn or extracted yet,
+so every figure comes from the schematic with estimated wire loads. The
+behavioural model, the sequencer's own bench and flow, the first resonator's
+layout, the sampler and DAC benches and three of the four planted faults are
+not built yet. `signoff/pending` lists them with every row that waits on
+them and the findings that wait on the slow-corner repairs, and CI prints it
+at the end.
 
 ## Ports
 
@@ -159,20 +169,28 @@ decks from the op-amp netlist.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| carrier | whole circuit from power-down, -6 dBFS carrier at 4 MHz at its worst phase from reset, 14.4 us | amp_err_pct, power_mw, res1_swing_pct, res1_peak_pct |
-| wakeup | whole circuit, pd released in the middle of phi2 with the carrier running | t_ready_us, amp_err_pct, vgcm_release_v, vgcm_ready_v |
+| carrier | whole circuit from power-down, pd released in the middle of phi2, -6 dBFS carrier at exactly 4 MHz at its worst phase from reset, 14.1 us | t_ready_us, wake_amp_err_pct (128 cycles from ready), amp_err_pct (128 cycles after 64), power_mw, res1_swing_pct, res1_peak_pct, res1_residual_pct, res2_residual_pct, vgcm_release_v, vgcm_ready_v |
 | powerdown | whole circuit with pd high and the clock and carrier running | ipd_ua |
-| stability1, stability2 | each resonator frozen in phi1 and in phi2 after a short switching run, loops broken at the op-amp | pm_deg, cm_pm_deg, op_error_mv |
-| psrr | both resonators with the phase generator, three runs out of reset (input tone, reference, 4 MHz supply tone), 20 mismatch samples a corner | psrr_db |
-| phases | phase generator with both resonators' and the comparator's gate loads | advance_ns, nonoverlap_ns, storage phase order |
+| stability1, stability2 | each resonator frozen in phi1 and in phi2 after a short switching run, loops broken at the op-amp | pm_deg, cm_pm_deg, op_error_mv, control_error_mv |
+| psrr | first resonator with the second one's sampling network as its load and the phase generator, an input run and an 18-cycle supply run whose 4 MHz tone flips its phase halfway, 20 mismatch samples a corner | psrr_db |
+| phases | phase generator with both resonators' and the comparator's gate loads | advance_ns, nonoverlap_ns, order_errors |
 | comparator | comparator on a 1 mV input alternating each cycle, driven through 300 Ohm and 1 pF | t_decide_ns, decide_errors, kick_mv |
+
+The residuals compare each resonator's settled output at the end of phi2
+with its difference equation, y[k] = -y[k-2] + a1 (x[k] - v[k]) for the
+first and y[k] = -y[k-2] + a2 s[k] - c2 v[k] for the second, predicted from
+its own sample two cycles earlier, with the inputs read from the sampling
+plates as phi1a opens and the recorded bits. They are given in percent of
+full scale (0.6 V differential).
 
 The whole-circuit decks and psrr run at reltol = 1e-3, the other block decks at
 1e-4, all with Gear integration. Every deck that holds a resonator adds a
 shunt from each node to ground (1 TOhm, 1 GOhm in psrr), because
 capacitor-only nodes left the power-down and reset operating points without a
-solution at slow_cold. The carrier and powerdown decks also raise abstol and
-chgtol (see `doc/design_notes.rst`).
+solution at slow_cold. The carrier deck keeps ngspice's default abstol and
+chgtol and a 0.5 ns TMAX, because coarser steps let a Newton iterate reach
+NaN at a flip-flop edge and stop the run (see `doc/design_notes.rst`). The
+powerdown deck raises abstol and chgtol, and psrr raises trtol.
 
 ## Packages
 
