@@ -1,8 +1,5 @@
 """One-step residuals of both resonators."""
 
-import argparse
-import sys
-
 import numpy as np
 
 from sisbam import wave
@@ -99,35 +96,3 @@ def residuals(record, start, stop, vdd, full_scale=wave.FULL_SCALE_V):
     """rms one-step residuals of the first and second resonator, in % of full scale."""
     error1, error2 = step_errors(cycle_samples(record, start, stop, vdd, full_scale))
     return rms_pct(error1), rms_pct(error2)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="One-step residuals of a carrier record")
-    parser.add_argument("record")
-    parser.add_argument("--vdd", type=float, required=True)
-    args = parser.parse_args(argv)
-
-    print(f"reading {args.record}")
-    record = wave.Record(args.record)
-    reset_end = record.crossings("v(xdut.rstin)", args.vdd / 2, rising=False)
-    if not reset_end.size:
-        raise MeasurementError("the resonators never leave reset")
-    ready = wave.first_rise(record, "v(ready)", args.vdd / 2)
-    stop = record.time[-1]
-
-    # report both windows
-    for label, start in (("reset", reset_end[0] + 4 * wave.PERIOD), ("ready", ready)):
-        error1, error2 = step_errors(cycle_samples(record, start, stop, args.vdd))
-        print(f"from {label} at {start * 1e6:.3f} us, {error1.size} cycles")
-        print(f"res1_residual_pct = {rms_pct(error1):.4f}")
-        print(f"res2_residual_pct = {rms_pct(error2):.4f}")
-        print(f"worst steps {100 * np.max(np.abs(error1)):.4f} and {100 * np.max(np.abs(error2)):.4f} %")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"residual: {error}", file=sys.stderr)
-        sys.exit(1)

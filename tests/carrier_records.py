@@ -102,7 +102,6 @@ def write_record(path, cycles=60, transfer=1.0, c2=residual.C2, names=NAMES, und
         kick = (cycle >= 1) & (phase > 0.4e-9) & (phase < PHI2A_FALL - PERIOD + 0.5e-9)
         out2 = out2 + 0.005 * v[previous] * kick
 
-    out1 = out1.copy()
     out1[len(time) // 2] += 2 * spike / FULL_SCALE
 
     # bit after each falling clk edge
