@@ -37,7 +37,9 @@ Every figure below comes from the schematic (transistors with estimated wire
 loads) in the CI run of commit ce42de3 (`bash .ci/run` in a fresh clone beside
 a copy of the shared documents, with an empty HOME, 2026-12-21), which ended
 SIGNOFF OPEN with every failed row on the pending list. The commits after it
-change only the README, the notes, the plot and `signoff/pending`. Nothing is
+change the README, the notes, the plot and `signoff/pending`, and drop an
+unused diagnostic command line from `sisbam/residual.py` (the carrier post
+reads the same residuals from that run's record). Nothing is
 drawn or extracted yet, and the model does not exist yet. Mismatch rows give
 the worst of 20 fixed-seed samples. The margin is the worst corner's distance
 to the limit.
