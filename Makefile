@@ -6,7 +6,7 @@ CORNER ?= typical
 JOBS ?= $(shell nproc)
 BENCHES := carrier powerdown stability1 stability2 psrr phases comparator
 
-.PHONY: all build rtl loop tables sizing stability-decks test signoff pending clean $(addprefix bench-,$(BENCHES))
+.PHONY: all build rtl loop tables sizing stability-decks test signoff pending psrr-reference clean $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -42,6 +42,12 @@ pending:
 # one bench at one corner: make bench-carrier CORNER=slow_cold
 $(addprefix bench-,$(BENCHES)): bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# outside CI: the psrr bench's circuit with the supply tone on and off at two
+# phases and tight tolerances, at typical and slow_cold with no mismatch
+psrr-reference: build
+	$(PYTHON) -m sisbam.psrr_reference deck
+	signoff sim -j 2 signoff/outside.toml psrr_reference --corner typical,slow_cold --samples 0
 
 clean:
 	rm -rf build

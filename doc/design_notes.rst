@@ -123,6 +123,17 @@ Carrier runs stopped on a NaN, whatever the step
    circuit or of the steps can meet such a stop again. ngspice's runs are
    repeatable, so a deck and netlist that ran to the end once do so in CI.
 
+A 1 ns TMAX saved the carrier run about 5 %
+   With a 1 ns TMAX and otherwise the same deck, the carrier run went to the
+   end at every corner (``signoff sim`` runs of 2026-12-21, three carrier
+   runs at once with up to six other runs) in 3354, 3465 and 3165 s of
+   analysis at typical, slow_cold and fast_hot, against 3500, 3586 and
+   3458 s in the CI run of commit ce42de3 on 8 busy cores. Its figures
+   moved within the limits' margins (amp_err_pct 0.284 against 0.121 % at
+   typical, 0.253 against 0.255 % at slow_cold; residuals within 0.01 %).
+   The 0.5 ns TMAX stays: the saving is about the difference in machine
+   load, and a 2 ns TMAX has already stopped the run at slow_cold.
+
 The settled swing at slow_cold depends on the loop's start
    At slow_cold the first resonator's settled swing read 71.1 % of its room
    with the raised tolerances and 61.2 % with the defaults, on the same
@@ -200,9 +211,51 @@ The supply's growth depends on the tone's phase and on how long it has run
    effect depends on the tone's phase against the clock and the storage
    sequence. The two halves of the supply run also grow 19.5 and 24.3 uV a
    cycle at slow_cold, each taken against a transient with the tone off,
-   and the bench reads their mean, 0.5 dB above the worse half. A search
-   over the tone's phase is still wanted, and stands in
-   ``signoff/pending``.
+   and the bench reads their mean, 0.5 dB above the worse half. The
+   reference in the next note searches the phase.
+
+The psrr bench against a tone-on and tone-off reference
+   ``make psrr-reference`` (``sisbam/psrr_reference.py`` writes the deck
+   from ``benches/psrr.sp``, ``signoff/outside.toml`` runs it) runs the
+   bench's circuit three times from one operating point: with the supply
+   tone at the bench's phase, a quarter of its period later, and off, at
+   reltol 1e-4 with the default trtol and a 1 ns TMAX. A tone-on run less
+   the tone-off run is the supply's growth alone, with no drift to scale
+   out. The storage sequence repeats with the tone's period, so the growth
+   G depends on the supply phasor S as G = alpha S + beta conj(S), and the
+   two phases give the growth at every phase. The run of 2026-12-21 with no
+   mismatch read 51.9 dB at typical at the bench's phase, 51.8 dB at the
+   worst phase (the tone 9 ns later) and 53.0 dB at the best; at slow_cold
+   42.3 dB at the bench's phase, 41.1 dB at the worst (59 ns later) and
+   42.3 dB at the best. The bench reads 52.3 and 40.8 dB: 0.4 dB above the
+   reference at typical, and 1.5 dB below it at slow_cold, so it agrees
+   within 1 dB at typical but not at slow_cold, where it errs low. Run at
+   reltol 1e-4, the default trtol and a 1 ns TMAX, the bench's own method
+   reads 52.8 and 41.5 dB, so about 0.7 dB of the gap at slow_cold is its
+   step control and 0.8 dB its scaling of the drift. With its tone 31, 62
+   and 94 ns later the bench read 39.6, 40.0 and 41.3 dB at slow_cold,
+   where the reference gives 41.6, 41.1 and 41.8 dB: the bench's spread
+   over the phase is mostly the noise of its fit (about 1.8 uV on 22 uV a
+   cycle). The bench's figure at slow_cold lies 0.3 dB below the worst
+   phase's, and 0.5 dB above it at typical, 17 dB over the 35 dB limit.
+   The phase is searched here without mismatch and at these two corners
+   only. The reference took about 20 minutes of one core a corner.
+
+The psrr sample could not be made cheaper without moving its figure
+   Tried on the nominal circuit at typical and slow_cold, each against the
+   reference above (51.9 and 42.3 dB). trtol = 50 cut the time points by
+   about 40 % and read 42.5 and 38.9 dB. A 4 ns TMAX saved about 10 % over
+   the first 0.5 us and read 51.5 and 47.5 dB. KLU failed the operating
+   point by gmin and source stepping, and its transient operating point was
+   stopped after five minutes. A first reset of 2 cycles in place of 4 left
+   the input run growing at 0.29 a cycle, outside the post script's band,
+   which refused it. Halves of 7 cycles put the flip at an odd cycle,
+   where the tone does not cross zero, and the post script refused the
+   flip. The default trtol read 51.5 and 41.3 dB at 181 and 193 s. The
+   bench therefore keeps trtol = 20, a 2 ns TMAX and 32 cycles. One sample
+   took 113 to 117 s at slow_cold with six runs sharing the 8 cores, and
+   133 s on average at typical in CI, more than the 120 s aimed at
+   (``psrr_cost`` in ``signoff/pending``).
 
 One psrr sample had no operating point at slow_cold
    Mismatch sample 16 of the psrr bench at slow_cold found no operating

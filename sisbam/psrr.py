@@ -10,7 +10,11 @@ from sisbam import measure, wave
 RECORD = "psrr.txt"
 A1 = 0.25
 SETTLED_BEFORE_EDGE = 0.3e-9
-LEAST_CYCLES = 8
+# cycles read in the input run and in each half of the supply run, and the
+# fewest samples that a fit takes
+INPUT_CYCLES = 8
+HALF_CYCLES = 8
+LEAST_CYCLES = min(INPUT_CYCLES, HALF_CYCLES)
 
 # The supply tone flips its phase after the first half of the supply run,
 # and the second half is read from this many cycles later, as the first is
@@ -144,23 +148,23 @@ def main():
 
     # the end of phi1, where the resonator samples its input, and the end of
     # phi2, where its output is settled
-    cycles = LEAST_CYCLES
+    cycles, half = INPUT_CYCLES, HALF_CYCLES
     sampled, input_ends = phase_ends(record, input_span, vdd, cycles)
-    _, supply_ends = phase_ends(record, supply_span, vdd, 2 * cycles + FLIP_GAP)
+    _, supply_ends = phase_ends(record, supply_span, vdd, 2 * half + FLIP_GAP)
     sampled, input_ends = sampled[:cycles], input_ends[:cycles]
-    second = cycles + FLIP_GAP
-    halves = (supply_ends[:cycles], supply_ends[second:second + cycles])
+    second = half + FLIP_GAP
+    halves = (supply_ends[:half], supply_ends[second:second + half])
 
     # growth in each half of the supply run, on one cycle count from its release
     fits = [fs4_fit(differential(halves[0])), fs4_fit(differential(halves[1]), second)]
     for name, (_, growth, sigma) in zip(("first", "second"), fits):
         print(f"supply run, {name} half: fs/4 growth {abs(growth) * 1e6:.3f} uV a cycle "
-              f"(+/- {sigma * 1e6:.3f}) over {cycles} cycles")
+              f"(+/- {sigma * 1e6:.3f}) over {half} cycles")
 
     # The held bit's drift is the decay of the fs/4 state, so it scales with
     # the amplitude A in each half: G = r A + S in the first and r A - S in
     # the second.
-    amplitudes = [start + growth * (first + (cycles - 1) / 2)
+    amplitudes = [start + growth * (first + (half - 1) / 2)
                   for (start, growth, _), first in zip(fits, (0, second))]
     if abs(amplitudes[0] + amplitudes[1]) == 0:
         raise measure.MeasurementError(f"{record.path}: the held bit leaves no fs/4 state")

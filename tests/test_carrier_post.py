@@ -1,11 +1,10 @@
 """Known-answer tests of the carrier post script on synthetic records."""
 
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+import post_scripts
 from carrier_records import COMMON_MODE, PERIOD, VDD, write_record
 from sisbam import measure, wave
 
@@ -15,15 +14,7 @@ CYCLES = READY_CYCLE + 200
 
 
 def run_post(folder, vdd=VDD):
-    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "SIGNOFF_VREFP": "0.9",
-           "SIGNOFF_VREFN": "0.3", "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, "-m", "sisbam.carrier"], env=env,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            figures[name] = float(value)
+    result, figures = post_scripts.run_post("sisbam.carrier", folder, vdd, vrefp=0.9, vrefn=0.3)
     print(result.stdout)
     return result.returncode, figures, result.stderr
 

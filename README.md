@@ -64,8 +64,11 @@ The SNDR, model agreement, logic and flow rows wait on parts that are not
 built yet. The settled swing at slow_cold depends on the limit cycle that the
 exact fs/4 carrier leaves the loop in, and a run of the same circuit with
 coarser steps read 71.1 % (`res1_swing_margin` in `signoff/pending`). The
-supply rejection comes from the psrr bench as it is now, which does not agree
-with the three-run bench it replaced within 1 dB (see the design notes).
+supply rejection comes from the psrr bench as it is now. Against a reference
+run of its own circuit with the supply tone on and off at tight tolerances
+(`make psrr-reference`, no mismatch) it reads 0.4 dB high at typical and
+1.5 dB low at slow_cold, and 0.3 dB below the reference's worst tone phase at
+slow_cold (see the design notes).
 
 Rows of the project's own hold the block figures that the locked rows depend
 on, at every corner in the same run.
@@ -166,6 +169,12 @@ and `CORNER=slow_cold` or `CORNER=fast_hot` picks another. `make loop` runs the
 behavioural loop, `make tables` builds the gm/ID tables, `make sizing` sizes
 the first op-amp from them and `make stability-decks` writes the two stability
 decks from the op-amp netlist.
+
+Runs outside CI use `signoff/outside.toml`, which adds their benches to the
+sign-off configuration. `make psrr-reference` runs the psrr bench's circuit
+with the supply tone at two phases and off, at reltol 1e-4, at typical and
+slow_cold with no mismatch (about 20 minutes of one core a corner), and
+prints the figure at the bench's phase and at the worst and best phases.
 
 ## Benches
 
