@@ -148,6 +148,11 @@ def leak_corrected_gain(off, vdd):
     gain = growth_in / tone
     if gain.real <= 0:
         raise measure.MeasurementError(f"the output grows against the input tone (gain {gain.real:+.4f})")
+    low, high = psrr.INPUT_GAIN_BAND
+    if not low <= abs(gain) <= high:
+        raise measure.MeasurementError(
+            f"input gain {abs(gain):.4f} a cycle lies outside {low:.4f} to {high:.4f}, so the "
+            f"resonator does not integrate as a1 = {psrr.A1}")
     return abs(gain), leak, supply_ends
 
 

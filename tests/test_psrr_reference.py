@@ -24,8 +24,9 @@ SUPPLY_FIRST = 16
 SUPPLY_CYCLES = 18
 
 
-def write_records(folder, gains=GAINS, lags=(0.0, psrr_reference.QUARTER_LAG_S)):
-    common = dict(input_gain=INPUT_GAIN, supply_gain=gains, flip=False)
+def write_records(folder, gains=GAINS, lags=(0.0, psrr_reference.QUARTER_LAG_S),
+                  input_gain=INPUT_GAIN):
+    common = dict(input_gain=input_gain, supply_gain=gains, flip=False)
     write_record(folder / "psrr_tone0.txt", supply_lag=lags[0], **common)
     write_record(folder / "psrr_tone90.txt", supply_lag=lags[1], **common)
     write_record(folder / "psrr_off.txt", ripple=0.0, **common)
@@ -102,6 +103,14 @@ def test_tones_without_a_quarter_turn_fail(tmp_path):
     code, _, output = run_post(tmp_path)
     assert code != 0
     assert "not apart in phase" in output
+
+
+def test_input_gain_outside_the_band_fails(tmp_path):
+    # the input run grows twice as fast as a resonator with a1 = 0.25 can
+    write_records(tmp_path, input_gain=2 * INPUT_GAIN)
+    code, _, output = run_post(tmp_path)
+    assert code != 0
+    assert "outside" in output
 
 
 def test_missing_record_fails(tmp_path):
