@@ -253,9 +253,11 @@ The psrr sample could not be made cheaper without moving its figure
    where the tone does not cross zero, and the post script refused the
    flip. The default trtol read 51.5 and 41.3 dB at 181 and 193 s. The
    bench therefore keeps trtol = 20, a 2 ns TMAX and 32 cycles. One sample
-   took 113 to 117 s at slow_cold with six runs sharing the 8 cores, and
-   133 s on average at typical in CI, more than the 120 s aimed at
-   (``psrr_cost`` in ``signoff/pending``).
+   took 113 to 117 s at slow_cold with six runs sharing the 8 cores. At
+   typical it took 133 s on average in the CI run of commit ce42de3 and
+   111 s (99 to 122 s) in that of commit d3f683c, with the same deck, so
+   not every sample holds the 120 s aimed at (``psrr_cost`` in
+   ``signoff/pending``).
 
 One psrr sample had no operating point at slow_cold
    Mismatch sample 16 of the psrr bench at slow_cold found no operating
