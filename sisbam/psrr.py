@@ -132,6 +132,36 @@ def phase_ends(record, span, vdd, least=LEAST_CYCLES):
     return phi1_ends, phi2_ends
 
 
+def differential(record, times):
+    """The first resonator's differential output at the given instants."""
+    return record.at("v(o1p)", times) - record.at("v(o1n)", times)
+
+
+def input_growth(record, sampled, ends, leak):
+    """The input tone's phasor, and the input run's growth a cycle with its standard error.
+
+    The tone is read at the ends of phi1 (sampled) and the output at the ends
+    of phi2. The held bit's drift, leak times the fs/4 amplitude, is taken out.
+    """
+    start, raw, sigma = fs4_fit(differential(record, ends))
+    growth = raw - leak * (start + raw * (len(ends) - 1) / 2)
+    tone = fs4_phasor(record.at("v(carrier_p)", sampled) - record.at("v(carrier_n)", sampled))
+    if abs(tone) == 0:
+        raise measure.MeasurementError(f"{record.path}: no fs/4 input tone in the first run")
+    return tone, growth, sigma
+
+
+def check_input_gain(gain):
+    """Refuse an input run that grows against its tone, or not as a1 says."""
+    if gain.real <= 0:
+        raise measure.MeasurementError(
+            f"the output grows against the input tone (gain {gain.real:+.4f}), a swapped sign")
+    if not INPUT_GAIN_BAND[0] <= abs(gain) <= INPUT_GAIN_BAND[1]:
+        raise measure.MeasurementError(
+            f"input gain {abs(gain):.4f} a cycle lies outside {INPUT_GAIN_BAND[0]:.4f} to "
+            f"{INPUT_GAIN_BAND[1]:.4f}, so the resonator does not integrate as a1 = {A1}")
+
+
 def psrr_db(input_gain, supply_gain):
     if input_gain <= 0 or supply_gain <= 0:
         raise measure.MeasurementError("gains must be positive")
@@ -144,7 +174,6 @@ def main():
     print(f"reading {folder / RECORD}")
     record = wave.Record(folder / RECORD)
     input_span, supply_span = windows(record, vdd)
-    differential = lambda times: record.at("v(o1p)", times) - record.at("v(o1n)", times)
 
     # the end of phi1, where the resonator samples its input, and the end of
     # phi2, where its output is settled
@@ -156,7 +185,8 @@ def main():
     halves = (supply_ends[:half], supply_ends[second:second + half])
 
     # growth in each half of the supply run, on one cycle count from its release
-    fits = [fs4_fit(differential(halves[0])), fs4_fit(differential(halves[1]), second)]
+    fits = [fs4_fit(differential(record, halves[0])),
+            fs4_fit(differential(record, halves[1]), second)]
     for name, (_, growth, sigma) in zip(("first", "second"), fits):
         print(f"supply run, {name} half: fs/4 growth {abs(growth) * 1e6:.3f} uV a cycle "
               f"(+/- {sigma * 1e6:.3f}) over {half} cycles")
@@ -175,21 +205,11 @@ def main():
           f"{abs(leak) * 1e4:.3f}e-4 of the fs/4 amplitude")
 
     # input tone, taken at the end of phi1
-    start_in, raw_in, sigma_in = fs4_fit(differential(input_ends))
-    growth_in = raw_in - leak * (start_in + raw_in * (cycles - 1) / 2)
-    tone = fs4_phasor(record.at("v(carrier_p)", sampled) - record.at("v(carrier_n)", sampled))
-    if abs(tone) == 0:
-        raise measure.MeasurementError(f"{record.path}: no fs/4 input tone in the first run")
+    tone, growth_in, sigma_in = input_growth(record, sampled, input_ends, leak)
     gain_in = growth_in / tone
     print(f"input tone {abs(tone) * 1e3:.3f} mV, growth {abs(growth_in) * 1e6:.2f} uV a cycle "
           f"(+/- {sigma_in * 1e6:.2f}), gain {gain_in.real:+.5f} {gain_in.imag:+.5f}j")
-    if gain_in.real <= 0:
-        raise measure.MeasurementError(
-            f"the output grows against the input tone (gain {gain_in.real:+.4f}), a swapped sign")
-    if not INPUT_GAIN_BAND[0] <= abs(gain_in) <= INPUT_GAIN_BAND[1]:
-        raise measure.MeasurementError(
-            f"input gain {abs(gain_in):.4f} a cycle lies outside {INPUT_GAIN_BAND[0]:.4f} to "
-            f"{INPUT_GAIN_BAND[1]:.4f}, so the resonator does not integrate as a1 = {A1}")
+    check_input_gain(gain_in)
 
     # supply tone over the first half
     ripple = abs(fs4_phasor(record.at("v(vdd)", halves[0])))

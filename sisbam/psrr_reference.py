@@ -55,7 +55,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save {VECTORS}
-tran 0.1n 2.0025u 0 1n
+{TRAN}
 wrdata {RECORDS["tone0"]} {VECTORS}
 alterparam lag={QUARTER_LAG_S:.4e}
 reset
@@ -129,40 +129,28 @@ def worst_lag_s(alpha, beta, reference):
 def leak_corrected_gain(off, vdd):
     """Input gain a cycle, with the held bit's drift taken from the tone-off supply run."""
     input_span, supply_span = psrr.windows(off, vdd)
-    differential = lambda record, times: record.at("v(o1p)", times) - record.at("v(o1n)", times)
     cycles = psrr.INPUT_CYCLES
     sampled, input_ends = psrr.phase_ends(off, input_span, vdd, cycles)
-    sampled, input_ends = sampled[:cycles], input_ends[:cycles]
     _, supply_ends = psrr.phase_ends(off, supply_span, vdd, SUPPLY_CYCLES)
     supply_ends = supply_ends[:SUPPLY_CYCLES]
-    start, growth, _ = psrr.fs4_fit(differential(off, supply_ends))
+    start, growth, _ = psrr.fs4_fit(psrr.differential(off, supply_ends))
     amplitude = start + growth * (SUPPLY_CYCLES - 1) / 2
     if abs(amplitude) == 0:
         raise measure.MeasurementError(f"{off.path}: the held bit leaves no fs/4 state")
     leak = growth / amplitude
-    start_in, raw_in, _ = psrr.fs4_fit(differential(off, input_ends))
-    growth_in = raw_in - leak * (start_in + raw_in * (cycles - 1) / 2)
-    tone = psrr.fs4_phasor(off.at("v(carrier_p)", sampled) - off.at("v(carrier_n)", sampled))
-    if abs(tone) == 0:
-        raise measure.MeasurementError(f"{off.path}: no fs/4 input tone in the first run")
+    tone, growth_in, _ = psrr.input_growth(off, sampled[:cycles], input_ends[:cycles], leak)
     gain = growth_in / tone
-    if gain.real <= 0:
-        raise measure.MeasurementError(f"the output grows against the input tone (gain {gain.real:+.4f})")
-    low, high = psrr.INPUT_GAIN_BAND
-    if not low <= abs(gain) <= high:
-        raise measure.MeasurementError(
-            f"input gain {abs(gain):.4f} a cycle lies outside {low:.4f} to {high:.4f}, so the "
-            f"resonator does not integrate as a1 = {psrr.A1}")
+    psrr.check_input_gain(gain)
     return abs(gain), leak, supply_ends
 
 
 def supply_growth(record, off, instants):
     """Supply phasor and growth phasor a cycle of a tone-on run against the tone-off run."""
-    differential = lambda run: run.at("v(o1p)", instants) - run.at("v(o1n)", instants)
     supply = psrr.fs4_phasor(record.at("v(vdd)", instants) - off.at("v(vdd)", instants))
     if abs(supply) < psrr.LEAST_RIPPLE:
         raise measure.MeasurementError(f"{record.path}: no fs/4 tone on vdd in the supply run")
-    _, growth, sigma = psrr.fs4_fit(differential(record) - differential(off))
+    difference = psrr.differential(record, instants) - psrr.differential(off, instants)
+    _, growth, sigma = psrr.fs4_fit(difference)
     return supply, growth, sigma
 
 

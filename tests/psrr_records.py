@@ -19,9 +19,9 @@ def write_record(path, cycles=8, input_gain=0.25, supply_gain=0.0025, tone=0.02,
     The output follows y[k] = -(1 - leak) y[k-2] + g s[k] - 0.25 v with the
     bit v held, settled in phi2 of cycle k. supply_gain may be four gains,
     one for each cycle of the storage sequence (k mod 4), which makes the
-    supply's growth depend on the tone's phase; supply_lag delays the tone. A leak turns the held bit into an
-    fs/4 drift that scales with the state at the release, which differs
-    between the runs. The supply tone starts two cycles ahead of its run and
+    supply's growth depend on the tone's phase; supply_lag delays the tone.
+    A leak turns the held bit into an fs/4 drift that scales with the state
+    at the release, which differs between the runs. The supply tone starts two cycles ahead of its run and
     flips its phase after the run's first cycles. In phi1 the output shows a
     value that the script must never read.
     """

@@ -1,6 +1,5 @@
 """Known-answer tests of the carrier post script on synthetic records."""
 
-
 import numpy as np
 import pytest
 
