@@ -247,17 +247,17 @@ The psrr sample could not be made cheaper without moving its figure
    about 40 % and read 42.5 and 38.9 dB. A 4 ns TMAX saved about 10 % over
    the first 0.5 us and read 51.5 and 47.5 dB. KLU failed the operating
    point by gmin and source stepping, and its transient operating point was
-   stopped after five minutes. A first reset of 2 cycles in place of 4 left
+   stopped after about four minutes. A first reset of 2 cycles in place of 4 left
    the input run growing at 0.29 a cycle, outside the post script's band,
    which refused it. Halves of 7 cycles put the flip at an odd cycle,
    where the tone does not cross zero, and the post script refused the
    flip. The default trtol read 51.5 and 41.3 dB at 181 and 193 s. The
    bench therefore keeps trtol = 20, a 2 ns TMAX and 32 cycles. One sample
    took 113 to 117 s at slow_cold with six runs sharing the 8 cores. At
-   typical it took 133 s on average in the CI run of commit ce42de3 and
-   111 s (99 to 122 s) in that of commit d3f683c, with the same deck, so
-   not every sample holds the 120 s aimed at (``psrr_cost`` in
-   ``signoff/pending``).
+   typical it took 133 s on average in the CI run of commit ce42de3,
+   111 s (99 to 122 s) in that of commit d3f683c and 100 s (84 to 111 s)
+   in that of commit dba99f5, with the same deck, so the 120 s aimed at is
+   not yet held in every run (``psrr_cost`` in ``signoff/pending``).
 
 One psrr sample had no operating point at slow_cold
    Mismatch sample 16 of the psrr bench at slow_cold found no operating

@@ -34,10 +34,10 @@ edge of clk, and both DACs act in the following phi2.
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated wire
-loads) in the CI run of commit d3f683c (`bash .ci/run` in a fresh clone beside
+loads) in the CI run of commit dba99f5 (`bash .ci/run` in a fresh clone beside
 a copy of the shared documents, with an empty HOME, 2026-12-21), which ended
 SIGNOFF OPEN with every failed row on the pending list. Its circuit and decks
-are those of the CI run of commit ce42de3, whose figures were the same. The
+are those of the CI runs of commits ce42de3 and d3f683c, whose figures were the same. The
 commit after it changes only the README, the design notes and `signoff/pending`. Nothing is
 drawn or extracted yet, and the model does not exist yet. Mismatch rows give
 the worst of 20 fixed-seed samples. The margin is the worst corner's distance
@@ -97,24 +97,24 @@ reset.
 
 ## Run time
 
-The CI run took 62 minutes on 8 cores and 304 minutes of CPU, more than the
+The CI run took 61 minutes on 8 cores and 295 minutes of CPU, more than the
 60 minutes and 250 CPU-minutes aimed at (`ci_time` in `signoff/pending`).
 The three carrier runs set the wall time. Each takes about an hour of one core,
-and the slow_cold run ends last. The 60 psrr samples take about 110 CPU-minutes.
+and the slow_cold run ends last. The 60 psrr samples take about 105 CPU-minutes.
 The times of each bench's ngspice analysis at typical in that run were:
 
 | Bench | Analysis time at typical |
 |---|---|
-| carrier (14.1 us) | 3495 s (3564 s at slow_cold, 3370 s at fast_hot) |
-| psrr (2.0 us, each of 20 samples) | 111 s on average, 99 to 122 s (114 s at slow_cold, 107 s at fast_hot) |
-| phases | 153 s |
+| carrier (14.1 us) | 3370 s (3503 s at slow_cold, 3310 s at fast_hot) |
+| psrr (2.0 us, each of 20 samples) | 100 s on average, 84 to 111 s (110 s at slow_cold, 106 s at fast_hot) |
+| phases | 165 s |
 | powerdown (0.75 us) | 52 s |
-| comparator | 9 s |
+| comparator | 10 s |
 | stability1, stability2 | about 1 minute each, from the run folders' file times |
 
 Each ngspice run uses one thread, and `signoff run` spreads the runs over the
 cores that `make signoff` gives it. The psrr samples and the short benches
-finish within the first 27 minutes, and the carrier runs take the rest.
+finish within the first 26 minutes, and the carrier runs take the rest.
 
 ## Status
 
