@@ -17,7 +17,7 @@ class TableError(LookupError):
 
 
 @lru_cache(maxsize=None)
-def _branch(folder, corner, device, length_um):
+def _branch(folder, corner, device, width_um, length_um):
     if corner not in CORNERS:
         raise TableError(f"unknown corner {corner!r}, expected one of {sorted(CORNERS)}")
     if device not in DEVICES:
@@ -26,9 +26,10 @@ def _branch(folder, corner, device, length_um):
     if not path.is_file():
         raise TableError(f"missing table {path}, run python3 -m sisbam.tables")
     with open(path, newline="") as handle:
-        rows = [row for row in csv.DictReader(handle) if abs(float(row["l_um"]) - length_um) < 1e-9]
+        rows = [row for row in csv.DictReader(handle)
+                if abs(float(row["w_um"]) - width_um) < 1e-6 and abs(float(row["l_um"]) - length_um) < 1e-9]
     if not rows:
-        raise TableError(f"{path} has no sweep at L = {length_um} um")
+        raise TableError(f"{path} has no sweep of a {width_um} um finger at L = {length_um} um")
     data = np.array([[float(row[key]) for key in ("vgs_v", "gm_id_per_v", "id_per_w_a_um", "gm_gds", "ft_hz")]
                      for row in rows])
     data = data[np.argsort(data[:, 0])]
@@ -40,23 +41,23 @@ def _branch(folder, corner, device, length_um):
         stop += 1
     branch = data[start:stop][::-1]
     if len(branch) < 2:
-        raise TableError(f"{path} at L = {length_um} um has no falling gm/ID branch")
+        raise TableError(f"{path} at W = {width_um} um, L = {length_um} um has no falling gm/ID branch")
     return branch
 
 
-def span(corner, device, length_um, tables=DEFAULT_OUT):
-    """Lowest and highest gm/ID in the table."""
-    branch = _branch(str(tables), corner, device, float(length_um))
+def span(corner, device, width_um, length_um, tables=DEFAULT_OUT):
+    """Lowest and highest gm/ID of one finger geometry."""
+    branch = _branch(str(tables), corner, device, float(width_um), float(length_um))
     return float(branch[0, 1]), float(branch[-1, 1])
 
 
-def lookup(corner, device, length_um, gm_id, tables=DEFAULT_OUT):
-    """ID/W (A/um), gm/gds, fT (Hz) and VGS magnitude at one gm/ID."""
-    branch = _branch(str(tables), corner, device, float(length_um))
+def lookup(corner, device, width_um, length_um, gm_id, tables=DEFAULT_OUT):
+    """ID/W (A/um), gm/gds, fT (Hz) and VGS magnitude of one finger geometry at one gm/ID."""
+    branch = _branch(str(tables), corner, device, float(width_um), float(length_um))
     low, high = branch[0, 1], branch[-1, 1]
     if not low <= gm_id <= high:
         raise TableError(f"gm/ID {gm_id} is outside {low:.3g} to {high:.3g} for "
-                         f"{device} L = {length_um} um at {corner}")
+                         f"{device} {width_um}/{length_um} um at {corner}")
     values = [float(np.interp(gm_id, branch[:, 1], branch[:, column])) for column in (2, 3, 4, 0)]
     return Point(*values)
 

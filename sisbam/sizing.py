@@ -1,15 +1,18 @@
-"""First op-amp sizing by two-pole settling."""
+"""Two-pole settling of the op-amp as built."""
 
 import argparse
 import json
 import math
+import re
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from sisbam import gmid, loop
-from sisbam.tables import CORNERS, DEFAULT_OUT
+from sisbam import loop, stability_decks, tables
+from sisbam.tables import CORNERS
 
 # Resonator capacitors (F) and gains
 SAMPLING = 1e-12
@@ -25,120 +28,179 @@ CMFB_MAIN = 0.15e-12
 CMFB_REFRESH = 0.15e-12
 JUNCTION_PER_UM = 0.4e-15
 FIRST_STAGE_WIRE = 20e-15
-FIRST_STAGE_AVERAGE = 60e-15
-
-# The pair runs at about 0.3 V drain-source, where its gds is about 2.4 times
-# the table's mid-supply value (typical operating point of the op-amp).
-PAIR_GDS_FACTOR = 2.4
 
 # Storage switches sit inside the loop, so their pole counts
 STORAGE_SWITCH_OHM = 400.0
 
-# Devices: kind, length (um), gm/ID at typical
-PAIR = ("pmos", 0.5)
-LOAD = ("nmos", 1.0, 8.0)
-DRIVER = ("nmos", 0.5)
-SOURCE = ("pmos", 0.5, 10.0)
-AVERAGING = ("nmos", 0.15, 10.0)
-TAIL_HEADROOM = 0.15
+# Corner models, references and bias beside tables.CORNERS
+PASSIVES = {"typical": "typ", "slow_cold": "wcs", "fast_hot": "bcs"}
+VREFP = 0.9
+VREFN = 0.3
+IBIAS = 10e-6
+VCMI = VREFN
+VCMO = (VREFP + VREFN) / 2
 
 # Settling window and targets
-VCMI = 0.3
-FULL_SCALE = 0.6
+FULL_SCALE = VREFP - VREFN
 TOLERANCE = 0.0005 * FULL_SCALE
 WINDOW = 26e-9
 PHASE = 29e-9
 TIME_STEP = 10e-12
 PM_TARGET = 65.0
-ZERO_RATIO = 2.5
-POLE2_TARGET = 8e8
-SLEW_TARGET = 150e6
 GAIN_TARGET_DB = 60.0
-CURRENT_LIMIT = 1.0e-3
-
-# Search grid
-PAIR_GM_ID = (16.0, 14.0, 12.0)
-TAIL_CURRENTS = np.arange(60e-6, 201e-6, 20e-6)
-SECOND_CURRENTS = np.arange(250e-6, 451e-6, 50e-6)
-COMPENSATION = np.arange(0.3e-12, 1.01e-12, 0.1e-12)
-NULLING_MULTIPLES = (1.0, 1.5, 2.0, 3.0, 4.0)
-REPLICA_SHARE = 1 / 20
+AGREEMENT = 0.10
 FREQUENCIES = np.logspace(5, 10.5, 600)
 
-
-def bisect(function, target, low, high, count=60):
-    """Solve a monotonic function for a target."""
-    rising = function(high) > function(low)
-    for _ in range(count):
-        middle = 0.5 * (low + high)
-        if (function(middle) < target) == rising:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+# Devices of the op-amp that the model reads
+OPAMP = Path("spice/sisbam_opamp.spice")
+BIAS = Path("spice/sisbam_bias.spice")
+CELLS = ("sisbam_bias", "sisbam_opamp", "sisbam_dac", "sisbam_res1", "sisbam_res2")
+ROLES = {"tail": "XMtail", "pair": "XMinp", "load": "XMloadp", "averaging": "XMaveragep",
+         "driver": "XMdrivep", "source": "XMsourcep", "replica": "XMreplica", "diode": "XMdiode"}
+QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")
 
 
-def gm_id_at_density(corner, device, length, density, tables):
-    low, high = gmid.span(corner, device, length, tables)
-    fit = lambda value: gmid.lookup(corner, device, length, value, tables).id_per_w
-    if not fit(high) <= density <= fit(low):
-        raise gmid.TableError(f"{device} L = {length} um cannot carry {density:.3g} A/um at {corner}")
-    return bisect(fit, density, low, high)
+class SizingError(RuntimeError):
+    """Raised on a bad netlist, a failed run or an unreadable result."""
 
 
-def gm_id_at_vgs(corner, device, length, vgs, tables):
-    low, high = gmid.span(corner, device, length, tables)
-    return bisect(lambda value: gmid.lookup(corner, device, length, value, tables).vgs, vgs, low, high)
+def drawn(path=OPAMP):
+    """Kind, width, length and fingers of each role's device, and Cc, Rz and the averaging cap."""
+    text = path.read_text() if path.is_file() else ""
+    if not text:
+        raise SizingError(f"missing netlist {path}")
+    found = {}
+    for role, name in ROLES.items():
+        match = re.search(rf"^{name}\s+(?:\S+\s+){{4}}sg13_lv_(nmos|pmos)\s+([^;\n]*)", text, re.MULTILINE)
+        if not match:
+            raise SizingError(f"{path}: no device {name}")
+        values = dict(re.findall(r"(\w+)=([0-9.]+)", match.group(2)))
+        found[role] = {"kind": match.group(1), "w_um": float(values["w"]), "l_um": float(values["l"]),
+                       "fingers": int(values.get("ng", 1))}
+    for role, name, model in (("cc", "XCcp", "cap_cmim"), ("average_cap", "XCaveragep", "cap_cmim"),
+                              ("rz", "XRzp", "rppd")):
+        match = re.search(rf"^{name}\s+(?:\S+\s+){{2,3}}{model}\s+([^;\n]*)", text, re.MULTILINE)
+        if not match:
+            raise SizingError(f"{path}: no {model} {name}")
+        values = dict(re.findall(r"(\w+)=([0-9.]+)", match.group(1)))
+        found[role] = {"model": model, "w_um": float(values["w"]), "l_um": float(values["l"])}
+    return found
 
 
-def widths(pair_gm_id, tail, second, tables):
-    """Widths (um) at typical for the pair's gm/ID and the two currents."""
-    pair = gmid.lookup("typical", PAIR[0], PAIR[1], pair_gm_id, tables)
-    load = gmid.lookup("typical", LOAD[0], LOAD[1], LOAD[2], tables)
-    driver_gm_id = gm_id_at_vgs("typical", DRIVER[0], DRIVER[1], load.vgs, tables)
-    driver = gmid.lookup("typical", DRIVER[0], DRIVER[1], driver_gm_id, tables)
-    source = gmid.lookup("typical", SOURCE[0], SOURCE[1], SOURCE[2], tables)
+def corner_header(corner):
+    setting = CORNERS[corner]
+    passive = PASSIVES[corner]
+    return [
+        f".lib cornerMOSlv.lib mos_{setting['process']}",
+        f".lib cornerRES.lib res_{passive}",
+        f".lib cornerCAP.lib cap_{passive}",
+        f".temp {setting['temp']}",
+        f".param vdd={setting['vdd']} vrefp={VREFP} vrefn={VREFN} ibias={IBIAS}",
+    ]
+
+
+def device_vector(role, geometry):
+    scope = "xbias" if role == "diode_bias" else "xop"
+    return f"@n.{scope}.{ROLES.get(role, 'XMpdiode').lower()}.n{tables.DEVICES[geometry['kind']]}"
+
+
+def operating_deck(corner, geometry):
+    """The op-amp as built with its bias, inputs at VCMI and outputs held at VCMO.
+
+    No phase runs, so the idle switches tie the CMFB node to the replica, and
+    the output sources take up what the drivers and sources do not share.
+    """
+    roles = dict(geometry)
+    roles["diode_bias"] = {"kind": "pmos"}
+    lines = [f"* Sisbam op-amp operating point, {corner}"] + corner_header(corner)
+    lines += [f".include {(Path.cwd() / BIAS).resolve()}", f".include {(Path.cwd() / OPAMP).resolve()}",
+              "Vvdd vdd 0 {vdd}", "Vbias_supply bias_supply 0 {vdd}", "Ibias bias_supply ibias {ibias}",
+              "Vrefp refp 0 {vrefp}", "Vrefn refn 0 {vrefn}", "Vpd pd 0 0", "Vpdb pdb 0 {vdd}",
+              "Vphi1 phi1 0 0", "Vphi1b phi1b 0 {vdd}", "Vphi2 phi2 0 0", "Vphi2b phi2b 0 {vdd}",
+              f"Vinp inp 0 {VCMI}", f"Vinn inn 0 {VCMI}", f"Voutp outp 0 {VCMO}", f"Voutn outn 0 {VCMO}",
+              "Xbias ibias pbias nbias pd pdb vdd 0 sisbam_bias",
+              "Xop inp inn outp outn refp refn pbias nbias phi1 phi1b phi2 phi2b pdb vdd 0 sisbam_opamp"]
+
+    # Copy Cc and Rz, measured by AC at 1 MHz and by DC
+    cc, rz = geometry["cc"], geometry["rz"]
+    average = geometry["average_cap"]
+    lines += [f"XCtest ctest 0 cap_cmim w={cc['w_um']}u l={cc['l_um']}u",
+              "Vctest ctest 0 dc 0 ac 1",
+              f"XCavg cavg 0 cap_cmim w={average['w_um']}u l={average['l_um']}u",
+              "Vcavg cavg 0 dc 0 ac 1",
+              f"XRtest rtest 0 0 rppd w={rz['w_um']}u l={rz['l_um']}u",
+              "Vrtest rtest 0 0.1"]
+    vectors = [f"{device_vector(role, roles[role])}[{name}]"
+               for role in list(ROLES) + ["diode_bias"] for name in QUANTITIES]
+    lines += [".control", "set num_threads=1", "op"]
+    for role in list(ROLES) + ["diode_bias"]:
+        for name in QUANTITIES:
+            lines.append(f"print {device_vector(role, roles[role])}[{name}]")
+    lines += ["print i(vvdd) i(vrtest)", "ac lin 1 1meg 1meg",
+              "let cc_f = mag(i(vctest))/(2*pi*1e6)", "let cavg_f = mag(i(vcavg))/(2*pi*1e6)",
+              "print cc_f cavg_f", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, name, text, kit):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(tables.spiceinit(kit))
+    (folder / name).write_text(text)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / (Path(name).stem + ".log")).write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        raise SizingError(f"ngspice failed on {folder / name}, see its log")
+    return log
+
+
+def parse_prints(log):
+    values = {}
+    for match in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
+        values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def operating_point(corner, geometry, folder, kit):
+    """Currents and small-signal values of each role at one corner."""
+    log = run_ngspice(folder / corner, "operating.sp", operating_deck(corner, geometry), kit)
+    values = parse_prints(log)
+    roles = dict(geometry)
+    roles["diode_bias"] = {"kind": "pmos"}
+    point = {}
+    for role in list(ROLES) + ["diode_bias"]:
+        entry = {}
+        for name in QUANTITIES:
+            key = f"{device_vector(role, roles[role])}[{name}]".lower()
+            if key not in values:
+                raise SizingError(f"{corner}: the operating point does not print {key}")
+            entry[name] = abs(values[key])
+        entry["ctot"] = entry["cgg"] + entry["cgsol"] + entry["cgdol"]
+        point[role] = entry
+    for key in ("i(vvdd)", "i(vrtest)", "cc_f", "cavg_f"):
+        if key not in values:
+            raise SizingError(f"{corner}: the operating point does not print {key}")
+    point["supply_a"] = abs(values["i(vvdd)"])
+    point["rz_ohm"] = 0.1 / abs(values["i(vrtest)"])
+    point["cc_f"] = values["cc_f"]
+    point["average_cap_f"] = values["cavg_f"]
+    return point
+
+
+def small_signal(geometry, point):
+    """Conductances and capacitances of the two-pole model from an operating point."""
+    pair, load, driver, source = (point[role] for role in ("pair", "load", "driver", "source"))
+    junction = JUNCTION_PER_UM * (geometry["pair"]["w_um"] + geometry["load"]["w_um"])
     return {
-        "pair": tail / 2 / pair.id_per_w,
-        "load": tail / 2 / load.id_per_w,
-        "driver": second / driver.id_per_w,
-        "source": second / source.id_per_w,
-    }
-
-
-def small_signal(corner, tail, width, tables):
-    """Conductances and capacitances at a corner for fixed widths and tail."""
-    half = tail / 2
-    pair_gm_id = gm_id_at_density(corner, PAIR[0], PAIR[1], half / width["pair"], tables)
-    pair = gmid.lookup(corner, PAIR[0], PAIR[1], pair_gm_id, tables)
-    load_gm_id = gm_id_at_density(corner, LOAD[0], LOAD[1], half / width["load"], tables)
-    load = gmid.lookup(corner, LOAD[0], LOAD[1], load_gm_id, tables)
-
-    # Driver mirrors the load through the first-stage common mode
-    driver_gm_id = gm_id_at_vgs(corner, DRIVER[0], DRIVER[1], load.vgs, tables)
-    driver = gmid.lookup(corner, DRIVER[0], DRIVER[1], driver_gm_id, tables)
-    second = driver.id_per_w * width["driver"]
-    source_gm_id = gm_id_at_density(corner, SOURCE[0], SOURCE[1], second / width["source"], tables)
-    source = gmid.lookup(corner, SOURCE[0], SOURCE[1], source_gm_id, tables)
-
-    # Scale the 1 um switch table to the long averaging device
-    kind, width_um, length_um = AVERAGING
-    averaging = gmid.switch_resistance(corner, kind, 1.0, load.vgs, tables) * length_um / width_um
-
-    gm1 = pair_gm_id * half
-    gm2 = driver_gm_id * second
-    return {
-        "second": second,
-        "gm1": gm1,
-        "g1": PAIR_GDS_FACTOR * gm1 / pair.gm_gds + load_gm_id * half / load.gm_gds + 1 / averaging,
-        "gm2": gm2,
-        "g2": gm2 / driver.gm_gds + source_gm_id * second / source.gm_gds,
-        "input": gm1 / (2 * math.pi * pair.ft_hz),
-        "c1": gm2 / (2 * math.pi * driver.ft_hz)
-        + JUNCTION_PER_UM * (width["pair"] + width["load"]) + FIRST_STAGE_WIRE + FIRST_STAGE_AVERAGE,
-        "own": JUNCTION_PER_UM * (width["driver"] + width["source"]),
-        "vgs_pair": pair.vgs,
-        "averaging": averaging,
+        "tail": point["tail"]["ids"],
+        "second": driver["ids"],
+        "gm1": pair["gm"],
+        "g1": pair["gds"] + load["gds"] + point["averaging"]["gds"],
+        "gm2": driver["gm"],
+        "g2": driver["gds"] + source["gds"],
+        "input": pair["ctot"],
+        "c1": driver["ctot"] + junction + FIRST_STAGE_WIRE + point["average_cap_f"],
+        "own": JUNCTION_PER_UM * (geometry["driver"]["w_um"] + geometry["source"]["w_um"]),
     }
 
 
@@ -241,15 +303,33 @@ def waveform(final, k, zeta, omega, slew, t):
     return output
 
 
-def settling_time(final, k, zeta, omega, slew):
+def settling_time(final, k, zeta, omega, slew, edge=None):
+    """Time to stay within the tolerance of the final value after a step.
+
+    With an edge (the input's share of its step on the model's time grid),
+    the linear response is the step response convolved with that edge, and
+    slewing is left out because a slow edge keeps the output below the slew
+    rate.
+    """
     t = np.arange(0, PHASE, TIME_STEP)
-    output = waveform(final, k, zeta, omega, slew, t)
+    if edge is None:
+        output = waveform(final, k, zeta, omega, slew, t)
+    else:
+        edge = np.asarray(edge, dtype=float)
+        if edge.shape != t.shape:
+            raise SizingError(f"an edge of {edge.size} points does not fit the {t.size}-point time grid")
+        response = final * (1 - k + k * step_response(zeta, omega, t))
+        output = np.convolve(np.diff(edge, prepend=0.0), response)[:len(t)]
     outside = np.nonzero(np.abs(output - final) > TOLERANCE)[0]
     if len(outside) == 0:
         return 0.0
     if outside[-1] == len(t) - 1:
         return math.inf
     return float(t[outside[-1] + 1])
+
+
+def model_grid():
+    return np.arange(0, PHASE, TIME_STEP)
 
 
 def worst_steps(count=4096):
@@ -264,129 +344,226 @@ def worst_steps(count=4096):
     }
 
 
-def evaluate(figures, cc, rz, steps, pole_target=0.0):
-    """Settling of the worst step of each phase at one corner, None on a missed target."""
+
+
+def analyse(figures, cc, rz, steps, edges=None):
+    """Loop figures and the worst step's settling of each phase at one corner."""
+    edges = edges or {}
     result = {}
     for phase in ("phi1", "phi2"):
-        loop_result = loop_figures(figures, phase, cc, rz)
-        if loop_result is None or loop_result["pm"] < PM_TARGET or loop_result["pole2"] < pole_target:
-            return None
-        # A zero near the UGF flatters the two-pole model and leaves a slow doublet
-        if loop_result["zero"] < ZERO_RATIO * loop_result["ugf"]:
-            return None
-        result[phase] = loop_result
-    # Take damping from the margin of the loop itself, which already holds the
-    # feedback factor, so the paper's division by f must not be repeated.
-    for phase, loop_result in result.items():
-        margin = min(loop_result["pm"], 89.0)
+        values = loop_figures(figures, phase, cc, rz)
+        if values is None:
+            raise SizingError("the loop gain never falls below 1 in the frequency grid")
+
+        # Take damping from the loop's own margin, which already holds f
+        margin = min(values["pm"], 89.0)
         zeta = 0.5 * math.sqrt(math.tan(math.radians(margin)))
-        omega = 2 * zeta * 2 * math.pi * loop_result["ugf"]
-        gain = 10 ** (loop_result["gain_db"] / 20)
-        alpha = gain * loop_result["factor"] / (1 + gain * loop_result["factor"])
+        omega = 2 * zeta * 2 * math.pi * values["ugf"]
+        gain = 10 ** (values["gain_db"] / 20)
+        alpha = gain * values["factor"] / (1 + gain * values["factor"])
         final = alpha * steps[phase]
-        loop_result["settle"] = settling_time(final, kick(phase, figures), zeta, omega,
-                                              2 * loop_result["slew"])
-        if loop_result["settle"] > WINDOW:
-            return None
+        values["settle"] = settling_time(final, kick(phase, figures), zeta, omega, 2 * values["slew"],
+                                         edges.get(phase))
+        result[phase] = values
     return result
 
 
-def search(tables, steps):
-    """Largest settling margin at the worst corner within the current budget."""
-    best = None
-    for pair_gm_id in PAIR_GM_ID:
-        for tail in TAIL_CURRENTS:
-            for second in SECOND_CURRENTS:
-                if tail + 2 * second * (1 + REPLICA_SHARE) > CURRENT_LIMIT:
-                    continue
-                width = widths(pair_gm_id, tail, second, tables)
-                corner_figures = {}
-                for corner in CORNERS:
-                    corner_figures[corner] = small_signal(corner, tail, width, tables)
-                    corner_figures[corner]["tail"] = tail
-                headroom = CORNERS["slow_cold"]["vdd"] - VCMI - corner_figures["slow_cold"]["vgs_pair"]
-                if headroom < TAIL_HEADROOM:
-                    continue
-                for cc in COMPENSATION:
-                    for multiple in NULLING_MULTIPLES:
-                        rz = multiple / corner_figures["typical"]["gm2"]
-                        results = {}
-                        for corner, figures in corner_figures.items():
-                            results[corner] = evaluate(figures, cc, rz, steps,
-                                                       POLE2_TARGET if corner == "fast_hot" else 0.0)
-                            if results[corner] is None:
-                                break
-                        else:
-                            worst = max(phase["settle"] for phases in results.values() for phase in phases.values())
-                            key = (round(worst * 1e10), tail + 2 * second)
-                            if best is None or key < best[0]:
-                                best = (key, {"worst": worst, "pair_gm_id": pair_gm_id, "tail": tail,
-                                              "second": second, "cc": cc, "rz": rz, "width": width,
-                                              "figures": corner_figures, "results": results,
-                                              "headroom": headroom})
-    return None if best is None else best[1]
+def transient_settling(path, periods, tolerance=TOLERANCE):
+    """Settling time (s), size (V) and plate edge of every phi2 transfer in a wrdata file.
+
+    Each transfer starts where phi2 crosses half its swing upward and ends
+    0.3 ns before phi2a crosses back, where the summing-node switch starts to
+    open, and the value there is taken as settled. The edge is the DAC plates'
+    differential share of their step on the model's time grid.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"missing transient output {path}")
+    with open(path) as handle:
+        names = [name.lower() for name in handle.readline().split()]
+        try:
+            rows = np.array([[float(value) for value in line.split()] for line in handle if line.strip()])
+        except ValueError as error:
+            raise SizingError(f"{path}: unreadable row ({error})")
+    needed = ("v(o1p)", "v(o1n)", "v(phi2)", "v(phi2a)", "v(xdut.platep)", "v(xdut.platen)")
+    if rows.ndim != 2 or len(rows) < 2 or any(name not in names for name in needed):
+        raise SizingError(f"{path} holds no {', '.join(needed)}")
+    column = {name: rows[:, names.index(name)] for name in needed}
+    time = rows[:, 0]
+    output = column["v(o1p)"] - column["v(o1n)"]
+    plates = column["v(xdut.platep)"] - column["v(xdut.platen)"]
+
+    def crossings(wave):
+        half = 0.5 * (np.max(wave) + np.min(wave))
+        high = wave > half
+        return np.nonzero(~high[:-1] & high[1:])[0] + 1, np.nonzero(high[:-1] & ~high[1:])[0] + 1
+
+    rises, _ = crossings(column["v(phi2)"])
+    _, falls = crossings(column["v(phi2a)"])
+    grid = model_grid()
+    transfers = []
+    for period in periods:
+        start = [index for index in rises if period[0] <= time[index] < period[1]]
+        stop = [index for index in falls if period[0] <= time[index] < period[1] + 5e-9]
+        if not start or not stop:
+            raise SizingError(f"{path}: no phi2 between {period[0] * 1e9:.1f} and {period[1] * 1e9:.1f} ns")
+        begin = start[0]
+        end = int(np.searchsorted(time, time[stop[-1]] - 0.3e-9))
+        if end <= begin:
+            raise SizingError(f"{path}: phi2 at {time[begin] * 1e9:.1f} ns is too short")
+        settled = output[end]
+        outside = np.nonzero(np.abs(output[begin:end + 1] - settled) > tolerance)[0]
+        settle = 0.0 if len(outside) == 0 else float(time[begin + outside[-1] + 1] - time[begin])
+        plate_step = plates[end] - plates[begin - 1]
+        if abs(plate_step) < 1e-6:
+            raise SizingError(f"{path}: the DAC plates do not move in phi2 at {time[begin] * 1e9:.1f} ns")
+        edge = (np.interp(time[begin] + grid, time, plates) - plates[begin - 1]) / plate_step
+        transfers.append({"start_s": float(time[begin]), "step_v": float(settled - output[begin - 1]),
+                          "settle_s": settle, "edge": edge})
+    return transfers
+
+
+def run_transient(corner, folder, kit, swing, reuse=False):
+    """Every phi2 transfer of stability1's circuit with a differential DC input."""
+    period = stability_decks.T * 1e-9
+    periods = [(k * period, (k + 1) * period) for k in range(stability_decks.RESET, stability_decks.CYCLES)]
+    if reuse:
+        return transient_settling(folder / corner / "settling.txt", periods)
+    text = stability_decks.settling_deck(swing)
+    header = [f"* Sisbam settling of the first resonator, {corner}"] + corner_header(corner)
+    for cell in CELLS:
+        header.append(f".include {(Path.cwd() / 'spice' / (cell + '.spice')).resolve()}")
+    body = text.split("\n", 1)[1]
+    run_ngspice(folder / corner, "settling.sp", "\n".join(header) + "\n" + body, kit)
+    return transient_settling(folder / corner / "settling.txt", periods)
+
+
+def worst_transfer(transfers):
+    return max(transfers, key=lambda transfer: abs(transfer["step_v"]))
+
+
+def agreement(model, transient):
+    """Relative difference of the model's settling time from the transient's."""
+    if transient <= 0:
+        raise SizingError("the transient's transfer settles at once, so no agreement can be taken")
+    return (model - transient) / transient
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tables", type=Path, default=DEFAULT_OUT)
-    parser.add_argument("--out", type=Path, default=Path("build/sizing/opamp.json"))
+    parser.add_argument("--out", type=Path, default=Path("build/sizing"))
+    parser.add_argument("--transient", action="store_true",
+                        help="also run stability1's circuit and compare the settling of its worst phi2 step")
+    parser.add_argument("--reuse", action="store_true",
+                        help="with --transient, read the transients that the last run left in --out")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     args = parser.parse_args(argv)
 
-    if not (args.tables / "typical" / "pmos.csv").is_file():
-        print(f"FAIL: no gm/ID tables in {args.tables}, run python3 -m sisbam.tables first")
+    try:
+        kit = tables.kit_root()
+        geometry = drawn()
+    except (SizingError, SystemExit) as error:
+        print(f"FAIL: {error}")
         return 1
 
     print("taking the worst steps from the behavioural loop")
     steps = worst_steps()
     print(f"worst step: phi1 {steps['phi1'] * 1e3:+.0f} mV, phi2 {steps['phi2'] * 1e3:+.0f} mV differential")
 
-    print("searching tail current, second-stage current, Cc and Rz")
+    # Run the op-amp as built at every corner
+    print(f"running the operating point of {OPAMP} at {len(CORNERS)} corners")
     try:
-        found = search(args.tables, steps)
-    except gmid.TableError as error:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            jobs = {corner: pool.submit(operating_point, corner, geometry, args.out, kit) for corner in CORNERS}
+            points = {corner: job.result() for corner, job in jobs.items()}
+    except SizingError as error:
         print(f"FAIL: {error}")
         return 1
-    if found is None:
-        print("FAIL: no point of the grid settles every corner within the window")
-        return 1
-    tail, second, cc, rz = found["tail"], found["second"], found["cc"], found["rz"]
-    pair_gm_id, width, headroom = found["pair_gm_id"], found["width"], found["headroom"]
-    corner_figures, results = found["figures"], found["results"]
 
-    print(f"tail {tail * 1e6:.0f} uA, second stage {second * 1e6:.0f} uA per side at typical, "
-          f"Cc {cc * 1e12:.2f} pF, Rz {rz:.0f} Ohm, input pair at gm/ID {pair_gm_id:.0f}")
-    print(f"tail keeps {headroom * 1e3:.0f} mV at slow_cold")
-    print("widths (um): " + ", ".join(f"{name} {value:.1f}" for name, value in width.items()))
-    for corner, phases in results.items():
-        figures = corner_figures[corner]
-        total = tail + 2 * figures["second"] * (1 + REPLICA_SHARE)
-        print(f"{corner}: second stage {figures['second'] * 1e6:.0f} uA, total {total * 1e6:.0f} uA, "
-              f"gain {phases['phi2']['gain_db']:.1f} dB, p2 {phases['phi2']['pole2']:.2e} rad/s, "
-              f"Cin {figures['input'] * 1e15:.0f} fF, averaging {figures['averaging'] / 1e3:.0f} kOhm")
-        for phase, values in phases.items():
-            print(f"  {phase}: f {values['factor']:.2f}, loop UGF {values['ugf'] / 1e6:.0f} MHz, "
+    # Model each corner from its simulated currents
+    record = {"steps_v": steps, "corners": {}}
+    for corner, point in points.items():
+        figures = small_signal(geometry, point)
+        try:
+            results = analyse(figures, point["cc_f"], point["rz_ohm"], steps)
+        except SizingError as error:
+            print(f"FAIL: {corner}: {error}")
+            return 1
+        opamp_current = point["supply_a"]
+        print(f"{corner}: tail {figures['tail'] * 1e6:.1f} uA, driver {figures['second'] * 1e6:.1f} uA, "
+              f"source {point['source']['ids'] * 1e6:.1f} uA, replica {point['replica']['ids'] * 1e6:.1f} uA, "
+              f"bias diode {point['diode_bias']['ids'] * 1e6:.2f} uA, op-amp and bias {opamp_current * 1e6:.0f} uA")
+        print("  gm/ID " + ", ".join(f"{role} {point[role]['gm'] / point[role]['ids']:.1f}"
+                                 for role in ("pair", "load", "driver", "source")))
+        print(f"  "
+              f"Cc {point['cc_f'] * 1e12:.3f} pF, Rz {point['rz_ohm']:.0f} Ohm, "
+              f"Cin {figures['input'] * 1e15:.0f} fF, C1 {figures['c1'] * 1e15:.0f} fF, "
+              f"gain {results['phi2']['gain_db']:.1f} dB")
+        for phase, values in results.items():
+            print(f"  {phase}: f {values['factor']:.2f}, loop UGF {values['ugf'] / 1e6:.1f} MHz, "
                   f"PM {values['pm']:.1f} deg, SR {values['slew'] / 1e6:.0f} V/us, "
                   f"worst step settles in {values['settle'] * 1e9:.1f} ns")
+        record["corners"][corner] = {"currents_a": {role: point[role]["ids"] for role in list(ROLES) + ["diode_bias"]},
+                                     "supply_a": opamp_current, "cc_f": point["cc_f"], "rz_ohm": point["rz_ohm"],
+                                     "phases": results}
 
-    low_gain = [corner for corner, phases in results.items() if phases["phi2"]["gain_db"] < GAIN_TARGET_DB]
+    failed = []
+    late = [corner for corner, values in record["corners"].items()
+            if max(phase["settle"] for phase in values["phases"].values()) > WINDOW]
+    if late:
+        failed.append(f"the worst step settles after the {WINDOW * 1e9:.0f} ns window at {', '.join(late)}")
+    low_margin = [corner for corner, values in record["corners"].items()
+                  if min(phase["pm"] for phase in values["phases"].values()) < PM_TARGET]
+    if low_margin:
+        print(f"note: the model's loop margin is below the {PM_TARGET:.0f} deg target at {', '.join(low_margin)}")
+    low_gain = [corner for corner, values in record["corners"].items()
+                if values["phases"]["phi2"]["gain_db"] < GAIN_TARGET_DB]
     if low_gain:
         print(f"note: open-loop gain is below {GAIN_TARGET_DB:.0f} dB at {', '.join(low_gain)}")
-    slow = [corner for corner, phases in results.items()
-            if min(phase["slew"] for phase in phases.values()) < SLEW_TARGET]
-    if slow:
-        print(f"note: slew rate is below {SLEW_TARGET / 1e6:.0f} V/us at {', '.join(slow)}")
 
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    record = {
-        "tail_a": tail, "second_a": second, "cc_f": cc, "rz_ohm": rz, "pair_gm_id": pair_gm_id,
-        "widths_um": width,
-        "corners": {corner: {phase: {key: value for key, value in values.items()}
-                             for phase, values in phases.items()} for corner, phases in results.items()},
-    }
-    args.out.write_text(json.dumps(record, indent=2) + "\n")
-    print(f"wrote {args.out}")
-    return 0
+    # Compare with the transient of stability1's circuit
+    if args.transient:
+
+        swing = abs(steps["phi2"]) / GAIN - FULL_SCALE
+        print(f"running stability1's circuit with a {swing * 1e3:.0f} mV differential DC input at "
+              f"{len(CORNERS)} corners, {args.jobs} at a time")
+        try:
+            with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+                jobs = {corner: pool.submit(run_transient, corner, args.out / "transient", kit, swing, args.reuse)
+                        for corner in CORNERS}
+                measured = {corner: job.result() for corner, job in jobs.items()}
+        except SizingError as error:
+            print(f"FAIL: {error}")
+            return 1
+        print("the model now takes the DAC plates' own edge from each corner's transient")
+        print("corner     step (mV)  transient (ns)  model (ns)  difference")
+        for corner, transfers in measured.items():
+            worst = worst_transfer(transfers)
+            point = points[corner]
+            with_edge = analyse(small_signal(geometry, point), point["cc_f"], point["rz_ohm"], steps,
+                                {"phi2": worst["edge"]})
+            model = with_edge["phi2"]["settle"]
+            try:
+                difference = agreement(model, worst["settle_s"])
+            except SizingError as error:
+                print(f"FAIL: {corner}: {error}")
+                return 1
+            print(f"{corner:<10} {worst['step_v'] * 1e3:+9.0f}  {worst['settle_s'] * 1e9:14.1f}  "
+                  f"{model * 1e9:10.1f}  {difference * 100:+9.1f} %")
+            record["corners"][corner]["transient"] = {
+                "settle_s": [transfer["settle_s"] for transfer in transfers],
+                "step_v": [transfer["step_v"] for transfer in transfers],
+                "model_with_edge_s": model, "difference": difference}
+            if abs(difference) > AGREEMENT:
+                failed.append(f"{corner}: the model's settling differs from the transient's by "
+                              f"{difference * 100:+.1f} %, more than {AGREEMENT * 100:.0f} %")
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / "opamp.json").write_text(json.dumps(record, indent=2, default=float) + "\n")
+    print(f"wrote {args.out / 'opamp.json'}")
+    for message in failed:
+        print(f"FAIL: {message}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

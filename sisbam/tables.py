@@ -5,6 +5,7 @@ import csv
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,10 +19,11 @@ CORNERS = {
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 LENGTHS_UM = (0.13, 0.3, 0.5, 1.0)
 SWITCH_LEVELS_V = (0.3, 0.6, 0.9)
-WIDTH_UM = 5.0
+SWITCH_WIDTH_UM = 5.0
 STEP_V = 0.005
 DEFAULT_OUT = Path("build/tables")
-SWEEP_COLUMNS = ("l_um", "vgs_v", "id_per_w_a_um", "gm_id_per_v", "gm_gds", "ft_hz")
+NETLISTS = (Path("spice/sisbam_opamp.spice"), Path("spice/sisbam_bias.spice"))
+SWEEP_COLUMNS = ("w_um", "l_um", "vgs_v", "id_per_w_a_um", "gm_id_per_v", "gm_gds", "ft_hz")
 SWITCH_COLUMNS = ("device", "l_um", "level_v", "ron_ohm_um")
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")
 
@@ -44,12 +46,34 @@ def spiceinit(kit):
     return "\n".join(lines) + "\n"
 
 
-def instance(kind, index):
-    return f"n.x{kind[0]}{index}.n{DEVICES[kind]}"
+def drawn_geometries(netlists=NETLISTS):
+    """Sorted (kind, finger width um, length um) of every MOS the netlists draw."""
+    pattern = re.compile(r"^X\S+(?:\s+\S+){4}\s+sg13_lv_(nmos|pmos)\s+(.*)$")
+    found = set()
+    for path in netlists:
+        if not path.is_file():
+            raise SystemExit(f"missing netlist {path}")
+        for line in path.read_text().splitlines():
+            match = pattern.match(line.split(";")[0].strip())
+            if not match:
+                continue
+            values = dict(re.findall(r"(\w+)=([0-9.]+)u?", match.group(2)))
+            if "w" not in values or "l" not in values:
+                raise SystemExit(f"{path}: no w or l in {line.strip()!r}")
+            fingers = int(values.get("ng", 1))
+            found.add((match.group(1), round(float(values["w"]) / fingers, 4), float(values["l"])))
+    if not found:
+        raise SystemExit(f"no MOS device found in {', '.join(map(str, netlists))}")
+    return sorted(found)
 
 
-def deck(corner):
-    """Sweep every device and length at once, then the switch levels."""
+def vector(geometries, index):
+    kind = geometries[index][0]
+    return f"n.xg{index}.n{DEVICES[kind]}"
+
+
+def deck(corner, geometries):
+    """Sweep every drawn finger at once, then the switch levels."""
     setting = CORNERS[corner]
     vdd = setting["vdd"]
     lines = [
@@ -62,21 +86,26 @@ def deck(corner):
         "vsg top pgate 0",
     ]
 
-    # Place swept devices
-    for index, length in enumerate(LENGTHS_UM):
-        lines.append(f"xn{index} drain ngate 0 0 sg13_lv_nmos w={WIDTH_UM}u l={length}u")
-        lines.append(f"xp{index} drain pgate top top sg13_lv_pmos w={WIDTH_UM}u l={length}u")
+    # Place one finger of each drawn geometry
+    for index, (kind, width, length) in enumerate(geometries):
+        if kind == "nmos":
+            lines.append(f"xg{index} drain ngate 0 0 sg13_lv_nmos w={width}u l={length}u")
+        else:
+            lines.append(f"xg{index} drain pgate top top sg13_lv_pmos w={width}u l={length}u")
 
     # Place switches with both ends at the level
     lines.append("vlevel level 0 0.3")
     for index, length in enumerate(LENGTHS_UM):
-        lines.append(f"xsn{index} level top level 0 sg13_lv_nmos w={WIDTH_UM}u l={length}u")
-        lines.append(f"xsp{index} level 0 level top sg13_lv_pmos w={WIDTH_UM}u l={length}u")
+        lines.append(f"xsn{index} level top level 0 sg13_lv_nmos w={SWITCH_WIDTH_UM}u l={length}u")
+        lines.append(f"xsp{index} level 0 level top sg13_lv_pmos w={SWITCH_WIDTH_UM}u l={length}u")
 
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for kind, source in (("nmos", "vgs"), ("pmos", "vsg")):
-        vectors = [f"@{instance(kind, index)}[{name}]"
-                   for index in range(len(LENGTHS_UM)) for name in QUANTITIES]
+        vectors = [f"@{vector(geometries, index)}[{name}]"
+                   for index, geometry in enumerate(geometries) if geometry[0] == kind
+                   for name in QUANTITIES]
+        if not vectors:
+            continue
         lines.append("save " + " ".join(vectors))
         lines.append(f"dc {source} 0 {vdd} {STEP_V}")
         lines.append(f"wrdata {kind}.txt " + " ".join(vectors))
@@ -100,22 +129,28 @@ def read_wrdata(path):
     return names, rows
 
 
-def sweep_rows(path, kind):
+def sweep_rows(path, kind, geometries):
     names, rows = read_wrdata(path)
     column = {name.lower(): position for position, name in enumerate(names)}
     table = []
-    for index, length in enumerate(LENGTHS_UM):
+    for index, (device, width, length) in enumerate(geometries):
+        if device != kind:
+            continue
         for row in rows:
-            values = {name: row[column[f"@{instance(kind, index)}[{name}]"]] for name in QUANTITIES}
+            try:
+                values = {name: row[column[f"@{vector(geometries, index)}[{name}]"]] for name in QUANTITIES}
+            except KeyError as missing:
+                raise SystemExit(f"{path} has no column {missing}")
             current = abs(values["ids"])
             if current <= 0 or values["gds"] <= 0:
                 continue
             # Add the overlaps, which PSP's cgg leaves out
             capacitance = values["cgg"] + values["cgsol"] + values["cgdol"]
             table.append((
+                width,
                 length,
                 round(row[0], 6),
-                current / WIDTH_UM,
+                current / width,
                 values["gm"] / current,
                 values["gm"] / values["gds"],
                 values["gm"] / (2 * math.pi * capacitance),
@@ -131,7 +166,7 @@ def switch_rows(path):
         for position, name in enumerate(names[1:], start=1):
             kind = "nmos" if ".xsn" in name else "pmos"
             index = int(name.split(".xs")[1][1:].split(".")[0])
-            table.append((kind, LENGTHS_UM[index], level, WIDTH_UM / row[position]))
+            table.append((kind, LENGTHS_UM[index], level, SWITCH_WIDTH_UM / row[position]))
     return table
 
 
@@ -143,11 +178,11 @@ def write_csv(path, columns, rows):
             writer.writerow([f"{value:.6g}" if isinstance(value, float) else value for value in row])
 
 
-def run_corner(corner, out, kit):
+def run_corner(corner, out, kit, geometries):
     folder = out / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(kit))
-    (folder / "sweep.sp").write_text(deck(corner))
+    (folder / "sweep.sp").write_text(deck(corner, geometries))
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder,
                             capture_output=True, text=True)
     (folder / "sweep.log").write_text(result.stdout + result.stderr)
@@ -156,7 +191,7 @@ def run_corner(corner, out, kit):
 
     # Convert raw sweeps to tables
     for kind in DEVICES:
-        write_csv(folder / f"{kind}.csv", SWEEP_COLUMNS, sweep_rows(folder / f"{kind}.txt", kind))
+        write_csv(folder / f"{kind}.csv", SWEEP_COLUMNS, sweep_rows(folder / f"{kind}.txt", kind, geometries))
     write_csv(folder / "switches.csv", SWITCH_COLUMNS, switch_rows(folder / "switches.txt"))
     return corner
 
@@ -168,11 +203,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     kit = kit_root()
+    geometries = drawn_geometries()
     args.out.mkdir(parents=True, exist_ok=True)
-    print(f"sweeping {', '.join(DEVICES.values())} at L = {LENGTHS_UM} um, "
-          f"{len(CORNERS)} corners, {args.jobs} at a time")
+    for kind, width, length in geometries:
+        print(f"  {kind} finger {width:g} / {length:g} um")
+    print(f"sweeping {len(geometries)} drawn fingers, {len(CORNERS)} corners, {args.jobs} at a time")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        jobs = [pool.submit(run_corner, corner, args.out, kit) for corner in CORNERS]
+        jobs = [pool.submit(run_corner, corner, args.out, kit, geometries) for corner in CORNERS]
         for job in jobs:
             print(f"{job.result()}: done")
     (args.out / "corners.json").write_text(json.dumps(CORNERS, indent=2) + "\n")

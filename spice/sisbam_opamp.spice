@@ -1,20 +1,17 @@
 * Sisbam op-amp
-* Junction areas: the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute
-* as, ad, ps and pd from w and ng when none is given (sg13g2_moslv_mod.lib),
-* so no device here writes them. Wire loads are estimates until layout.
 
 .subckt sisbam_opamp inp inn outp outn refp refn pbias nbias phi1 phi1b phi2 phi2b pdb vdd vss
 * nbias is not used, because the first stage biases its own loads and the
 * CMFB takes its level from the replica branch.
 
 * Tail and input pair
-XMtail tail pbias vdd vdd sg13_lv_pmos w=54u l=0.5u ng=9     ; 9 fingers of the bias diode, 100 uA, 0.25 V left at ss
-XMinp firstp inp tail tail sg13_lv_pmos w=30u l=0.5u ng=4    ; gm/ID 12, VSG low enough for the 0.3 V input CM, own well
-XMinn firstn inn tail tail sg13_lv_pmos w=30u l=0.5u ng=4
+XMtail tail pbias vdd vdd sg13_lv_pmos w=84u l=0.5u ng=14    ; 14 fingers of the bias diode, 151 uA at typical, 131 uA at slow_cold
+XMinp firstp inp tail tail sg13_lv_pmos w=45u l=0.5u ng=6    ; gm/ID 11.7 at typical, VSG low enough for the 0.3 V input CM, own well
+XMinn firstn inn tail tail sg13_lv_pmos w=45u l=0.5u ng=6
 
 * First-stage loads and their common-mode sense
-XMloadp firstp firstcm vss vss sg13_lv_nmos w=5u l=1u         ; gm/ID 8, long for output resistance
-XMloadn firstn firstcm vss vss sg13_lv_nmos w=5u l=1u
+XMloadp firstp firstcm vss vss sg13_lv_nmos w=7.5u l=1u ng=1  ; gm/ID 7.7 at typical, long for output resistance
+XMloadn firstn firstcm vss vss sg13_lv_nmos w=7.5u l=1u ng=1
 XMaveragep firstp vdd firstcm vss sg13_lv_nmos w=0.15u l=10u  ; about 0.5 MOhm triode, sets the first-stage CM
 XMaveragen firstn vdd firstcm vss sg13_lv_nmos w=0.15u l=10u
 XCaveragep firstp firstcm cap_cmim w=6.3u l=6.3u                ; 60 fF, damps the first-stage CM loop past its 25 ns RC
@@ -23,25 +20,25 @@ Cwirefirstp firstp vss 10f                                    ; wire estimate
 Cwirefirstn firstn vss 10f                                    ; wire estimate
 
 * Miller compensation
-XRzp firstp zerop vss rppd w=1u l=3u                          ; 840 Ohm, zero above 2.5 times the loop UGF
+XRzp firstp zerop vss rppd w=1u l=3u                          ; 841 Ohm at typical, 914 Ohm at slow_cold, above 1/gm2
 XRzn firstn zeron vss rppd w=1u l=3u
-XCcp zerop outp cap_cmim w=23.1u l=23.1u                      ; 0.8 pF, 50 uA / 0.8 pF = 63 V/us on each side
+XCcp zerop outp cap_cmim w=23.1u l=23.1u                      ; 0.80 pF at typical, 75 uA / 0.8 pF = 94 V/us on each side
 XCcn zeron outn cap_cmim w=23.1u l=23.1u
 
 * Output stage
-XMdrivep outp firstp sinkp vss sg13_lv_nmos w=34u l=0.5u ng=20 ; 400 uA mirrored from the loads, p2 at 1.5e9 rad/s
-XMdriven outn firstn sinkn vss sg13_lv_nmos w=34u l=0.5u ng=20
-XMpdp sinkp pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=20      ; power-down foot, 7 mV at 400 uA
-XMpdn sinkn pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=20
-XMsourcep outp cmfb vdd vdd sg13_lv_pmos w=135u l=0.5u ng=20  ; gm/ID 10, VDsat below 0.2 V
-XMsourcen outn cmfb vdd vdd sg13_lv_pmos w=135u l=0.5u ng=20
+XMdrivep outp firstp sinkp vss sg13_lv_nmos w=51u l=0.5u ng=30 ; mirrored from the loads, 571 uA at typical, 366 uA at slow_cold
+XMdriven outn firstn sinkn vss sg13_lv_nmos w=51u l=0.5u ng=30
+XMpdp sinkp pdb vss vss sg13_lv_nmos w=60u l=0.13u ng=30      ; power-down foot, one finger per driver finger
+XMpdn sinkn pdb vss vss sg13_lv_nmos w=60u l=0.13u ng=30
+XMsourcep outp cmfb vdd vdd sg13_lv_pmos w=202.5u l=0.5u ng=30 ; gm/ID 9.5 at typical, VDsat below 0.2 V
+XMsourcen outn cmfb vdd vdd sg13_lv_pmos w=202.5u l=0.5u ng=30
 Cwireoutp outp vss 20f                                        ; wire estimate
 Cwireoutn outn vss 20f                                        ; wire estimate
 
-* Replica of one output branch at 1/20
+* Replica of one output branch at 1/30
 * Each replica device is one finger of its output device, because the
 * narrow-width effect alone moved VCMO by 20 mV with unequal fingers.
-XMreplica cmref firstcm replicasink vss sg13_lv_nmos w=1.7u l=0.5u  ; 20 uA, gives the source gate for VCMO
+XMreplica cmref firstcm replicasink vss sg13_lv_nmos w=1.7u l=0.5u  ; 19 uA at typical, gives the source gate for VCMO
 XMpdreplica replicasink pdb vss vss sg13_lv_nmos w=2u l=0.13u
 XMdiode cmref cmref vdd vdd sg13_lv_pmos w=6.75u l=0.5u
 

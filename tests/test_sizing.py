@@ -1,0 +1,101 @@
+"""Settling measurement and model tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from sisbam import sizing
+
+PERIOD = 62.5e-9
+COLUMNS = ("v(o1p)", "v(o1n)", "v(phi2)", "v(phi2a)", "v(xdut.platep)", "v(xdut.platen)")
+
+
+def write_transfer(path, settle_ns, step, plate_step=-0.6, columns=COLUMNS):
+    """One cycle whose output jumps at phi2 and decays to its step inside the tolerance at settle_ns."""
+    time = np.arange(0, PERIOD, 0.05e-9)
+    rise, fall = 31.85e-9, 61.15e-9
+    phase = np.where((time > rise) & (time < 61.65e-9), 1.2, 0.0)
+    advanced = np.where((time > rise) & (time < fall), 1.2, 0.0)
+    after = np.clip(time - rise, 0, None)
+
+    # Decay from a 100 mV error to exactly the tolerance at settle_ns
+    rate = math.log(0.1 / sizing.TOLERANCE) / (settle_ns * 1e-9)
+    error = 0.1 * np.exp(-rate * after)
+    output = np.where(time > rise, step - error, 0.0)
+    plates = np.where(time > rise, plate_step * (1 - np.exp(-after / 1e-9)), 0.0)
+    values = {"v(o1p)": 0.6 + output / 2, "v(o1n)": 0.6 - output / 2, "v(phi2)": phase,
+              "v(phi2a)": advanced, "v(xdut.platep)": 0.6 + plates / 2, "v(xdut.platen)": 0.6 - plates / 2}
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(columns) + "\n")
+        for index, moment in enumerate(time):
+            handle.write(f"{moment:.6e} " + " ".join(f"{values[name][index]:.9e}" for name in columns) + "\n")
+    return path
+
+
+def test_transient_settling_known_answer(tmp_path):
+    print("measuring a transfer built to settle at 12 ns")
+    path = write_transfer(tmp_path / "settling.txt", 12.0, 0.225)
+    transfer, = sizing.transient_settling(path, [(0.0, PERIOD)])
+    assert transfer["settle_s"] == pytest.approx(12e-9, abs=0.1e-9)
+    assert transfer["step_v"] == pytest.approx(0.225, rel=1e-3)
+    assert transfer["edge"][-1] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_transient_settling_keeps_the_sign(tmp_path):
+    path = write_transfer(tmp_path / "settling.txt", 6.0, -0.075)
+    transfer, = sizing.transient_settling(path, [(0.0, PERIOD)])
+    assert transfer["step_v"] == pytest.approx(-0.075, rel=1e-3)
+    assert transfer["settle_s"] == pytest.approx(6e-9, abs=0.1e-9)
+
+
+def test_worst_transfer_is_the_largest_in_either_order():
+    small = {"step_v": -0.075, "settle_s": 10e-9}
+    large = {"step_v": 0.225, "settle_s": 20e-9}
+    assert sizing.worst_transfer([small, large]) is large
+    assert sizing.worst_transfer([large, small]) is large
+
+
+def test_missing_and_garbled_transient(tmp_path):
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.transient_settling(tmp_path / "none.txt", [(0.0, PERIOD)])
+    path = write_transfer(tmp_path / "short.txt", 12.0, 0.225, columns=COLUMNS[:3] + COLUMNS[4:])
+    with open(path) as handle:
+        header = handle.readline()
+    assert "phi2a" not in header
+    with pytest.raises(sizing.SizingError, match="holds no"):
+        sizing.transient_settling(path, [(0.0, PERIOD)])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time " + " ".join(COLUMNS) + "\n0 0.6 0.6 x 0 0.6 0.6\n")
+    with pytest.raises(sizing.SizingError, match="unreadable"):
+        sizing.transient_settling(garbled, [(0.0, PERIOD)])
+
+
+def test_no_phi2_in_the_period(tmp_path):
+    path = write_transfer(tmp_path / "settling.txt", 12.0, 0.225)
+    with pytest.raises(sizing.SizingError, match="no phi2"):
+        sizing.transient_settling(path, [(PERIOD, 2 * PERIOD)])
+
+
+def test_slow_edge_delays_the_model():
+    print("comparing an ideal step with a 3 ns plate edge on the same loop")
+    grid = sizing.model_grid()
+    zeta = 0.5 * math.sqrt(math.tan(math.radians(70)))
+    omega = 2 * zeta * 2 * math.pi * 80e6
+    ideal = sizing.settling_time(0.2, 1.0, zeta, omega, 1e12)
+    step = sizing.settling_time(0.2, 1.0, zeta, omega, 1e12, np.ones_like(grid))
+    slow = sizing.settling_time(0.2, 1.0, zeta, omega, 1e12, 1 - np.exp(-grid / 3e-9))
+    assert step == pytest.approx(ideal, abs=2 * sizing.TIME_STEP)
+    assert slow > ideal + 5e-9
+
+
+def test_edge_off_the_grid():
+    with pytest.raises(sizing.SizingError, match="time grid"):
+        sizing.settling_time(0.2, 1.0, 0.8, 1e9, 1e12, np.ones(10))
+
+
+def test_agreement_sign_and_zero():
+    assert sizing.agreement(11e-9, 10e-9) == pytest.approx(0.1)
+    assert sizing.agreement(9e-9, 10e-9) == pytest.approx(-0.1)
+    with pytest.raises(sizing.SizingError):
+        sizing.agreement(9e-9, 0.0)
