@@ -4,6 +4,25 @@ Design notes
 Each note records a design failure met while building the macro, with its
 cause and the fix that was made.
 
+Netlists
+--------
+
+Junction areas in hand-written devices
+   A hand-written device whose as, ad, ps and pd are left out simulates with
+   no junction capacitance in ngspice. The kit's sg13_lv_nmos and sg13_lv_pmos
+   subcircuits compute them from w and ng when none is given
+   (sg13g2_moslv_mod.lib), so no block netlist writes them. The wire
+   capacitors in the block netlists are estimates until the layout replaces
+   them.
+
+Capacitor arrays shared one mismatch draw
+   The kit's cap_cmim draws one mismatch value per instance, with a sigma set
+   by the instance's own w and l whatever its m. Written with m, the
+   16-unit and 4-unit arrays therefore saw four and two times the spread of
+   their whole area in the mismatch samples. Every matched array is now
+   written one instance a unit, so each unit draws its own value and the
+   array's spread is that of its area.
+
 Loop scaling
 ------------
 
@@ -329,6 +348,85 @@ Bias diode and comparator latch in the frozen operating point
    point at typical and the transient's own first operating point still use
    dynamic gmin stepping, which ends at the normal gmin, so both are true
    operating points.
+
+Op-amp sized from one 5 um finger carried less than its comments
+   The gm/ID tables were swept with one 5 um finger per device type, while the
+   op-amp draws 1.7 um driver fingers, 6 um tail fingers and 7.5 um pair
+   fingers. The drawn output devices (20 fingers of 1.7 um) carried 264 uA at
+   slow_cold against the 400 uA of their comment, and the 9-finger tail 84 uA
+   against 100 uA. ``make tables`` now sweeps one finger of every geometry that
+   the op-amp and bias netlists draw, and ``make sizing`` reads the currents and
+   small-signal values of the op-amp as built from an operating point at each
+   corner (inputs at VCMI, outputs held at VCMO, bias from its own 10 uA). The
+   netlist comments quote that run.
+
+   The op-amp now spends more of the power budget, so the first resonator's
+   transfer ends further from its phase edge at slow_cold. The tail has 14
+   fingers, the pair 6, the loads 7.5 um and the output devices 30 fingers. The
+   operating point of ``make sizing`` gives these currents:
+
+   ==========  =========  ===========  ====================
+   Corner      Tail (uA)  Driver (uA)  Op-amp and bias (uA)
+   ==========  =========  ===========  ====================
+   typical     151        571          1363
+   slow_cold   131        366          856
+   fast_hot    166        770          1878
+   ==========  =========  ===========  ====================
+
+   Before the change the op-amp and bias drew 952 uA at typical, so the two
+   op-amps add about 1.0 mW at typical to the 2.29 mW of the CI run of commit
+   dba99f5. This estimate is not yet a carrier run.
+
+   The stability benches read these figures with the new sizes (``signoff
+   sim`` of stability1 and stability2 at each corner):
+
+   ===========================  =======  =========  ========
+   Figure                       typical  slow_cold  fast_hot
+   ===========================  =======  =========  ========
+   stability1 pm_deg            76.5     71.3       73.5
+   stability1 cm_pm_deg         106.8    100.7      112.5
+   stability1 ugf_phi2_mhz      107.2    95.3       106.5
+   stability1 op_error_mv       0.41     0.10       5.40
+   stability2 pm_deg            89.4     85.5       87.1
+   stability2 cm_pm_deg         111.4    105.9      117.2
+   stability2 op_error_mv       0.40     0.10       2.15
+   ===========================  =======  =========  ========
+
+The two-pole model against the first resonator's transient
+   ``python3 -m sisbam.sizing --transient`` runs stability1's circuit from
+   reset at each corner with a 301 mV differential DC carrier, so the bit
+   toggling every cycle gives phi2 steps of +224 and -75 mV, the larger being
+   the worst step of the behavioural loop. Each transfer is taken from the
+   phi2 rising edge to 0.3 ns before phi2a falls, and its settling time is
+   the last instant it lies more than 0.3 mV (0.05 % of full scale) from its
+   final value. With an ideal input step the model gave 14.1, 16.9 and
+   12.7 ns for the old sizes, against about 16 and 23 ns of the
+   transient at typical and slow_cold, because the DAC plates take several
+   nanoseconds to reach their level. The model now convolves its linear
+   two-pole response with the DAC plates' own edge, taken from the same
+   transient. The command fails when any corner differs by more than 10 %,
+   and ``--reuse`` compares against the transients of the last run.
+
+   With the new sizes the largest step reads:
+
+   ==========  ==============  ==========  ==========
+   Corner      Transient (ns)  Model (ns)  Difference
+   ==========  ==============  ==========  ==========
+   typical     13.0            11.6        -10.6 %
+   slow_cold   16.8            15.7        -6.5 %
+   fast_hot    11.2            11.4        +2.3 %
+   ==========  ==============  ==========  ==========
+
+   Typical misses the 10 % by 0.6 %. The model's loop unity-gain frequency in
+   phi2 is 125 MHz at typical and 123 MHz at slow_cold, against 107 and 95 MHz
+   of stability1's Tian probes, while the margins agree within 2 degrees, so
+   the model's loop gain is about 15 to 25 % high and its cause is not found
+   yet. At slow_cold the second step of the same size (cycle 6) settles in
+   19.7 ns, 3 ns later than the first, which the model does not predict. The
+   worst transfer at slow_cold ends 9.7 ns before phi2a falls, against about
+   6.4 ns with the old sizes. The psrr bench at slow_cold without mismatch
+   reads 45.8 dB with the new sizes, against 40.8 dB before (``signoff sim``
+   of psrr with ``--samples 0``, 101 s). The 20 mismatch samples were not run.
 
 Resonators
 ----------

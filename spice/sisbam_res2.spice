@@ -1,7 +1,4 @@
 * Sisbam second resonator
-* Junction areas: the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute
-* as, ad, ps and pd from w and ng when none is given (sg13g2_moslv_mod.lib),
-* so no device here writes them. Wire loads are estimates until layout.
 
 .subckt sisbam_res2 inp inn outp outn refp refn bit bitb phi1 phi1b phi1a phi2 phi2b phi2a
 + sad sadb sbd sbdb sac sacb sbc sbcb rst rstb pbias nbias pdb vdd vss
@@ -32,9 +29,14 @@ Xdac dacp dacn refp refn bit bitb phi2 phi2b vdd vss sisbam_dac
 * Input and DAC capacitors move their inner plates together, so they share
 * one inner node and one pair of switches on each side.
 
+* Each matched array is written one instance a unit, because the kit's
+* cap_cmim draws one mismatch value per instance whatever its m.
+
 * input capacitors, 2 units of 0.125 pF
-XCsample_p innerp platep cap_cmim w=9.08u l=9.08u m=2
-XCsample_n innern platen cap_cmim w=9.08u l=9.08u m=2
+XCsample_p_1 innerp platep cap_cmim w=9.08u l=9.08u
+XCsample_p_2 innerp platep cap_cmim w=9.08u l=9.08u
+XCsample_n_1 innern platen cap_cmim w=9.08u l=9.08u
+XCsample_n_2 innern platen cap_cmim w=9.08u l=9.08u
 
 * DAC capacitors, 1 unit
 XCdac_p innerp dacp cap_cmim w=9.08u l=9.08u
@@ -57,12 +59,24 @@ XMhold_p innerp rst refn vss sg13_lv_nmos w=1u l=0.13u
 XMhold_n innern rst refn vss sg13_lv_nmos w=1u l=0.13u
 
 * storage pair A, 4 units of 0.125 pF each
-XCstore_a1 top_a1 bottom_a1 cap_cmim w=9.08u l=9.08u m=4
-XCstore_a2 top_a2 bottom_a2 cap_cmim w=9.08u l=9.08u m=4
+XCstore_a1_1 top_a1 bottom_a1 cap_cmim w=9.08u l=9.08u
+XCstore_a1_2 top_a1 bottom_a1 cap_cmim w=9.08u l=9.08u
+XCstore_a1_3 top_a1 bottom_a1 cap_cmim w=9.08u l=9.08u
+XCstore_a1_4 top_a1 bottom_a1 cap_cmim w=9.08u l=9.08u
+XCstore_a2_1 top_a2 bottom_a2 cap_cmim w=9.08u l=9.08u
+XCstore_a2_2 top_a2 bottom_a2 cap_cmim w=9.08u l=9.08u
+XCstore_a2_3 top_a2 bottom_a2 cap_cmim w=9.08u l=9.08u
+XCstore_a2_4 top_a2 bottom_a2 cap_cmim w=9.08u l=9.08u
 
 * storage pair B
-XCstore_b1 top_b1 bottom_b1 cap_cmim w=9.08u l=9.08u m=4
-XCstore_b2 top_b2 bottom_b2 cap_cmim w=9.08u l=9.08u m=4
+XCstore_b1_1 top_b1 bottom_b1 cap_cmim w=9.08u l=9.08u
+XCstore_b1_2 top_b1 bottom_b1 cap_cmim w=9.08u l=9.08u
+XCstore_b1_3 top_b1 bottom_b1 cap_cmim w=9.08u l=9.08u
+XCstore_b1_4 top_b1 bottom_b1 cap_cmim w=9.08u l=9.08u
+XCstore_b2_1 top_b2 bottom_b2 cap_cmim w=9.08u l=9.08u
+XCstore_b2_2 top_b2 bottom_b2 cap_cmim w=9.08u l=9.08u
+XCstore_b2_3 top_b2 bottom_b2 cap_cmim w=9.08u l=9.08u
+XCstore_b2_4 top_b2 bottom_b2 cap_cmim w=9.08u l=9.08u
 
 * Summing-node NMOS and output TG in series stay below 1.5 kOhm at ss, which
 * keeps the pole of the 0.29 pF series capacitance as high as in the first
