@@ -407,24 +407,66 @@ The two-pole model against the first resonator's transient
    transient. The command fails when any corner differs by more than 10 %,
    and ``--reuse`` compares against the transients of the last run.
 
-   With the new sizes the largest step reads:
+   The model's loop gain was 15 to 25 % high because its feedback network
+   was a lumped estimate, which gave 1.27 pF of switches, wire and series
+   feedback capacitance on each output in phi2 and a feedback factor of
+   0.77 at typical. An AC run of the switches and capacitors as drawn (the
+   network deck of ``sizing``, 2026-12-21) gives 1.91 pF and 0.74. That run
+   holds the junctions of the three open storage TGs on each output, the
+   reset short, the second resonator's switches and the four summing-node
+   switches, which the estimate did not list one by one. The share of each
+   was not measured. stability1's deck with added AC prints, run by ngspice
+   at typical on 2026-12-21 (47 s), shows the same. In frozen phi2 the
+   op-amp's gain reads 15.4 at 10 MHz and 1.48 at 100 MHz, against the
+   model's 15.9 and 1.66. The error therefore grew with frequency like a
+   missing output load, and gm and Cc were not its cause.
+
+   The model now takes the load and feedback factor of each phase from that
+   AC run at each corner. The run is stability1's circuit in the frozen
+   phase, with each op-amp replaced by a stand-in that holds its summing
+   nodes and outputs at VCMI and VCMO through 1 GOhm and carries the pair's
+   gate capacitance from the operating point. The op-amp adds its own
+   junctions, its 20 fF of output wire and the CMFB capacitors. The storage
+   switches' resistance is part of the AC run, so the fixed 400 Ohm pole is
+   no longer used with it.
+
+   ``python3 -m sisbam.sizing --transient`` of 2026-12-21 (2 min 45 s) gives:
 
    ==========  ==============  ==========  ==========
    Corner      Transient (ns)  Model (ns)  Difference
    ==========  ==============  ==========  ==========
-   typical     13.0            11.6        -10.6 %
-   slow_cold   16.8            15.7        -6.5 %
-   fast_hot    11.2            11.4        +2.3 %
+   typical     13.0            13.6        +4.9 %
+   slow_cold   16.8            16.1        -4.1 %
+   fast_hot    11.1            11.7        +5.8 %
    ==========  ==============  ==========  ==========
 
-   Typical misses the 10 % by 0.6 %. The model's loop unity-gain frequency in
-   phi2 is 125 MHz at typical and 123 MHz at slow_cold, against 107 and 95 MHz
-   of stability1's Tian probes, while the margins agree within 2 degrees, so
-   the model's loop gain is about 15 to 25 % high and its cause is not found
-   yet. At slow_cold the second step of the same size (cycle 6) settles in
-   19.7 ns, 3 ns later than the first, which the model does not predict. The
-   worst transfer at slow_cold ends 9.7 ns before phi2a falls, against about
-   6.4 ns with the old sizes. The psrr bench at slow_cold without mismatch
+   Every corner is within the 10 % of RV4. The same run gives these loop
+   figures in phi2, against stability1's Tian figures of the sizing note
+   above:
+
+   ==========  ==========  ==============  =========  =============
+   Corner      Model UGF   Tian UGF (MHz)  Model PM   Tian PM (deg)
+               (MHz)                       (deg)
+   ==========  ==========  ==============  =========  =============
+   typical     110.6       107.2           80.5       76.5
+   slow_cold   97.8        95.3            75.0       71.3
+   fast_hot    110.8       106.5           78.0       not printed
+   ==========  ==========  ==============  =========  =============
+
+   The Tian margins are pm_phi2_deg of ``signoff sim`` of stability1 at
+   typical and slow_cold. At fast_hot only pm_deg (73.5 deg, the lower of the
+   two phases) is recorded. The UGF now agrees within 4 %, but the model's
+   margin is about 4 degrees high, so its damping is slightly high as well.
+
+   The phi1 figures use the same AC run with the phi1 levels. The kick K of
+   each phase still comes from the lumped capacitances. The earlier attempt
+   with about 90 fF of extra summing-node capacitance was not repeated.
+
+   At slow_cold the second step of the same size (cycle 6) settles in
+   19.6 ns, 2.8 ns later than the first, in the same run. The model has one
+   operating point per corner and does not predict this. The worst transfer
+   at slow_cold ends 9.7 ns before phi2a falls, against about 6.4 ns with
+   the old sizes. The psrr bench at slow_cold without mismatch
    reads 45.8 dB with the new sizes, against 40.8 dB before (``signoff sim``
    of psrr with ``--samples 0``, 101 s). The 20 mismatch samples were not run.
 

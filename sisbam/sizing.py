@@ -31,6 +31,9 @@ FIRST_STAGE_WIRE = 20e-15
 
 # Storage switches sit inside the loop, so their pole counts
 STORAGE_SWITCH_OHM = 400.0
+OUTPUT_WIRE = 20e-15
+NETWORK_CELLS = ("sisbam_dac", "sisbam_res1", "sisbam_res2")
+NETWORK_POINTS = 100
 
 # Corner models, references and bias beside tables.CORNERS
 PASSIVES = {"typical": "typ", "slow_cold": "wcs", "fast_hot": "bcs"}
@@ -187,6 +190,81 @@ def operating_point(corner, geometry, folder, kit):
     return point
 
 
+def network_deck(corner, phase, cin):
+    """stability1's circuit frozen in a phase, with a stand-in for each op-amp.
+
+    The stand-in holds the summing nodes and outputs at VCMI and VCMO through
+    1 GOhm and puts the pair's gate capacitance on each summing node. AC
+    drives the first resonator's outputs differentially, so the current and
+    the summing-node voltages give the load and feedback factor of the
+    switches and capacitors as drawn.
+    """
+    levels = stability_decks.frozen(phase)
+    lines = [f"* Sisbam feedback network of the first resonator, {phase}, {corner}"] + corner_header(corner)
+    for cell in NETWORK_CELLS:
+        lines.append(f".include {(Path.cwd() / 'spice' / (cell + '.spice')).resolve()}")
+    lines += [".subckt sisbam_opamp inp inn outp outn refp refn pbias nbias phi1 phi1b phi2 phi2b pdb vdd vss",
+              f"Cinp inp vss {cin:.6g}", f"Cinn inn vss {cin:.6g}",
+              "Rinp inp inputs 1g", "Rinn inn inputs 1g", f"Vinputs inputs vss {VCMI}",
+              "Routp outp outputs 1g", "Routn outn outputs 1g", f"Voutputs outputs vss {VCMO}",
+              ".ends sisbam_opamp",
+              "Vvdd vdd 0 {vdd}", "Vrefp refp_src 0 {vrefp}", "Vrefn refn_src 0 {vrefn}",
+              "Rrefp refp_src refp 20", "Rrefn refn_src refn 20", "Crefp refp 0 20p", "Crefn refn 0 20p",
+              "Vpbias pbias 0 0", "Vnbias nbias 0 0", "Vpdb pdb 0 {vdd}"]
+    for name, level in stability_decks.control_lines(levels, False):
+        lines.append(f"V{name} {name} 0 {'{vdd}' if level else '0'}")
+    ports = ("refp refn bit bitb phi1 phi1b phi1a phi2 phi2b phi2a "
+             "sad sadb sbd sbdb sac sacb sbc sbcb rst rstb pbias nbias pdb vdd 0")
+    lines += ["Vcarrier carrier 0 {(vrefp + vrefn) / 2}", "Rinp carrier inp 1k", "Rinn carrier inn 1k",
+              f"Xdut inp inn o1p o1n {ports} sisbam_res1",
+              f"Xload o1p o1n o2p o2n {ports} sisbam_res2",
+              "Cw_o1p o1p 0 15f", "Cw_o1n o1n 0 15f",
+              f"Vdrivep o1p 0 dc {VCMO} ac 0.5", f"Vdriven o1n 0 dc {VCMO} ac 0.5 180",
+              ".option rshunt=1e12",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"ac dec {NETWORK_POINTS} {FREQUENCIES[0]:.6g} {FREQUENCIES[-1]:.6g}",
+              "let load_re = real(-(i(vdrivep) - i(vdriven)))",
+              "let load_im = imag(-(i(vdrivep) - i(vdriven)))",
+              "let factor_re = real(v(xdut.sump) - v(xdut.sumn))",
+              "let factor_im = imag(v(xdut.sump) - v(xdut.sumn))",
+              "wrdata network.txt load_re load_im factor_re factor_im",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_network(path):
+    """Admittance of one output (S) and feedback factor, complex, on the model's frequency grid."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"missing network response {path}")
+    with open(path) as handle:
+        names = [name.lower() for name in handle.readline().split()]
+        try:
+            rows = np.array([[float(value) for value in line.split()] for line in handle if line.strip()])
+        except ValueError as error:
+            raise SizingError(f"{path}: unreadable row ({error})")
+    needed = ("frequency", "load_re", "load_im", "factor_re", "factor_im")
+    if rows.ndim != 2 or len(rows) < 2 or any(name not in names for name in needed):
+        raise SizingError(f"{path} holds no {', '.join(needed)}")
+    column = {name: rows[:, names.index(name)] for name in needed}
+    frequency = column["frequency"]
+    if frequency[0] > FREQUENCIES[0] * 1.001 or frequency[-1] < FREQUENCIES[-1] * 0.999:
+        raise SizingError(f"{path} does not span {FREQUENCIES[0]:.3g} to {FREQUENCIES[-1]:.3g} Hz")
+
+    # Interpolate on log frequency, where 1 V differential puts 0.5 V on each output
+    at = lambda name: np.interp(np.log(FREQUENCIES), np.log(frequency), column[name])
+    load = at("load_re") + 1j * at("load_im")
+    factor = at("factor_re") + 1j * at("factor_im")
+    return {"load": load, "factor": factor}
+
+
+def network_response(corner, phase, cin, folder, kit):
+    """Load and feedback factor of one phase's switches and capacitors from an AC run."""
+    place = folder / corner / phase
+    run_ngspice(place, "network.sp", network_deck(corner, phase, cin), kit)
+    return read_network(place / "network.txt")
+
+
 def small_signal(geometry, point):
     """Conductances and capacitances of the two-pole model from an operating point."""
     pair, load, driver, source = (point[role] for role in ("pair", "load", "driver", "source"))
@@ -218,16 +296,31 @@ def phase_network(phase, figures):
     return factor, series, load, ahead
 
 
-def loop_figures(figures, phase, cc, rz):
-    """Loop UGF (Hz), phase margin (deg), slew rate (V/s, one output), gain, p2 and zero."""
-    factor, series, load, _ = phase_network(phase, figures)
-    effective = load + series
+def loop_figures(figures, phase, cc, rz, network=None):
+    """Loop UGF (Hz), phase margin (deg), slew rate (V/s, one output), gain, p2 and zero.
+
+    With a network (network_response), the feedback factor and the output's
+    load of the switches and capacitors come from its AC run, and the op-amp
+    adds only its own junctions, wire and CMFB capacitors.
+    """
     s = 2j * math.pi * FREQUENCIES
+    if network is None:
+        factor, series, load, _ = phase_network(phase, figures)
+        effective = load + series
+        outside = s * effective
+        feedback = factor / (1 + s * STORAGE_SWITCH_OHM * series)
+    else:
+        cmfb = CMFB_MAIN + (CMFB_REFRESH if phase == "phi2" else 0.0)
+        own = figures["own"] + OUTPUT_WIRE + cmfb
+        outside = network["load"] + s * own
+        feedback = network["factor"]
+        factor = float(abs(feedback[0]))
+        effective = float(network["load"][0].imag / s[0].imag) + own
     branch = s * cc / (1 + s * rz * cc)
     g1 = figures["g1"] + s * figures["c1"] + branch
-    g2 = figures["g2"] + s * effective + branch
+    g2 = figures["g2"] + outside + branch
     gain = figures["gm1"] * (figures["gm2"] - branch) / (g1 * g2 + branch * (figures["gm2"] - branch))
-    loop_gain = factor * gain / (1 + s * STORAGE_SWITCH_OHM * series)
+    loop_gain = feedback * gain
     magnitude = np.abs(loop_gain)
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0 or below[0] == 0:
@@ -346,12 +439,13 @@ def worst_steps(count=4096):
 
 
 
-def analyse(figures, cc, rz, steps, edges=None):
+def analyse(figures, cc, rz, steps, edges=None, networks=None):
     """Loop figures and the worst step's settling of each phase at one corner."""
     edges = edges or {}
+    networks = networks or {}
     result = {}
     for phase in ("phi1", "phi2"):
-        values = loop_figures(figures, phase, cc, rz)
+        values = loop_figures(figures, phase, cc, rz, networks.get(phase))
         if values is None:
             raise SizingError("the loop gain never falls below 1 in the frequency grid")
 
@@ -480,12 +574,26 @@ def main(argv=None):
         print(f"FAIL: {error}")
         return 1
 
+    # Take each phase's load and feedback factor from the drawn network
+    print(f"running the AC of the first resonator's switches and capacitors in both phases at {len(CORNERS)} corners")
+    try:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            jobs = {(corner, phase): pool.submit(network_response, corner, phase,
+                                                 small_signal(geometry, points[corner])["input"],
+                                                 args.out / "network", kit)
+                    for corner in CORNERS for phase in ("phi1", "phi2")}
+            networks = {corner: {phase: jobs[(corner, phase)].result() for phase in ("phi1", "phi2")}
+                        for corner in CORNERS}
+    except SizingError as error:
+        print(f"FAIL: {error}")
+        return 1
+
     # Model each corner from its simulated currents
     record = {"steps_v": steps, "corners": {}}
     for corner, point in points.items():
         figures = small_signal(geometry, point)
         try:
-            results = analyse(figures, point["cc_f"], point["rz_ohm"], steps)
+            results = analyse(figures, point["cc_f"], point["rz_ohm"], steps, networks=networks[corner])
         except SizingError as error:
             print(f"FAIL: {corner}: {error}")
             return 1
@@ -500,7 +608,7 @@ def main(argv=None):
               f"Cin {figures['input'] * 1e15:.0f} fF, C1 {figures['c1'] * 1e15:.0f} fF, "
               f"gain {results['phi2']['gain_db']:.1f} dB")
         for phase, values in results.items():
-            print(f"  {phase}: f {values['factor']:.2f}, loop UGF {values['ugf'] / 1e6:.1f} MHz, "
+            print(f"  {phase}: f {values['factor']:.3f}, load {values['load'] * 1e12:.2f} pF, loop UGF {values['ugf'] / 1e6:.1f} MHz, "
                   f"PM {values['pm']:.1f} deg, SR {values['slew'] / 1e6:.0f} V/us, "
                   f"worst step settles in {values['settle'] * 1e9:.1f} ns")
         record["corners"][corner] = {"currents_a": {role: point[role]["ids"] for role in list(ROLES) + ["diode_bias"]},
@@ -541,7 +649,7 @@ def main(argv=None):
             worst = worst_transfer(transfers)
             point = points[corner]
             with_edge = analyse(small_signal(geometry, point), point["cc_f"], point["rz_ohm"], steps,
-                                {"phi2": worst["edge"]})
+                                {"phi2": worst["edge"]}, networks[corner])
             model = with_edge["phi2"]["settle"]
             try:
                 difference = agreement(model, worst["settle_s"])

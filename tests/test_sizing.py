@@ -99,3 +99,61 @@ def test_agreement_sign_and_zero():
     assert sizing.agreement(9e-9, 10e-9) == pytest.approx(-0.1)
     with pytest.raises(sizing.SizingError):
         sizing.agreement(9e-9, 0.0)
+
+
+def lumped_figures():
+    return {"tail": 150e-6, "second": 570e-6, "gm1": 0.88e-3, "g1": 43e-6, "gm2": 5.4e-3, "g2": 276e-6,
+            "input": 0.19e-12, "c1": 0.3e-12, "own": 0.1e-12}
+
+
+def write_network(path, capacitance, factor, rows=None):
+    """AC output of a network that is a pure capacitance on each output and a flat feedback factor."""
+    frequency = np.logspace(4.9, 10.6, 300)
+    with open(path, "w") as handle:
+        handle.write("frequency load_re load_im factor_re factor_im\n")
+        for value in frequency[:rows]:
+            handle.write(f"{value:.6e} 0 {2 * math.pi * value * capacitance:.9e} {factor:.9e} 0\n")
+    return path
+
+
+def test_read_network_known_answer(tmp_path):
+    print("reading a 2 pF network with a feedback factor of 0.74")
+    network = sizing.read_network(write_network(tmp_path / "network.txt", 2e-12, 0.74))
+    omega = 2 * math.pi * sizing.FREQUENCIES
+    assert network["load"].imag / omega == pytest.approx(np.full(omega.shape, 2e-12), rel=1e-3)
+    assert np.abs(network["factor"]) == pytest.approx(np.full(omega.shape, 0.74), rel=1e-6)
+
+
+def test_read_network_missing_short_and_garbled(tmp_path):
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.read_network(tmp_path / "none.txt")
+    with pytest.raises(sizing.SizingError, match="does not span"):
+        sizing.read_network(write_network(tmp_path / "short.txt", 2e-12, 0.74, rows=200))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("frequency load_re load_im factor_re factor_im\n1e5 0 x 0.7 0\n")
+    with pytest.raises(sizing.SizingError, match="unreadable"):
+        sizing.read_network(garbled)
+
+
+def test_network_matches_the_lumped_phase_without_switch_resistance(monkeypatch):
+    print("comparing a network built from phase_network with the lumped loop")
+    monkeypatch.setattr(sizing, "STORAGE_SWITCH_OHM", 0.0)
+    monkeypatch.setattr(sizing, "OUTPUT_WIRE", 0.0)
+    figures = lumped_figures()
+    factor, series, load, _ = sizing.phase_network("phi2", figures)
+    plain = load - figures["own"] - sizing.CMFB_MAIN - sizing.CMFB_REFRESH
+    s = 2j * math.pi * sizing.FREQUENCIES
+    network = {"load": s * (plain + series), "factor": np.full(s.shape, factor, dtype=complex)}
+    lumped = sizing.loop_figures(figures, "phi2", 0.8e-12, 840.0)
+    drawn = sizing.loop_figures(figures, "phi2", 0.8e-12, 840.0, network)
+    assert drawn["ugf"] == pytest.approx(lumped["ugf"], rel=1e-6)
+    assert drawn["pm"] == pytest.approx(lumped["pm"], abs=1e-6)
+    assert drawn["load"] == pytest.approx(lumped["load"], rel=1e-6)
+
+
+def test_network_deck_holds_the_frozen_phase():
+    text = sizing.network_deck("slow_cold", "phi2", 0.19e-12)
+    assert text.startswith("* Sisbam feedback network")
+    assert ".subckt sisbam_opamp" in text and "sisbam_opamp.spice" not in text
+    assert "Vphi2 phi2 0 {vdd}" in text and "Vphi1 phi1 0 0" in text
+    assert "mos_ss" in text and "Cinp inp vss 1.9e-13" in text
