@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/sisbam.toml
 CORNER ?= typical
 JOBS ?= $(shell nproc)
-BENCHES := carrier powerdown stability1 stability2 psrr phases comparator
+BENCHES := carrier powerdown stability1 stability2 psrr phases comparator sampler dac
 
 .PHONY: all build rtl loop tables sizing stability-decks test signoff pending psrr-reference psrr-shunts crossings clean $(addprefix bench-,$(BENCHES))
 

@@ -89,8 +89,10 @@ XMjoin2_n plate2p phi2 plate2n 0 sg13_lv_nmos w=2u l=0.5u
 XMjoin2_p plate2p phi2b plate2n vdd sg13_lv_pmos w=6u l=0.5u
 
 * input capacitors, 2 units of 0.125 pF
-XCsample2_p inner2p plate2p cap_cmim w=9.08u l=9.08u m=2
-XCsample2_n inner2n plate2n cap_cmim w=9.08u l=9.08u m=2
+XCsample2_p1 inner2p plate2p cap_cmim w=9.08u l=9.08u
+XCsample2_p2 inner2p plate2p cap_cmim w=9.08u l=9.08u
+XCsample2_n1 inner2n plate2n cap_cmim w=9.08u l=9.08u
+XCsample2_n2 inner2n plate2n cap_cmim w=9.08u l=9.08u
 
 * inner plates, opened on the advanced phases
 XMinner2_refp inner2p phi1a refn 0 sg13_lv_nmos w=2u l=0.13u

@@ -513,3 +513,73 @@ Synthesised sequencer not found by the sign-off run
    Listed as a ``netlist`` cell, the synthesised sequencer came without the
    kit's standard-cell subcircuits, and the runs stopped on unknown
    subcircuits. Listed as a ``schematic`` cell it gets them supplied.
+
+Carrier sampler and DAC
+-----------------------
+
+Carrier transmission gates distorted at the slow corner
+   The first resonator's carrier transmission gates (NMOS 6/0.5 um, PMOS
+   18/0.5 um) read about 1 kOhm at the edges of the input range and 2 kOhm
+   at 0.6 V at slow_cold, so the tracking delay through the 1 kOhm source
+   moved with the signal. The sampler bench read a folded third harmonic of
+   -44.1 dBc with them at slow_cold (both common modes within 0.4 dB). Each
+   side is now a bootstrapped NMOS switch (16/0.13 um, 0.5 pF boost
+   capacitor) in the new sampler cell, which holds the sampling capacitors,
+   the DAC and the inner switches. The gate sits 0.96 V above the input at
+   slow_cold (0.89 of VDD after charge sharing). The sampler bench reads
+   the worse common mode at -107.1 dBc at slow_cold, -105.3 dBc at typical
+   and -100.0 dBc at fast_hot, where 0.65 V is 5.2 dB worse than 0.55 V.
+   The bench runs at reltol 1e-4 with a 50 ps TMAX (263 s at slow_cold). At
+   reltol 1e-5 and 20 ps (594 s) the slow_cold figures fall by 2.3 and
+   4.0 dB, so the bench reads the third harmonic a few dB high.
+
+Switch turn-off drops the floating plate
+   When the bootstrapped gate falls, its channel charge and overlap land on
+   the carrier plate, which only sees the sampling capacitor in series with
+   the floating inner plate, and the plate drops by about 0.23 V before
+   phi2. The sampled charge is held by the inner plate, which opened 0.5 ns
+   earlier, so the charge is unaffected. The inner plate follows the drop to
+   about 0.05 V above ground, so a larger switch would forward-bias the
+   inner switches' junctions at fast_hot.
+
+Boosted node stress at fast_hot
+   The boosted gate reaches 1.96 V at fast_hot on a 0.8 V input. Across the
+   boost capacitor it stays within 1.32 V, and the switch sees at most
+   1.15 V gate to source and drain. The edges briefly push four devices of
+   the circuit 35 to 45 mV above VDD (the top-plate PMOS 1.36 V drain to
+   source, the charge PMOS 1.36 V gate to source, the top-gate hold NMOS
+   1.37 V gate to drain), and the top-gate node undershoots to -0.26 V at
+   turn-off, so the top-gate pull-up PMOS sees 1.58 V. The switch's gate to
+   substrate reaches 1.96 V while its channel is on. Both are open.
+
+Power-down leakage of the sampler
+   In power-down, pdb forces the carrier switches open through their local
+   NAND with phi1, and the cascoded pull-down holds each boosted gate at
+   ground while the boost capacitor stays charged to VDD. A 2 us run of the
+   sampler alone in its power-down state at fast_hot (phi1, phi2 and the
+   advanced phases low, rst high) draws 47 nA from VDD and 0.7 nA from the
+   references, and 24 nA flows in from the carrier pins.
+
+DAC refn edge took a third of the window
+   The refn pull-ups of 0.15/1.6 um brought the refn plate to 90 % of its
+   step 8 to 10 ns after phi2 at slow_cold. Gate slopes set by a resistor
+   into the switch gate did not fix it, because the refn NMOS, with its
+   source at 0.3 V, turns on at 45 % of VDD at fast_hot and at 80 % at
+   slow_cold. With a 10 um rppd into each gate the edges spread from 0.03 to
+   3.6 ns at slow_cold. The switch gates are now driven by plain NAND and NOR
+   gates, and a poly resistor between each switch and its plate sets the
+   edge with the plate's own capacitance. The resistor sizes are parameters
+   of the DAC with defaults for the second resonator's 0.125 pF (4.2 kOhm),
+   and the sampler passes 580 Ohm for refp and 110 Ohm for refn on 1 pF. The
+   dac bench reads 1.05 to 1.42 ns at fast_hot, 1.25 to 1.73 ns at typical
+   and 1.63 to 2.92 ns at slow_cold, where the slowest is the first
+   resonator's refn plate.
+
+Supply rejection after the sampler change
+   With the bootstrapped sampler and the resistor-set DAC edges, the psrr
+   bench without mismatch reads 39.1 dB at slow_cold, 1.7 dB below the
+   40.8 dB of the transmission-gate circuit. stability1 at slow_cold reads
+   a phase margin of 73.2 degrees (70.6 before) and an operating-point error
+   of 0.07 mV (unchanged). The 20 mismatch samples have not been run on the
+   new circuit, and their worst read 36.4 dB before, so the margin to the
+   35 dB row may now be about 0.3 dB. The cause of the drop is not found yet.

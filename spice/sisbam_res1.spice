@@ -1,7 +1,4 @@
 * Sisbam first resonator
-* Junction areas: the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute
-* as, ad, ps and pd from w and ng when none is given (sg13g2_moslv_mod.lib),
-* so no device here writes them. Wire loads are estimates until layout.
 
 .subckt sisbam_res1 inp inn outp outn refp refn bit bitb phi1 phi1b phi1a phi2 phi2b phi2a
 + sad sadb sbd sbdb sac sacb sbc sbcb rst rstb pbias nbias pdb vdd vss
@@ -12,42 +9,78 @@
 * op-amp, sump feeds back to outp
 Xopamp sumn sump outp outn refp refn pbias nbias phi1 phi1b phi2 phi2b pdb vdd vss sisbam_opamp
 
-* track the carrier in phi1
-XMtrack_np platep phi1 inp vss sg13_lv_nmos w=6u l=0.5u ng=2     ; 1.6 kOhm TG at ss over 0.45 to 0.75 V
-XMtrack_pp platep phi1b inp vdd sg13_lv_pmos w=18u l=0.5u ng=4   ; p/n of 3 gives the lowest worst case
-XMtrack_nn platen phi1 inn vss sg13_lv_nmos w=6u l=0.5u ng=2
-XMtrack_pn platen phi1b inn vdd sg13_lv_pmos w=18u l=0.5u ng=4
-
-* apply the bit in phi2
-Xdac platep platen refp refn bit bitb phi2 phi2b vdd vss sisbam_dac
-
-* sampling capacitors, 4 units of 0.25 pF
-XCsample_p innerp platep cap_cmim w=12.86u l=12.86u m=4
-XCsample_n innern platen cap_cmim w=12.86u l=12.86u m=4
-
-* inner plates, opened on the advanced phases
-XMinner_refp innerp phi1a refn vss sg13_lv_nmos w=8u l=0.13u ng=2   ; 260 Ohm at ss, small beside the carrier TG
-XMinner_refn innern phi1a refn vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMinner_sump transferp phi2a sump vss sg13_lv_nmos w=16u l=0.13u ng=4  ; 130 Ohm at ss in the charge-transfer path
-XMinner_sumn transfern phi2a sumn vss sg13_lv_nmos w=16u l=0.13u ng=4
-
-* The op-amp runs open loop in reset, and DAC kicks on the summing nodes
-* leave a slow differential drift in its first stage. Reset therefore keeps
-* the inner plates on VREFN and off the summing nodes.
-
-* keep the inner plates on VREFN in reset
-XMrun_p innerp rstb transferp vss sg13_lv_nmos w=16u l=0.13u ng=4   ; adds 130 Ohm at ss in series
-XMrun_n innern rstb transfern vss sg13_lv_nmos w=16u l=0.13u ng=4
-XMhold_p innerp rst refn vss sg13_lv_nmos w=2u l=0.13u
-XMhold_n innern rst refn vss sg13_lv_nmos w=2u l=0.13u
+* sampling network
+Xsampler inp inn platep platen sump sumn refp refn bit bitb phi1 phi1b phi1a phi2 phi2b phi2a
++ rst rstb pdb vdd vss sisbam_sampler
 
 * storage pair A, 16 units of 0.25 pF each
-XCstore_a1 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u m=16
-XCstore_a2 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u m=16
+* Each unit is its own instance because cap_cmim draws one mismatch value per instance.
+XCstore_a1_1 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_2 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_3 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_4 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_5 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_6 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_7 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_8 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_9 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_10 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_11 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_12 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_13 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_14 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_15 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a1_16 top_a1 bottom_a1 cap_cmim w=12.86u l=12.86u
+XCstore_a2_1 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_2 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_3 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_4 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_5 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_6 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_7 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_8 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_9 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_10 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_11 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_12 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_13 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_14 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_15 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
+XCstore_a2_16 top_a2 bottom_a2 cap_cmim w=12.86u l=12.86u
 
 * storage pair B
-XCstore_b1 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u m=16
-XCstore_b2 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u m=16
+XCstore_b1_1 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_2 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_3 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_4 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_5 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_6 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_7 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_8 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_9 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_10 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_11 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_12 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_13 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_14 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_15 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b1_16 top_b1 bottom_b1 cap_cmim w=12.86u l=12.86u
+XCstore_b2_1 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_2 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_3 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_4 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_5 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_6 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_7 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_8 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_9 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_10 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_11 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_12 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_13 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_14 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_15 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
+XCstore_b2_16 top_b2 bottom_b2 cap_cmim w=12.86u l=12.86u
 
 * Summing-node NMOS and output TG in series reach 470 Ohm at ss, below the
 * 500 Ohm that keeps the pole of the 1 pF series capacitance above 300 MHz.
@@ -137,7 +170,5 @@ Cwire_sump sump vss 5f
 Cwire_sumn sumn vss 5f
 Cwire_outp outp vss 10f
 Cwire_outn outn vss 10f
-Cwire_platep platep vss 5f
-Cwire_platen platen vss 5f
 
 .ends sisbam_res1
