@@ -6,7 +6,7 @@ CORNER ?= typical
 JOBS ?= $(shell nproc)
 BENCHES := carrier powerdown stability1 stability2 psrr phases comparator sampler dac
 
-.PHONY: all build rtl loop tables sizing stability-decks test signoff pending psrr-reference psrr-shunts crossings clean $(addprefix bench-,$(BENCHES))
+.PHONY: all build rtl loop tables sizing stability-decks test signoff pending psrr-reference psrr-shunts crossings leakage clean $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -48,6 +48,11 @@ $(addprefix bench-,$(BENCHES)): bench-%: build
 psrr-reference: build
 	$(PYTHON) -m sisbam.psrr_reference deck
 	signoff sim -j 2 signoff/outside.toml psrr_reference --corner typical,slow_cold --samples 0
+
+# outside CI: each cell's power-down current at fast_hot against the whole
+# macro's, for the leakage table in doc/leakage.rst
+leakage: build
+	signoff sim signoff/outside.toml leakage --corner fast_hot
 
 # outside CI: the worst slow_cold psrr sample of the last sign-off run at
 # reltol 1e-4 with 1 GOhm and 1 TOhm shunts, which must agree within 0.5 dB

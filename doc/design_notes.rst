@@ -549,7 +549,7 @@ Boosted node stress at fast_hot
    the circuit 35 to 45 mV above VDD (the top-plate PMOS 1.36 V drain to
    source, the charge PMOS 1.36 V gate to source, the top-gate hold NMOS
    1.37 V gate to drain), and the top-gate node undershoots to -0.26 V at
-   turn-off, so the top-gate pull-up PMOS sees 1.58 V. The switch's gate to
+   turn-on, so the top-gate pull-up PMOS sees 1.58 V. The switch's gate to
    substrate reaches 1.96 V while its channel is on. Both are open.
 
 Power-down leakage of the sampler
@@ -570,16 +570,174 @@ DAC refn edge took a third of the window
    gates, and a poly resistor between each switch and its plate sets the
    edge with the plate's own capacitance. The resistor sizes are parameters
    of the DAC with defaults for the second resonator's 0.125 pF (4.2 kOhm),
-   and the sampler passes 580 Ohm for refp and 110 Ohm for refn on 1 pF. The
-   dac bench reads 1.05 to 1.42 ns at fast_hot, 1.25 to 1.73 ns at typical
-   and 1.63 to 2.92 ns at slow_cold, where the slowest is the first
-   resonator's refn plate.
+   and the sampler passes 580 Ohm for refp and 700 Ohm for refn on 1 pF, so
+   both plates see the same series resistance (see below).
 
 Supply rejection after the sampler change
-   With the bootstrapped sampler and the resistor-set DAC edges, the psrr
-   bench without mismatch reads 39.1 dB at slow_cold, 1.7 dB below the
-   40.8 dB of the transmission-gate circuit. stability1 at slow_cold reads
-   a phase margin of 73.2 degrees (70.6 before) and an operating-point error
-   of 0.07 mV (unchanged). The 20 mismatch samples have not been run on the
-   new circuit, and their worst read 36.4 dB before, so the margin to the
-   35 dB row may now be about 0.3 dB. The cause of the drop is not found yet.
+   The first cut of the resistor-set DAC put 830 Ohm in series with the
+   refp plate (580 Ohm poly and the 250 Ohm PMOS at ss) and 370 Ohm with the
+   refn plate (110 Ohm poly and the 260 Ohm NMOS). With the bit held, the
+   two sampling capacitors then reach the summing nodes through different
+   time constants, so the common-mode supply ripple on the summing nodes
+   becomes a differential charge in every phi2. The psrr bench without
+   mismatch (``signoff sim signoff/sisbam.toml psrr --corner slow_cold
+   --samples 0``, 2026-12-21) located the path as follows.
+
+   ===========================================  ========  ===============
+   Circuit at slow_cold                          psrr_db   supply growth
+   ===========================================  ========  ===============
+   bootstrapped sampler, 580/110 Ohm DAC          39.8     26.4 uV/cycle
+   bootstrapped sampler, DAC of the earlier cut   54.3      5.0 uV/cycle
+   580/110 Ohm DAC with the resistors shorted     58.2      3.2 uV/cycle
+   580/110 Ohm DAC on a clean supply              39.6     27.1 uV/cycle
+   580/570 Ohm DAC (equal series resistance)      63.1      1.8 uV/cycle
+   580/700 Ohm DAC with the 16 um refn switch     66.8      1.2 uV/cycle
+   ===========================================  ========  ===============
+
+   The DAC's own supply is not the path, because the DAC on a clean supply
+   reads the same figure. The bootstrapped switches are not the path either,
+   because they read 54.3 dB with the earlier DAC. The refn switch is now
+   16/0.13 um (130 Ohm at ss) with 700 Ohm of poly, so both plates see
+   830 Ohm at ss.
+
+Open items of the DAC edges
+   The refn switch turns on late because its source sits at 0.3 V, and with
+   equal series resistance the refn plate reaches 90 % of its step 3.93 ns
+   after phi2 at slow_cold, which misses the 3 ns row. The dac bench
+   (``signoff sim signoff/sisbam.toml dac``, 2026-12-21) reads 1.69 to
+   3.93 ns at slow_cold and 1.18 to 2.28 ns at fast_hot. Lowering both
+   resistors would bring the refp edge below 1 ns at fast_hot, so the refn
+   switch's turn-on delay must be shortened first. The typical corner and
+   the five crossing corners of ``signoff/crossings.toml`` have not been run.
+
+Bootstrap turn-on undershoot
+   The -0.26 V on the top-gate node occurs at turn-on, not at turn-off. When
+   phi1 rises, the bottom-plate pull-down opens before the bottom plate is
+   tied to the input, so the bottom plate floats while the top plate shares
+   its charge with the switch gate, and both plates drop. A stress run of
+   the sampler alone at fast_hot reads the bottom plate at -0.27 V and the
+   top-gate node at -0.26 V. A 6 um bottom-plate pull-down only brings them
+   to -0.19 and -0.18 V, because the pull-down is already off at that
+   moment. The fix is to hold the bottom plate on ground until the switch
+   gate has risen, and it has not been made. Note also that the gate
+   cascode's drain junction sees the boosted 1.96 V to the substrate, which
+   the VDD rule across terminal pairs counts even though it is a reverse
+   junction and not an oxide.
+
+Power-down
+----------
+
+The power-down current sat in the sequencer and the phase generator
+   The leakage bench (``make leakage``, each cell on its own supply at
+   fast_hot) read 1.730 uA for the sum of the cells against 1.725 uA for a
+   copy of the whole macro in the same deck, and the powerdown bench read
+   1.717 uA. The sequencer drew 432 nA, nearly all in its eight reset
+   flip-flops, and the phase generator 638 nA, most of it in the off
+   devices of its wide drivers. The sequencer now sits behind a PMOS
+   header (40 um, L = 0.3 um) that pd turns off, with an NMOS that clamps
+   its rail to vss, so no gate on it sees a floating supply. Always-on
+   devices hold clkn, run and ready low, and rstin is held high from run
+   while the rail is down. The same bench then reads 18 nA through the
+   header and 14 nA in the always-on gates, and the powerdown bench reads
+   1.336 uA at fast_hot, 0.031 uA at typical and 0.003 uA at slow_cold. The phase generator's drivers were left alone,
+   because a header there would leave the switch lines floating and a
+   footer or longer devices would slow the edges that set the first
+   resonator's settling.
+
+The sequencer's flip-flops must be reset after their rail is up
+   With the header, the sequencer's own pd inverter would release the
+   flip-flops' reset as soon as pd fell, while their rail was still
+   ramping, and they would start in arbitrary states. The sequencer now
+   takes pdseq, the OR of pd and an inverter that senses its rail, so
+   its reset is held until the rail has crossed the inverter's threshold.
+   In a wake-up run of the whole circuit at typical with a 20 um header
+   and 1 pF (pd released in the middle of phi2, as in the carrier bench)
+   pdseq fell 0.72 ns after pd,
+   every flip-flop read 0 after the release, run rose 1.27 cycles and ready
+   26.27 cycles after pd fell.
+
+rstin dipped while the sequencer's rail ramped
+   rstin was first the OR of the sequencer's rst and pdseq. In the
+   wake-up run at slow_cold pdseq fell 2.7 ns after pd, with the rail at
+   about half of vdd, and rst, whose high level is only the rail's,
+   crossed below vdd / 2 at the OR gate, so rstin dipped 3.3 ns after pd.
+   The phase generator did not release its reset then (rst fell 10.3
+   cycles after pd), but a dip in the gap after phi2 would have let the
+   resonators leave reset at once. rstin is now the NAND of run and the
+   inverse of rst, because run is held low from vss by its flip-flop and
+   clamp through the ramp, and it rises only after the rail is up.
+
+The header's rail ramp stopped wake-up runs at slow_cold
+   With a 20 um header and 1 pF on the sequencer's rail, the wake-up run
+   at slow_cold stopped 0.84 ns after the pd release on a timestep too
+   small (6.25e-22 s, node refp named), while the rail ramped from vss
+   with the flip-flops in reset. With 4 pF it went through, the rail
+   reaching 90 % of vdd 5.1 ns after pd fell, but after the change of
+   rstin below the same run stopped 2.8 ns after the release (node refn),
+   as pdseq fell with the rail at about half of vdd. Both stops are of the
+   kind that the carrier runs met at clock edges. With a 40 um header and
+   4 pF the rail reaches 90 % in 2.6 ns at slow_cold, and the first 360 ns
+   of the same run went through (60 um went through as well, in 1.7 ns).
+   The whole 2.1 us wake-up run at slow_cold with the final netlist then
+   read pdseq falling 1.71 ns after pd, every flip-flop at 0 after the
+   release, run rising after 1.27 cycles, rstin falling after 10.27
+   cycles with no dip before, and ready rising after 26.27 cycles. The
+   4 pF (a 52 um square of cap_cmim) also holds the rail at each clock
+   edge. The carrier bench has not been run with the header yet,
+   and such a stop there would fall within a few ns of the pd release.
+
+The comparator's held bit was balanced in the power-down operating point
+   The first powerdown run with the header read 47.9 uA at fast_hot. The
+   operating point had landed on the SR latch's balanced state, with bit
+   and bitb both at 0.57 V, and about 130 uA flowed through the latch,
+   its buffer and the DACs' gates at the start of the run. Strobe is low in
+   power-down, so nothing in the comparator sets the latch, and the
+   header had only changed the path that gmin stepping took. An NMOS in
+   the top level now pulls bit low while pd is high, so bitb and bs are
+   set too. The powerdown bench then read 1.32 uA.
+
+Phase generator and supply
+--------------------------
+
+A pass-gate delay stage made the phase edges follow vdd
+   The phase edges were timed from the clk edge at each corner with vdd
+   on the phase generator and the pin gate stepped by 10 mV, comparing the
+   same storage phases four cycles apart. At slow_cold phi1 fell 62 ps
+   earlier for each 10 mV, phi2 55 ps, the storage phases 62 ps and
+   phi2 rose 112 ps earlier, so the phi2 transfer window grew by 86 ps.
+   phi1a and phi2a, which pass no pass gate, moved 35 and 26 ps. Each
+   delay chain held a minimum-length transmission gate, which has almost
+   no overdrive at mid-supply at ss, so its delay followed vdd more than
+   any inverter's. The pass gates are removed and the late inverters are
+   driven directly, which also moves each phase edge about 0.5 ns closer
+   to its clk edge. At slow_cold phi1 then moves 51 ps, phi2 39 ps, the
+   storage phases 47 ps and the window 66 ps for each 10 mV.
+   With no mismatch the psrr bench at slow_cold read 43.1 dB, against
+   40.8 dB for the previous phase generator in a run on the same day
+   (``signoff sim`` of the psrr bench with ``--samples 0``). The phases
+   bench then read an advance of 0.46, 0.60 and 0.38 ns and a non-overlap
+   of 1.21, 1.62 and 1.02 ns at typical, slow_cold and fast_hot (0.72,
+   1.08 and 0.53 ns and 1.35, 1.86 and 1.13 ns before), with the storage
+   phases in order at every corner. The advance at fast_hot is now the
+   smallest margin of the phase generator. phi1a and phi2a still move 38
+   and 26 ps for each 10 mV at slow_cold, through the pin gate, the
+   request and hold-off gates and their drivers.
+
+   Edge moves in ps for each 10 mV of vdd, before and after the pass
+   gates were removed (negative is earlier). The window is phi2a falling
+   less phi2 rising. The runs step vdd of the phase generator and the pin
+   gate by 10 mV in the middle of cycle 8 of the phases bench's circuit
+   and compare cycles 10 and 11 with cycles 6 and 7, with the clock at
+   its nominal level.
+
+   ==============  ===============  ===============  ===============
+   Edge            typical          slow_cold        fast_hot
+   ==============  ===============  ===============  ===============
+   phi1a falling   -16.3 / -17.2    -35.3 / -38.5    -9.0 / -9.0
+   phi1 falling    -28.1 / -23.5    -62.4 / -51.1    -15.0 / -12.6
+   phi2a falling   -12.3 / -12.0    -25.6 / -25.5    -6.9 / -6.5
+   phi2 falling    -25.2 / -18.9    -54.9 / -39.0    -13.4 / -10.5
+   storage falls   -28.6 / -22.6    -62.2 / -46.9    -15.1 / -12.5
+   phi2 rising     -51.1 / -43.6    -111.6 / -92.0   -28.2 / -24.5
+   window          38.7 / 31.7      86.0 / 66.5      21.3 / 18.0
+   ==============  ===============  ===============  ===============

@@ -1,7 +1,4 @@
 * Sisbam comparator
-* Junction areas: the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute
-* as, ad, ps and pd from w and ng when none is given (sg13g2_moslv_mod.lib),
-* so no device here writes them. Wire loads are estimates until layout.
 
 .subckt sisbam_comparator inp inn strobe bit bitb bs vdd vss
 

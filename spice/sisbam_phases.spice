@@ -1,7 +1,4 @@
 * Sisbam phase generator
-* Junction areas: the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute
-* as, ad, ps and pd from w and ng when none is given (sg13g2_moslv_mod.lib),
-* so no device here writes them. Wire loads are estimates until layout.
 
 .subckt sisbam_phases clkn run rstin phi1 phi1b phi1a phi2 phi2b phi2a
 + sad sadb sbd sbdb sac sacb sbc sbcb rst rstb strobe vdd vss
@@ -57,20 +54,17 @@ XMearly2p1 early2s request2b vdd vdd sg13_lv_pmos w=3u l=0.3u
 XMearly2p2 early2 phi1 early2s vdd sg13_lv_pmos w=3u l=0.3u
 
 * Delay each phase behind its advanced copy
-* The always-on gate and the gates it loads set the advance of phi1a and
-* phi2a, and the advance is shortest at fast_hot.
+* Two inverters set the advance of phi1a and phi2a, shortest at fast_hot.
+* No pass gate is used as a delay, because a minimum-length pass gate has
+* almost no overdrive at mid-supply at ss and its delay followed vdd most.
 XMdelay1invn delay1b early1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMdelay1invp delay1b early1 vdd vdd sg13_lv_pmos w=1.5u l=0.3u
-XMdelay1passn delay1b vdd delay1rc vss sg13_lv_nmos w=0.6u l=0.13u
-XMdelay1passp delay1b vss delay1rc vdd sg13_lv_pmos w=0.6u l=0.13u
-XMlate1n late1 delay1rc vss vss sg13_lv_nmos w=3u l=0.13u
-XMlate1p late1 delay1rc vdd vdd sg13_lv_pmos w=9u l=0.3u
+XMlate1n late1 delay1b vss vss sg13_lv_nmos w=3u l=0.13u
+XMlate1p late1 delay1b vdd vdd sg13_lv_pmos w=9u l=0.3u
 XMdelay2invn delay2b early2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMdelay2invp delay2b early2 vdd vdd sg13_lv_pmos w=1.5u l=0.3u
-XMdelay2passn delay2b vdd delay2rc vss sg13_lv_nmos w=0.6u l=0.13u
-XMdelay2passp delay2b vss delay2rc vdd sg13_lv_pmos w=0.6u l=0.13u
-XMlate2n late2 delay2rc vss vss sg13_lv_nmos w=3u l=0.13u
-XMlate2p late2 delay2rc vdd vdd sg13_lv_pmos w=9u l=0.3u
+XMlate2n late2 delay2b vss vss sg13_lv_nmos w=3u l=0.13u
+XMlate2p late2 delay2b vdd vdd sg13_lv_pmos w=9u l=0.3u
 
 * Drive phi1 and phi1b
 * phi1b passes an always-on transmission gate where phi1 passes an inverter,
@@ -240,12 +234,12 @@ XMenbcp3 enbc count0 enbcs2 vdd sg13_lv_pmos w=2u l=0.3u
 * The gate reads the delay nodes, one stage ahead of phi1pre and phi2pre, so
 * each storage edge leaves after as many stages as its phi1 or phi2 edge.
 * resettingb holds the gate open in reset.
-XMgaten1 storagegate delay1rc gates1 vss sg13_lv_nmos w=4u l=0.13u
-XMgaten2 gates1 delay2rc gates2 vss sg13_lv_nmos w=4u l=0.13u
+XMgaten1 storagegate delay1b gates1 vss sg13_lv_nmos w=4u l=0.13u
+XMgaten2 gates1 delay2b gates2 vss sg13_lv_nmos w=4u l=0.13u
 XMgaten3 gates2 clock gates3 vss sg13_lv_nmos w=4u l=0.13u
 XMgaten4 gates3 resettingb vss vss sg13_lv_nmos w=4u l=0.13u
-XMgatep1 storagegate delay1rc vdd vdd sg13_lv_pmos w=2u l=0.3u
-XMgatep2 storagegate delay2rc vdd vdd sg13_lv_pmos w=2u l=0.3u
+XMgatep1 storagegate delay1b vdd vdd sg13_lv_pmos w=2u l=0.3u
+XMgatep2 storagegate delay2b vdd vdd sg13_lv_pmos w=2u l=0.3u
 XMgatep3 storagegate clock vdd vdd sg13_lv_pmos w=2u l=0.3u
 XMgatep4 storagegate resettingb vdd vdd sg13_lv_pmos w=2u l=0.3u
 Cwiregate storagegate vss 5f                                   ; wire estimate

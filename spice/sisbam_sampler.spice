@@ -17,9 +17,12 @@ Xboost_p inp platep phi1 open vdd vss sisbam_bootstrap
 Xboost_n inn platen phi1 open vdd vss sisbam_bootstrap
 
 * apply the bit in phi2
-* The NMOS switch has less drive at ss, so its resistor is the smaller.
+* Both plates must settle with the same time constant in phi2, at every
+* corner. A difference turns the summing nodes' common-mode supply ripple
+* into differential charge, so equal resistors set both edges and the
+* switches are made wide enough not to matter.
 Xdac platep platen refp refn bit bitb phi2 phi2b vdd vss sisbam_dac
-+ refp_w=2u refp_l=4.3u refn_w=4u refn_l=1.55u   ; 580 and 110 Ohm on 1 pF
++ refp_w=2u refp_l=3.7u refn_w=2u refn_l=3.7u   ; 500 Ohm each, far above either switch
 
 * sampling capacitors, 4 units of 0.25 pF a side
 * Each unit is its own instance because cap_cmim draws one mismatch value per instance.
@@ -75,6 +78,15 @@ XMbottom_low bottom open vss vss sg13_lv_nmos w=2u l=0.13u
 
 * ride the bottom plate on the input while tracking
 XMbottom_in bottom gate source vss sg13_lv_nmos w=4u l=0.13u
+
+* Hold the bottom plate at ground for two gate delays after open falls.
+* Released at once, it floated while the top plate shared its charge with the
+* switch gate, and both plates fell to -0.27 V at fast_hot.
+XMopen_mid_n open_mid open vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMopen_mid_p open_mid open vdd vdd sg13_lv_pmos w=1u l=0.3u
+XMopen_late_n open_late open_mid vss vss sg13_lv_nmos w=1u l=0.13u
+XMopen_late_p open_late open_mid vdd vdd sg13_lv_pmos w=3u l=0.3u       ; stiff enough to hold its gate within VDD
+XMbottom_hold bottom open_late vss vss sg13_lv_nmos w=2u l=0.13u
 
 * connect the top plate to the gate while tracking
 * The long channel keeps its leakage in power-down, with VDD from top to
