@@ -35,12 +35,14 @@ Xready_load ready_next ready vdd 0 sg13g2_inv_1
 * Keep the default abstol and chgtol and a 0.5 ns TMAX. Raised tolerances
 * and a 2 ns TMAX let steps on the flip-flops' small nodes grow coarse
 * enough for a Newton iterate to reach NaN, which stops the run.
+* Write 12 digits, because the run can take steps shorter than a
+* picosecond late in the run, and 7 digits printed them as equal times.
 .option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.platep) v(xdut.xres1.platen) v(xdut.xres2.platep) v(xdut.xres2.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
 tran 0.1n 14.1u 0 0.5n
 wrdata carrier.txt v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.platep) v(xdut.xres1.platen) v(xdut.xres2.platep) v(xdut.xres2.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)

@@ -75,9 +75,10 @@ First review
      - The power-down budget summed to 2.1 to 2.7 uA at ff, 1.32 V, 105 C.
      - serious
      - Clock pin gate, PMOS of L = 0.3 um or longer in logic, about eight
-       flip-flops, stacked power-down devices in the output branches.
-     - powerdown_current at every corner. The per-cell leakage table for the
-       datasheet is not built yet.
+       flip-flops, stacked power-down devices in the output branches, and
+       the sequencer behind a PMOS header with always-on clamps.
+     - powerdown_current at every corner. ``make leakage`` gives each cell's
+       current at fast_hot against the whole macro's (``doc/leakage.rst``).
    * - DR8
      - Two damping definitions were mixed, which predicted 15 ns where 30 ns
        were needed.
@@ -167,7 +168,9 @@ Second review
        against the transistors.
      - serious
      - These crossings are added to the runs made before the corners close.
-     - Not run yet. Listed in ``signoff/pending``.
+     - ``make crossings`` runs each block's shortest bench at the five
+       crossing corners of ``signoff/crossings.toml``, outside CI
+       (``doc/crossings.rst``).
    * - R6
      - The second op-amp's margin would be judged on the schematic only.
      - serious
@@ -191,10 +194,13 @@ Review of the first whole circuit
        range at slow_cold, so the sampled carrier carries a third harmonic of
        about -41 dBc there.
      - serious
-     - A carrier sampler whose resistance does not follow the signal, such as
-       a bootstrapped NMOS switch.
-     - Not built yet. The sampler bench and its row are listed as
-       ``sampler`` in ``signoff/pending``.
+     - Each carrier input is sampled by a bootstrapped NMOS switch
+       (16/0.13 um, 0.5 pF boost capacitor, cascoded gate pull-down) in the
+       new sampler cell, which also holds the sampling capacitors, the DAC
+       and the inner switches.
+     - Row sampler_hd3 (at most -78 dBc) holds the sampler bench's worse
+       common mode at every corner. The same bench read -44.1 dBc with the
+       transmission gates at slow_cold (design notes).
    * - RV2
      - No transistor bench could fail on a settling or coefficient fault,
        because the carrier amplitude at exactly fs/4 hardly depends on the loop.
@@ -207,24 +213,33 @@ Review of the first whole circuit
    * - RV3
      - The DAC's refn edge takes 8 to 10 ns at slow_cold.
      - serious
-     - Plate edges of 1 to 3 ns at every corner.
-     - Not built yet. The dac bench and its row are listed as ``dac`` in
-       ``signoff/pending``.
+     - Plain NAND and NOR gates drive wide reference switches, and equal
+       poly resistors between the switches and each plate set both edges
+       with the plate's own capacitance.
+     - Rows dac_plate_settling (at most 3 ns) and dac_plate_edge (at least
+       1 ns) hold the dac bench at every corner, and ``make crossings``
+       runs it at the five crossing corners (``doc/crossings.rst``).
    * - RV4
      - The op-amp as built carries other currents than its comments and the
        sizing script say.
      - serious
-     - Tables at the drawn finger widths, sizes from simulated currents.
-     - Not built yet. Listed as ``opamp_as_built`` in ``signoff/pending``.
+     - Tables at the drawn finger widths, sizes and comments from the
+       simulated currents of the op-amp as built. The tail, pair and output
+       devices were widened into the unused power budget.
+     - ``python3 -m sisbam.sizing --transient`` compares the sizing model's
+       settling time with a transient of stability1's circuit at each corner
+       and fails beyond 10 % (design notes); ``tests/test_sizing.py``.
    * - RV5
      - Supply rejection at slow_cold has 1.7 dB of margin and reaches the
        resonator through the phase edges.
      - serious
-     - Transfers settled well before the phase edge, and phase edges that move
-       less with vdd.
-     - supply_rejection at every corner in CI. The run at reltol 1e-4 with
-       both shunt values is not made yet (``psrr_shunts`` in
-       ``signoff/pending``).
+     - More op-amp current, both DAC plates settling with one time constant
+       (a difference turned the summing nodes' supply ripple into
+       differential charge), and a phase generator without its pass-gate
+       delay stages.
+     - supply_rejection at every corner in CI. ``make psrr-shunts`` reruns
+       the worst slow_cold sample at reltol 1e-4 with 1 GOhm and 1 TOhm
+       shunts (design notes).
    * - RV6
      - The pending list said that signoff could not gate the block figures,
        but a row of the project's own can.
@@ -243,9 +258,9 @@ Review of the first whole circuit
    * - RV8
      - Capacitor arrays written with m share one mismatch draw.
      - minor
-     - Each matched array written so that its mismatch is that of its area.
-     - Not built yet. Listed as ``capacitor_mismatch`` in
-       ``signoff/pending``.
+     - Every matched array is written one cap_cmim instance a unit, so each
+       unit draws its own mismatch value.
+     - supply_rejection's 20 mismatch samples at every corner in CI.
    * - RV9
      - CI took 549 CPU-minutes and 97 minutes of wall time.
      - serious

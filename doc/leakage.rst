@@ -43,47 +43,50 @@ figure shows when it was not.
 Results
 -------
 
-From ``signoff sim signoff/outside.toml leakage --corner fast_hot`` on the
-schematic (estimated wire loads), 2026-12-21.
+From ``make leakage`` on commit c92b8ed, on the schematic with estimated
+wire loads, 2026-12-21.
 
 =============================================================  ============
 Cell instance                                                   Current (nA)
 =============================================================  ============
-Phase generator (``Xphases``)                                          637.5
-First op-amp (``Xres1.Xopamp``)                                        195.6
-Second op-amp (``Xres2.Xopamp``)                                       174.1
-First resonator's own devices                                           84.2
-Comparator (``Xcomparator``)                                            55.7
-Bias (``Xbias``)                                                        50.7
-Second resonator's own devices                                          38.5
+Phase generator (``Xphases``)                                          637.9
+First op-amp (``Xres1.Xopamp``)                                        271.7
+Second op-amp (``Xres2.Xopamp``)                                       236.7
+First resonator's own devices, with its carrier sampler                126.5
+Comparator (``Xcomparator``)                                            54.6
+Bias (``Xbias``)                                                        51.2
+First DAC (``Xres1.Xsampler.Xdac``)                                     42.3
+Second DAC (``Xres2.Xdac``)                                             42.2
+Second resonator's own devices                                          38.4
 Sequencer behind its header (``Xsequencer``)                           36.5
-Always-on gates (rail sense, ``pdseq`` and ``rstin``)                  13.7
+Always-on gates (rail sense, ``pdseq`` and ``rstin``)                  13.8
 Power-down inverter (``Xpdb``)                                           8.9
 Output loads of the bench (``bs`` and ``ready`` inverters)               5.5
-Second DAC (``Xres2.Xdac``)                                              3.9
-First DAC (``Xres1.Xdac``)                                               3.8
-Sum of the rows                                                      1308.6
-Sum as the powerdown bench adds supplies (``sum_ua``)                1340.8
-Whole macro in the same deck (``whole_ua``)                          1335.7
+Sum of the rows                                                      1566.2
+Sum as the powerdown bench adds supplies (``sum_ua``)                1602.0
+Whole macro in the same deck (``whole_ua``)                          1597.1
 =============================================================  ============
 
-The resonators return 14.2 nA into refn and 1.8 nA into refp, which the
+The resonators return 14.4 nA into refn and 3.4 nA into refp, which the
 rows subtract. The powerdown bench adds the magnitude of each supply's
 average, so those currents count there as drawn, and the second sum is
-the one to compare. It lies 0.4 % above the whole macro in the same deck,
-and the plain sum of the rows 2.0 % below the powerdown bench.
+the one to compare. It lies 0.3 % above the whole macro in the same deck,
+and the plain sum of the rows 1.9 % below the powerdown bench.
 
-The powerdown bench reads 1.336 uA at fast_hot on the same netlists
-(``signoff sim signoff/sisbam.toml powerdown --corner fast_hot``).
+The powerdown bench reads 1.597 uA at fast_hot on the same netlists
+(``signoff sim signoff/sisbam.toml powerdown --corner fast_hot``, against
+the 2 uA limit and the 1.7 uA that the design keeps to).
 
-The phase generator is now the largest item. Its drivers must hold every
+The phase generator is the largest item. Its drivers must hold every
 switch line in power-down, so their off devices carry the full supply. The
 wide PMOS of the lines that are low (phi1, phi2, phi1a, phi2a and the
 storage phases that are off) and the NMOS of those that are high leak
 about 0.4 uA between them, and the logic before them the rest. The op-amps'
-output branches are next, with their power-down feet in series.
+output branches are next, with their power-down feet in series, and the
+wide DAC switches leak about 40 nA in each DAC.
 
 Before the header was added, the same bench read 432 nA in the sequencer,
 1.730 uA for the sum and 1.725 uA for the whole macro, and the powerdown
-bench 1.717 uA. The bootstrapped carrier sampler is expected to add 40 to
-80 nA inside the first resonator, which leaves the macro near 1.4 uA.
+bench 1.717 uA. With the header and the op-amp and DAC of that time, the
+powerdown bench read 1.336 uA. The wider op-amps, the wide DAC switches and
+the bootstrapped carrier sampler then brought it to 1.597 uA.

@@ -12,6 +12,8 @@ CORNERS = ("slow_hot", "fast_cold_low", "fast_hot_low", "slow_cold_bcs", "fast_h
 BENCHES = ("comparator", "phases", "dac", "sampler", "stability1", "stability2", "powerdown", "psrr")
 OUT = Path("build/crossings")
 RESULTS = Path("doc/crossings_results.rst")
+# Figures tabled where no row is judged, because the row takes mismatch samples
+UNJUDGED = {"psrr": ("psrr_db", "dB", "printed, not judged: supply_rejection takes 20 mismatch samples")}
 ROW = re.compile(r"^row (\S+), (.+?): (.+?) \((.+)\) at (\S+?)(;.*)?$")
 
 
@@ -70,6 +72,12 @@ def table(results):
             entries = rows[corner]
             if corner not in figures:
                 entries = [("(no figures)", f"run failed, exit {code}", "", "")]
+            elif not entries and bench in UNJUDGED:
+                name, unit, status = UNJUDGED[bench]
+                if name not in figures[corner]:
+                    entries = [(name, f"not printed, exit {code}", "", "")]
+                else:
+                    entries = [(name, status, f"{figures[corner][name]} {unit}", "")]
             elif not entries:
                 entries = [("(none)", "no row reads this bench", "", "")]
             for name, status, value, limit in entries:
@@ -107,6 +115,9 @@ def main():
         missing = [corner for corner in CORNERS if corner not in figures]
         misses = [(corner, name) for corner in CORNERS for name, status, *_ in rows[corner]
                   if not status.startswith("met")]
+        if bench in UNJUDGED:
+            misses += [(corner, UNJUDGED[bench][0]) for corner in figures
+                       if UNJUDGED[bench][0] not in figures[corner]]
         if missing or misses:
             failed.append(bench)
         print(f"crossings: {bench} no figures at {missing or 'none'}, rows not met {misses or 'none'}", flush=True)

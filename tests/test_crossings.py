@@ -22,3 +22,11 @@ def test_table_names_failed_run_and_miss():
     assert "run failed, exit 1" in table
     assert "missed on the schematic" in table
     assert table.count("   * - comparator") == len(crossings.CORNERS)
+
+
+def test_psrr_figure_is_tabled_without_a_row():
+    text = "\n".join(f"psrr {corner}: psrr_db=55.1" for corner in crossings.CORNERS)
+    rows, figures = crossings.parse("psrr", text)
+    table = crossings.table({"psrr": (0, rows, figures)})
+    assert table.count("55.1 dB") == len(crossings.CORNERS)
+    assert "printed, not judged" in table

@@ -174,6 +174,14 @@ sign-off configuration. `make psrr-reference` runs the psrr bench's circuit
 with the supply tone at two phases and off, at reltol 1e-4, at typical and
 slow_cold with no mismatch (about 20 minutes of one core a corner), and
 prints the figure at the bench's phase and at the worst and best phases.
+`make leakage` runs each cell on its own supply in power-down at fast_hot
+beside a copy of the whole macro (about 3 minutes, `doc/leakage.rst`).
+`make psrr-shunts` reruns the worst slow_cold psrr sample of the last
+`make signoff` at reltol 1e-4 with 1 GOhm and with 1 TOhm from every node to
+ground, and fails if the two differ by more than 0.5 dB (about 15 minutes).
+`make crossings` runs each block's shortest bench at the five crossing
+corners of `signoff/crossings.toml` and writes `doc/crossings_results.rst`
+(`doc/crossings.rst`, about 40 minutes on four cores).
 
 ## Benches
 
@@ -185,6 +193,8 @@ prints the figure at the bench's phase and at the worst and best phases.
 | psrr | first resonator with the second one's sampling network as its load and the phase generator, an input run and an 18-cycle supply run whose 4 MHz tone flips its phase halfway, 20 mismatch samples a corner | psrr_db |
 | phases | phase generator with both resonators' and the comparator's gate loads | advance_ns, nonoverlap_ns, order_errors |
 | comparator | comparator on a 1 mV input alternating each cycle, driven through 300 Ohm and 1 pF | t_decide_ns, decide_errors, kick_mv |
+| sampler | the first resonator's sampling network (bootstrapped carrier switches, sampling capacitors, inner switches, DAC) on an ideal virtual ground, -6 dBFS at 17/64 fs through 1 kOhm a side, at input common modes of 0.55 and 0.65 V, 64 coherent cycles | hd3_dbc (the worse of hd3_dbc_cm055 and hd3_dbc_cm065) |
+| dac | both DACs on their real plate loads, both bits, the carrier at 0.8 V | plate_settling_ns (slowest plate to 90 % of its step after phi2), plate_edge_min_ns (fastest) |
 
 The residuals compare each resonator's settled output at the end of phi2
 with its difference equation, y[k] = -y[k-2] + a1 (x[k] - v[k]) for the
