@@ -269,6 +269,16 @@ The psrr bench against a tone-on and tone-off reference
    The phase is searched here without mismatch and at these two corners
    only. The reference took about 20 minutes of one core a corner.
 
+   On the repaired circuit (bootstrapped sampler, DAC plates with equal time
+   constants, wider op-amps, phase generator without pass-gate delays,
+   commit 059e4be) the same reference read 60.4 dB at typical at the
+   bench's phase, 59.6 dB at the worst phase (101 ns later) and 63.0 dB at
+   the best, and 58.2, 58.0 (115 ns later) and 63.2 dB at slow_cold. The
+   bench without mismatch reads 57.8 and 55.1 dB there (``signoff sim`` of
+   psrr with ``--samples 0``, commit c92b8ed), 1.8 and 2.9 dB below the
+   reference's worst phase. It errs low at both corners now, and it is
+   still not within 1 dB. The run took 22.5 minutes on two cores.
+
 The psrr sample could not be made cheaper without moving its figure
    Tried on the nominal circuit at typical and slow_cold, each against the
    reference above (51.9 and 42.3 dB). trtol = 50 cut the time points by

@@ -6,6 +6,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,7 +33,6 @@ FIRST_STAGE_WIRE = 20e-15
 # Storage switches sit inside the loop, so their pole counts
 STORAGE_SWITCH_OHM = 400.0
 OUTPUT_WIRE = 20e-15
-NETWORK_CELLS = ("sisbam_dac", "sisbam_res1", "sisbam_res2")
 NETWORK_POINTS = 100
 
 # Corner models, references and bias beside tables.CORNERS
@@ -57,7 +57,18 @@ FREQUENCIES = np.logspace(5, 10.5, 600)
 # Devices of the op-amp that the model reads
 OPAMP = Path("spice/sisbam_opamp.spice")
 BIAS = Path("spice/sisbam_bias.spice")
-CELLS = ("sisbam_bias", "sisbam_opamp", "sisbam_dac", "sisbam_res1", "sisbam_res2")
+CONFIG = Path("signoff/sisbam.toml")
+
+
+def library_cells():
+    """Block cells of the sign-off configuration, so the decks include each one."""
+    with open(CONFIG, "rb") as handle:
+        cells = tomllib.load(handle).get("library", {}).get("cells", [])
+    if "sisbam_opamp" not in cells or "sisbam_res1" not in cells:
+        raise SystemExit(f"sizing: {CONFIG} lists no op-amp or first resonator among {cells}")
+    return cells
+
+
 ROLES = {"tail": "XMtail", "pair": "XMinp", "load": "XMloadp", "averaging": "XMaveragep",
          "driver": "XMdrivep", "source": "XMsourcep", "replica": "XMreplica", "diode": "XMdiode"}
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")
@@ -201,7 +212,7 @@ def network_deck(corner, phase, cin):
     """
     levels = stability_decks.frozen(phase)
     lines = [f"* Sisbam feedback network of the first resonator, {phase}, {corner}"] + corner_header(corner)
-    for cell in NETWORK_CELLS:
+    for cell in [cell for cell in library_cells() if cell != "sisbam_opamp"]:
         lines.append(f".include {(Path.cwd() / 'spice' / (cell + '.spice')).resolve()}")
     lines += [".subckt sisbam_opamp inp inn outp outn refp refn pbias nbias phi1 phi1b phi2 phi2b pdb vdd vss",
               f"Cinp inp vss {cin:.6g}", f"Cinn inn vss {cin:.6g}",
@@ -232,21 +243,26 @@ def network_deck(corner, phase, cin):
     return "\n".join(lines) + "\n"
 
 
-def read_network(path):
-    """Admittance of one output (S) and feedback factor, complex, on the model's frequency grid."""
+def read_columns(path, needed, what):
+    """Named columns of a wrdata file with a header line of vector names."""
     path = Path(path)
     if not path.is_file():
-        raise SizingError(f"missing network response {path}")
+        raise SizingError(f"missing {what} {path}")
     with open(path) as handle:
         names = [name.lower() for name in handle.readline().split()]
         try:
             rows = np.array([[float(value) for value in line.split()] for line in handle if line.strip()])
         except ValueError as error:
             raise SizingError(f"{path}: unreadable row ({error})")
-    needed = ("frequency", "load_re", "load_im", "factor_re", "factor_im")
     if rows.ndim != 2 or len(rows) < 2 or any(name not in names for name in needed):
         raise SizingError(f"{path} holds no {', '.join(needed)}")
-    column = {name: rows[:, names.index(name)] for name in needed}
+    return {name: rows[:, names.index(name)] for name in needed}
+
+
+def read_network(path):
+    """Admittance of one output (S) and feedback factor, complex, on the model's frequency grid."""
+    column = read_columns(path, ("frequency", "load_re", "load_im", "factor_re", "factor_im"),
+                          "network response")
     frequency = column["frequency"]
     if frequency[0] > FREQUENCIES[0] * 1.001 or frequency[-1] < FREQUENCIES[-1] * 0.999:
         raise SizingError(f"{path} does not span {FREQUENCIES[0]:.3g} to {FREQUENCIES[-1]:.3g} Hz")
@@ -470,20 +486,9 @@ def transient_settling(path, periods, tolerance=TOLERANCE):
     open, and the value there is taken as settled. The edge is the DAC plates'
     differential share of their step on the model's time grid.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"missing transient output {path}")
-    with open(path) as handle:
-        names = [name.lower() for name in handle.readline().split()]
-        try:
-            rows = np.array([[float(value) for value in line.split()] for line in handle if line.strip()])
-        except ValueError as error:
-            raise SizingError(f"{path}: unreadable row ({error})")
-    needed = ("v(o1p)", "v(o1n)", "v(phi2)", "v(phi2a)", "v(xdut.platep)", "v(xdut.platen)")
-    if rows.ndim != 2 or len(rows) < 2 or any(name not in names for name in needed):
-        raise SizingError(f"{path} holds no {', '.join(needed)}")
-    column = {name: rows[:, names.index(name)] for name in needed}
-    time = rows[:, 0]
+    column = read_columns(path, ("time", "v(o1p)", "v(o1n)", "v(phi2)", "v(phi2a)", "v(xdut.platep)",
+                                 "v(xdut.platen)"), "transient output")
+    time = column["time"]
     output = column["v(o1p)"] - column["v(o1n)"]
     plates = column["v(xdut.platep)"] - column["v(xdut.platen)"]
 
@@ -525,7 +530,7 @@ def run_transient(corner, folder, kit, swing, reuse=False):
         return transient_settling(folder / corner / "settling.txt", periods)
     text = stability_decks.settling_deck(swing)
     header = [f"* Sisbam settling of the first resonator, {corner}"] + corner_header(corner)
-    for cell in CELLS:
+    for cell in library_cells():
         header.append(f".include {(Path.cwd() / 'spice' / (cell + '.spice')).resolve()}")
     body = text.split("\n", 1)[1]
     run_ngspice(folder / corner, "settling.sp", "\n".join(header) + "\n" + body, kit)
