@@ -489,6 +489,50 @@ The two-pole model against the first resonator's transient
    reads 45.8 dB with the new sizes, against 40.8 dB before (``signoff sim``
    of psrr with ``--samples 0``, 101 s). The 20 mismatch samples were not run.
 
+   With the bootstrapped sampler and the DAC plates driven through 500 Ohm
+   (commit 81737c7), the transfers settle faster, and the same model read
+   9.8, 11.9 and 9.0 ns of transient against 11.1, 11.4 and 10.1 ns of
+   model at typical, slow_cold and fast_hot (+13.9, -4.2 and +11.7 %), so it
+   failed at typical and fast_hot. The closed-form two-pole gain put the
+   phi2 margin 4 to 7 degrees above the Tian figures. An AC run of the op-amp as built at typical, with its
+   outputs loaded by 2.3 pF, lags the closed form by 5 degrees at 100 MHz.
+   About half of that comes from the power-down foot under each driver
+   (11 Ohm at typical), which degenerates the driver. The rest comes from the
+   transcapacitances of the pair and driver (the pair's cdg is 50 fF), which
+   add a right half-plane zero near 3 GHz. The op-amp's gain is now a nodal
+   solution of its half circuit, with the first-stage output, the Rz-Cc
+   node, the output and the driver's source as nodes, and with every
+   capacitance taken from the operating point. The junction estimate of
+   0.4 fF/um was replaced by the devices' own cjd and cjs, and the
+   first-stage wire by the 10 fF drawn in the op-amp. That solution agrees
+   with the AC run within 0.3 degrees and 1 % at 100 MHz.
+
+   ``python3 -m sisbam.sizing --transient`` of 2026-12-21 (3 min 13 s) then
+   gives:
+
+   ==========  ==============  ==========  ==========  =========  ==========
+   Corner      Transient (ns)  Model (ns)  Difference  Model PM   Model UGF
+                                                       (deg)      (MHz)
+   ==========  ==============  ==========  ==========  =========  ==========
+   typical     9.8             10.3        +5.5 %      79.2       108.6
+   slow_cold   11.9            14.5        +22.4 %     74.2       96.7
+   fast_hot    9.0             8.9         -1.4 %      76.1       108.3
+   ==========  ==============  ==========  ==========  =========  ==========
+
+   The Tian figures of stability1 are 76.5 deg and about 107 MHz at typical
+   and 74.8 deg and about 95 MHz at slow_cold, from ``signoff sim`` of
+   stability1 on the same circuit, which was not rerun for this comparison.
+   The command fails at slow_cold, where the model settles 2.6 ns
+   late although its margin is now 0.6 degrees below the Tian figure. The
+   same model with an ideal input step settles in 9.8 ns there, so the
+   delay comes from the convolution with the plate edge. It was not found
+   whether the plate edge at slow_cold has a slow tail or the slewing left
+   out of the convolved response matters with the faster plate edges.
+   These are three attempts at the 10 % agreement (the lumped model, the
+   network from an AC run, and the half circuit with its foot and
+   transcapacitances), and the check is still missed at slow_cold, so it
+   stands in ``signoff/pending`` as ``opamp_settling_agreement``.
+
 Resonators
 ----------
 

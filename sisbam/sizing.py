@@ -28,7 +28,7 @@ SWITCHES_AND_WIRE = 0.35e-12
 CMFB_MAIN = 0.15e-12
 CMFB_REFRESH = 0.15e-12
 JUNCTION_PER_UM = 0.4e-15
-FIRST_STAGE_WIRE = 20e-15
+FIRST_STAGE_WIRE = 10e-15
 
 # Storage switches sit inside the loop, so their pole counts
 STORAGE_SWITCH_OHM = 400.0
@@ -70,8 +70,14 @@ def library_cells():
 
 
 ROLES = {"tail": "XMtail", "pair": "XMinp", "load": "XMloadp", "averaging": "XMaveragep",
-         "driver": "XMdrivep", "source": "XMsourcep", "replica": "XMreplica", "diode": "XMdiode"}
-QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")
+         "driver": "XMdrivep", "source": "XMsourcep", "replica": "XMreplica", "diode": "XMdiode",
+         "foot": "XMpdp"}
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb", "cdd", "cdg", "cds", "csg", "csd", "css",
+              "cgsol", "cgdol", "cjs", "cjd")
+
+
+# Transcapacitances keep their sign, because the driver's cds is negative
+SIGNED = ("cdd", "cdg", "cds", "csg", "csd", "css")
 
 
 class SizingError(RuntimeError):
@@ -188,7 +194,7 @@ def operating_point(corner, geometry, folder, kit):
             key = f"{device_vector(role, roles[role])}[{name}]".lower()
             if key not in values:
                 raise SizingError(f"{corner}: the operating point does not print {key}")
-            entry[name] = abs(values[key])
+            entry[name] = values[key] if name in SIGNED else abs(values[key])
         entry["ctot"] = entry["cgg"] + entry["cgsol"] + entry["cgdol"]
         point[role] = entry
     for key in ("i(vvdd)", "i(vrtest)", "cc_f", "cavg_f"):
@@ -282,9 +288,9 @@ def network_response(corner, phase, cin, folder, kit):
 
 
 def small_signal(geometry, point):
-    """Conductances and capacitances of the two-pole model from an operating point."""
-    pair, load, driver, source = (point[role] for role in ("pair", "load", "driver", "source"))
-    junction = JUNCTION_PER_UM * (geometry["pair"]["w_um"] + geometry["load"]["w_um"])
+    """Conductances and capacitances of the op-amp's half circuit from an operating point."""
+    pair, load, driver, source, foot = (point[role] for role in ("pair", "load", "driver", "source", "foot"))
+    junction = pair["cjd"] + load["cjd"] + point["averaging"]["cjd"]
     return {
         "tail": point["tail"]["ids"],
         "second": driver["ids"],
@@ -293,8 +299,22 @@ def small_signal(geometry, point):
         "gm2": driver["gm"],
         "g2": driver["gds"] + source["gds"],
         "input": pair["ctot"],
-        "c1": driver["ctot"] + junction + FIRST_STAGE_WIRE + point["average_cap_f"],
-        "own": JUNCTION_PER_UM * (geometry["driver"]["w_um"] + geometry["source"]["w_um"]),
+        "c1": driver["cgb"] + junction + FIRST_STAGE_WIRE + point["average_cap_f"],
+        "own": source["cjd"] + source["cdd"] + source["cgdol"],
+        "input_drain": pair["cgdol"],
+        "input_transfer": pair["cdg"],
+        "gate_source": driver["cgs"] + driver["cgsol"],
+        "gate_drain": driver["cgd"] + driver["cgdol"],
+        "drain": driver["cdd"] + driver["cgdol"] + driver["cjd"],
+        "drain_gate": driver["cdg"] + driver["cgdol"],
+        "drain_source": driver["cds"],
+        "source": driver["css"] + driver["cgsol"] + driver["cjs"],
+        "source_gate": driver["csg"] + driver["cgsol"],
+        "source_drain": driver["csd"],
+        "body": driver["gmb"],
+        "driver_gds": driver["gds"],
+        "foot": foot["gds"],
+        "sink": foot["cdd"] + foot["cgdol"] + foot["cjd"],
     }
 
 
@@ -310,6 +330,41 @@ def phase_network(phase, figures):
     factor = STORAGE / (STORAGE + ahead)
     series = STORAGE * ahead / (STORAGE + ahead)
     return factor, series, load, ahead
+
+
+def half_circuit_gain(figures, cc, rz, outside, s):
+    """Differential gain of the op-amp from a nodal solution of its half circuit.
+
+    The nodes are the first-stage output, the Rz-Cc node, the output and the
+    driver's source above the power-down foot. Each device's drain and source
+    carry its own transcapacitances (cdg, cds and the like from the operating
+    point), so the pair's and driver's gate-to-drain charge adds its right
+    half-plane zero and the foot's resistance degenerates the driver. Figures
+    without a foot hold the source node at ground and treat the driver's
+    gate-drain capacitance as a plain capacitor.
+    """
+    zeros = np.zeros_like(s)
+    get = lambda name, default=0.0: s * figures.get(name, default)
+    gate_source, gate_drain = get("gate_source"), get("gate_drain")
+    miller = s * cc
+    gm2, body = figures["gm2"], figures.get("body", 0.0)
+    driver_gds = figures.get("driver_gds", figures["g2"])
+    source_gds = figures["g2"] - driver_gds
+    drain_gate = get("drain_gate", figures.get("gate_drain", 0.0))
+    first = [figures["g1"] + s * figures["c1"] + 1 / rz + gate_source + gate_drain + get("input_drain"),
+             zeros - 1 / rz, -gate_drain, -gate_source]
+    middle = [zeros - 1 / rz, 1 / rz + miller, -miller, zeros]
+    output = [gm2 - drain_gate, -miller, source_gds + driver_gds + outside + miller + get("drain"),
+              zeros - gm2 - body - driver_gds - get("drain_source")]
+    if "foot" in figures:
+        source = [zeros - gm2 - get("source_gate"), zeros, zeros - driver_gds - get("source_drain"),
+                  gm2 + body + driver_gds + figures["foot"] + get("source") + get("sink")]
+    else:
+        source = [zeros, zeros, zeros, zeros + 1]
+    matrix = np.array([first, middle, output, source]).transpose(2, 0, 1)
+    drive = np.zeros((len(s), 4), dtype=complex)
+    drive[:, 0] = get("input_drain") + get("input_transfer") - figures["gm1"]
+    return np.linalg.solve(matrix, drive[..., None])[:, 2, 0]
 
 
 def loop_figures(figures, phase, cc, rz, network=None):
@@ -332,10 +387,7 @@ def loop_figures(figures, phase, cc, rz, network=None):
         feedback = network["factor"]
         factor = float(abs(feedback[0]))
         effective = float(network["load"][0].imag / s[0].imag) + own
-    branch = s * cc / (1 + s * rz * cc)
-    g1 = figures["g1"] + s * figures["c1"] + branch
-    g2 = figures["g2"] + outside + branch
-    gain = figures["gm1"] * (figures["gm2"] - branch) / (g1 * g2 + branch * (figures["gm2"] - branch))
+    gain = half_circuit_gain(figures, cc, rz, outside, s)
     loop_gain = feedback * gain
     magnitude = np.abs(loop_gain)
     below = np.nonzero(magnitude < 1)[0]

@@ -157,3 +157,35 @@ def test_network_deck_holds_the_frozen_phase():
     assert ".subckt sisbam_opamp" in text and "sisbam_opamp.spice" not in text
     assert "Vphi2 phi2 0 {vdd}" in text and "Vphi1 phi1 0 0" in text
     assert "mos_ss" in text and "Cinp inp vss 1.9e-13" in text
+
+
+def two_pole_gain(figures, cc, rz, outside, s):
+    branch = s * cc / (1 + s * rz * cc)
+    first = figures["g1"] + s * figures["c1"] + branch
+    second = figures["g2"] + outside + branch
+    return figures["gm1"] * (figures["gm2"] - branch) / (first * second + branch * (figures["gm2"] - branch))
+
+
+def test_half_circuit_reduces_to_the_two_pole_gain():
+    print("solving the half circuit without a foot or transcapacitances")
+    figures = lumped_figures()
+    s = 2j * math.pi * sizing.FREQUENCIES
+    outside = s * 2.4e-12
+    gain = sizing.half_circuit_gain(figures, 0.8e-12, 840.0, outside, s)
+    assert gain == pytest.approx(two_pole_gain(figures, 0.8e-12, 840.0, outside, s), rel=1e-9)
+
+
+def test_foot_and_transcapacitance_add_phase_lag():
+    print("adding a 10 Ohm foot and 50 fF of pair transcapacitance")
+    figures = lumped_figures()
+    s = 2j * math.pi * sizing.FREQUENCIES
+    outside = s * 2.4e-12
+    plain = sizing.half_circuit_gain(figures, 0.8e-12, 840.0, outside, s)
+    stiff = dict(figures, driver_gds=100e-6, foot=1e6)
+    assert sizing.half_circuit_gain(stiff, 0.8e-12, 840.0, outside, s) == pytest.approx(plain, rel=1e-4)
+    full = dict(figures, driver_gds=100e-6, foot=0.1, sink=50e-15, input_transfer=50e-15)
+    gain = sizing.half_circuit_gain(full, 0.8e-12, 840.0, outside, s)
+    index = int(np.argmin(np.abs(sizing.FREQUENCIES - 100e6)))
+    lag = np.degrees(np.angle(plain[index]) - np.angle(gain[index]))
+    assert 1.0 < lag < 10.0
+    assert abs(gain[0]) == pytest.approx(abs(plain[0]), rel=0.1)

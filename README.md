@@ -119,13 +119,20 @@ finish within the first 26 minutes, and the carrier runs take the rest.
 ## Status
 
 The whole circuit works on transistors at the three locked corners, and every
-locked row that has a bench is met there. Nothing is drawn or extracted yet,
-so every figure comes from the schematic with estimated wire loads. The
-behavioural model, the sequencer's own bench and flow, the first resonator's
-layout, the sampler and DAC benches and three of the four planted faults are
-not built yet. `signoff/pending` lists them with every row that waits on
-them and the findings that wait on the slow-corner repairs, and CI prints it
-at the end.
+locked row that has a bench is met there, as is every row of the project's
+own. The slow-corner repairs are in: the carrier is sampled by bootstrapped
+NMOS switches, the DAC plates move with equal resistor-set edges of 1 to 3 ns,
+the op-amp is sized from its drawn fingers and simulated currents, the
+sequencer sits behind a power-down header, and every matched capacitor array
+is written one instance a unit. Each block's shortest bench also passes at
+five crossing corners outside CI (`doc/crossings.rst`), and the leakage table
+is in `doc/leakage.rst`. Nothing is drawn or extracted yet, so every figure
+comes from the schematic with estimated wire loads. The behavioural model,
+the sequencer's own bench and flow, the first resonator's layout, three of
+the four planted faults and the datasheet are not built yet.
+`signoff/pending` lists them with every row that waits on them, the figures
+that are still missed after three recorded attempts and the open findings,
+and CI prints it at the end.
 
 ## Ports
 
