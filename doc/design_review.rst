@@ -228,7 +228,10 @@ Review of the first whole circuit
        devices were widened into the unused power budget.
      - ``python3 -m sisbam.sizing --transient`` compares the sizing model's
        settling time with a transient of stability1's circuit at each corner
-       and fails beyond 10 % (design notes); ``tests/test_sizing.py``.
+       and fails beyond 10 % (design notes); ``tests/test_sizing.py``. It
+       reads +5.5, +22.4 and -1.4 % at typical, slow_cold and fast_hot, so
+       slow_cold is still missed (``opamp_settling_agreement`` in
+       ``signoff/pending``).
    * - RV5
      - Supply rejection at slow_cold has 1.7 dB of margin and reaches the
        resonator through the phase edges.
