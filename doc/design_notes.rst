@@ -279,6 +279,23 @@ The psrr bench against a tone-on and tone-off reference
    reference's worst phase. It errs low at both corners now, and it is
    still not within 1 dB. The run took 22.5 minutes on two cores.
 
+The shunts to ground move the worst psrr sample at slow_cold
+   ``make psrr-shunts`` reruns the worst slow_cold psrr sample of the last
+   sign-off run at reltol 1e-4, the default trtol and a 1 ns TMAX, once with
+   1 GOhm and once with 1 TOhm from every node to ground. With 1 TOhm the
+   operating point failed (gmin and source stepping both failed, and the
+   run stopped at its first time point), so the 1 GOhm run now prints its
+   operating point and the 1 TOhm run starts Newton from it through
+   .nodeset, after which dynamic gmin stepping completes. On the circuit
+   before the repairs (sample 18 of the CI run of commit dba99f5, 36.4 dB in
+   the bench) the two read 39.2 and 39.0 dB, 0.19 dB apart. On the repaired
+   circuit (sample 13 of the CI run of commit 059e4be, 45.6 dB in the bench)
+   they read 46.8 and 45.6 dB, 1.16 dB apart, against the 0.5 dB aimed at.
+   The bench's own figure lies at the lower of the two. Which node the
+   1 GOhm shunt loads enough to move the supply's growth is not found yet,
+   and the row stands in ``signoff/pending`` as ``psrr_shunts``. Each run
+   took about 5.5 minutes of one core.
+
 The psrr sample could not be made cheaper without moving its figure
    Tried on the nominal circuit at typical and slow_cold, each against the
    reference above (51.9 and 42.3 dB). trtol = 50 cut the time points by

@@ -60,9 +60,10 @@ Cwire_open open vss 5f
 
 * The boost capacitor is charged to VDD while the switch is open and then
 * rides on the input, so the switch sees a nearly constant gate drive.
-* The boosted node reaches about 1.9 V at fast_hot. Every device that
-* touches it is placed so that no terminal pair sees more than VDD, and the
-* PMOS on the boosted side sit in an n-well tied to the capacitor's top.
+* The boosted node reaches 1.95 V at fast_hot. Every device that touches
+* it keeps VDD or less across its oxide, apart from edge overshoots of under
+* 0.1 V, and the PMOS on the boosted side sit in an n-well tied to the
+* capacitor's top.
 
 .subckt sisbam_bootstrap source drain phi1 open vdd vss
 

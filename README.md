@@ -34,87 +34,97 @@ edge of clk, and both DACs act in the following phi2.
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated wire
-loads) in the CI run of commit dba99f5 (`bash .ci/run` in a fresh clone beside
+loads) in the CI run of commit 059e4be (`bash .ci/run` in a fresh clone beside
 a copy of the shared documents, with an empty HOME, 2026-12-21), which ended
-SIGNOFF OPEN with every failed row on the pending list. Its circuit and decks
-are those of the CI runs of commits ce42de3 and d3f683c, whose figures were the same. The
-commit after it changes only the README, the design notes and `signoff/pending`. Nothing is
-drawn or extracted yet, and the model does not exist yet. Mismatch rows give
-the worst of 20 fixed-seed samples. The margin is the worst corner's distance
-to the limit.
+SIGNOFF OPEN with every failed row on the pending list. The commits after it
+change the sizing script and its tests, a comment of the sampler netlist,
+the fault patch's header, the README, the notes and `signoff/pending`, and
+no device, deck or row.
+Nothing is drawn or extracted yet, and the model does not exist yet.
+Mismatch rows give the worst of 20 fixed-seed samples. The margin is the
+worst corner's distance to the limit.
 
 | Row | Limit | Typical | Slow cold | Fast hot | Margin |
 |---|---|---|---|---|---|
-| function_typical, carrier amplitude error | at most 3 % | 0.121 | | | 2.88 % |
-| carrier_amplitude | at most 3 % | 0.121 | 0.255 | 0.291 | 2.71 % |
-| first_resonator_swing | at most 70 % | 41.8 | 61.2 | 41.5 | 8.8 % |
-| first_resonator_headroom | at most 100 % | 56.9 | 72.9 | 60.6 | 27.1 % |
-| active_power | at most 4.6 mW | 2.29 | | | 2.31 mW |
-| phase_margin_res1 | at least 55 deg | 74.9 | 70.6 | 72.6 | 15.6 deg |
-| phase_margin_res2 | at least 55 deg | 87.3 | 85.2 | 85.4 | 30.2 deg |
-| cm_phase_margin_res1 | at least 45 deg | 108.4 | 99.7 | 112.6 | 54.7 deg |
-| cm_phase_margin_res2 | at least 45 deg | 112.0 | 103.8 | 116.3 | 58.8 deg |
-| supply_rejection | at least 35 dB | 41.6 | 36.4 | 38.3 | 1.4 dB |
+| function_typical, carrier amplitude error | at most 3 % | 0.270 | | | 2.73 % |
+| carrier_amplitude | at most 3 % | 0.270 | 0.210 | 0.275 | 2.72 % |
+| first_resonator_swing | at most 70 % | 40.9 | 61.2 | 42.3 | 8.8 % |
+| first_resonator_headroom | at most 100 % | 53.1 | 69.5 | 58.8 | 30.5 % |
+| active_power | at most 4.6 mW | 3.27 | | | 1.33 mW |
+| phase_margin_res1 | at least 55 deg | 78.7 | 74.8 | 74.6 | 19.6 deg |
+| phase_margin_res2 | at least 55 deg | 89.4 | 85.4 | 87.1 | 30.4 deg |
+| cm_phase_margin_res1 | at least 45 deg | 106.9 | 100.8 | 112.6 | 55.8 deg |
+| cm_phase_margin_res2 | at least 45 deg | 111.4 | 105.6 | 117.2 | 60.6 deg |
+| supply_rejection | at least 35 dB | 51.5 | 45.6 | 45.1 | 10.1 dB |
 | wakeup_time | at most 2 us | 1.642 | 1.642 | 1.642 | 0.358 us |
-| wakeup_amplitude | at most 3 % | 0.509 | 0.275 | 0.213 | 2.49 % |
-| powerdown_current | at most 2 uA | 0.038 | 0.003 | 1.72 | 0.28 uA |
+| wakeup_amplitude | at most 3 % | 0.157 | 0.187 | 0.159 | 2.81 % |
+| powerdown_current | at most 2 uA | 0.034 | 0.003 | 1.60 | 0.40 uA |
 
 The SNDR, model agreement, logic and flow rows wait on parts that are not
 built yet. The settled swing at slow_cold depends on the limit cycle that the
-exact fs/4 carrier leaves the loop in, and a run of the same circuit with
-coarser steps read 71.1 % (`res1_swing_margin` in `signoff/pending`). The
-supply rejection comes from the psrr bench as it is now. Against a reference
-run of its own circuit with the supply tone on and off at tight tolerances
-(`make psrr-reference`, no mismatch) it reads 0.4 dB high at typical and
-1.5 dB low at slow_cold, and 0.3 dB below the reference's worst tone phase at
-slow_cold (see the design notes).
+exact fs/4 carrier leaves the loop in (`res1_swing_margin` in
+`signoff/pending`). The supply rejection comes from the psrr bench, which
+reads 1.8 dB below a tone-on and tone-off reference of its own circuit at
+typical and 2.9 dB below it at slow_cold, without mismatch
+(`make psrr-reference`, see the design notes). The power-down current at
+fast_hot is kept below 1.7 uA by the sequencer's header, and
+`doc/leakage.rst` splits it by cell.
 
 Rows of the project's own hold the block figures that the locked rows depend
 on, at every corner in the same run.
 
 | Row | Figure | Bound | Typical | Slow cold | Fast hot |
 |---|---|---|---|---|---|
-| res1_residual | carrier.res1_residual_pct | at most 0.5 % | 0.077 | 0.073 | 0.106 |
-| res2_residual | carrier.res2_residual_pct | at most 0.5 % | 0.123 | 0.109 | 0.162 |
-| phase_advance | phases.advance_ns | at least 0.3 ns | 0.72 | 1.08 | 0.53 |
-| phase_nonoverlap | phases.nonoverlap_ns | at least 0.5 ns | 1.35 | 1.86 | 1.13 |
+| res1_residual | carrier.res1_residual_pct | at most 0.5 % | 0.088 | 0.073 | 0.118 |
+| res2_residual | carrier.res2_residual_pct | at most 0.5 % | 0.145 | 0.113 | 0.189 |
+| phase_advance | phases.advance_ns | at least 0.3 ns | 0.46 | 0.60 | 0.38 |
+| phase_nonoverlap | phases.nonoverlap_ns | at least 0.5 ns | 1.21 | 1.62 | 1.02 |
 | storage_phase_order | phases.order_errors | 0 | 0 | 0 | 0 |
 | comparator_decisions | comparator.decide_errors | 0 | 0 | 0 | 0 |
-| operating_point_res1 | stability1.op_error_mv | at most 20 mV | 0.40 | 0.07 | 5.24 |
-| operating_point_res2 | stability2.op_error_mv | at most 20 mV | 0.28 | 0.07 | 1.70 |
+| operating_point_res1 | stability1.op_error_mv | at most 20 mV | 0.41 | 0.10 | 5.41 |
+| operating_point_res2 | stability2.op_error_mv | at most 20 mV | 0.40 | 0.10 | 2.15 |
+| sampler_hd3 | sampler.hd3_dbc | at most -78 dBc | -113.2 | -107.8 | -117.5 |
+| dac_plate_settling | dac.plate_settling_ns | at most 3 ns | 2.09 | 2.64 | 1.70 |
+| dac_plate_edge | dac.plate_edge_min_ns | at least 1 ns | 1.23 | 1.69 | 1.04 |
 
 The planted fault `opamp_miller_cap` (both Miller capacitors drawn at a tenth
-of their area) fails phase_margin_res1 at every corner in the same run.
+of their area) fails phase_margin_res1 at every corner in the same run: the
+margin falls to 8 degrees at typical and fast_hot, and at slow_cold, where
+the differential margin falls to 13 degrees, the common-mode loop's
+measurement finds no crossing and the row has no value there.
 
 ![Carrier run at typical](doc/carrier_typical.png)
 
 The plot shows the first resonator's outputs and the bitstream of the carrier
 run at typical in the same CI run, with the room to 0.15 V from either rail
 dashed. It is made by `python3 -m sisbam.plots` from that run's record. The
-outputs dip toward vss for about 100 ns after the pd release, while the
-op-amps start up in reset. The swing and headroom rows count from the end of
-reset.
+outputs dip toward vss from about 60 to 240 ns after the pd release, while
+the op-amps start up in reset. The swing and headroom rows count from the
+end of reset.
 
 ## Run time
 
-The CI run took 61 minutes on 8 cores and 295 minutes of CPU, more than the
-60 minutes and 250 CPU-minutes aimed at (`ci_time` in `signoff/pending`).
-The three carrier runs set the wall time. Each takes about an hour of one core,
-and the slow_cold run ends last. The 60 psrr samples take about 105 CPU-minutes.
-The times of each bench's ngspice analysis at typical in that run were:
+The CI run took 63 minutes on 8 cores and 310 minutes of CPU, within the
+plan's 350 CPU-minutes but over its 60 minutes of wall time (`ci_time` in
+`signoff/pending`). The three carrier runs set the wall time. Each takes
+about an hour of one core, and the slow_cold run ends last. The 60 psrr
+samples take about 110 CPU-minutes. The times of each bench's ngspice
+analysis in that run were:
 
-| Bench | Analysis time at typical |
-|---|---|
-| carrier (14.1 us) | 3370 s (3503 s at slow_cold, 3310 s at fast_hot) |
-| psrr (2.0 us, each of 20 samples) | 100 s on average, 84 to 111 s (110 s at slow_cold, 106 s at fast_hot) |
-| phases | 165 s |
-| powerdown (0.75 us) | 52 s |
-| comparator | 10 s |
-| stability1, stability2 | about 1 minute each, from the run folders' file times |
+| Bench | Typical | Slow cold | Fast hot |
+|---|---|---|---|
+| carrier (14.1 us) | 3603 s | 3611 s | 3517 s |
+| psrr (2.0 us), average of 20 samples | 131 s (105 to 152 s) | 125 s | 74 s |
+| sampler (two networks, 72 cycles) | 347 s | 355 s | 355 s |
+| phases | 87 s | 95 s | 89 s |
+| powerdown (0.75 us) | 48 s | 34 s | 37 s |
+| dac | 36 s | 36 s | 33 s |
+| comparator | 6 s | 7 s | 6 s |
+| stability1, stability2 | about 1 minute each, from the run folders' file times | | |
 
 Each ngspice run uses one thread, and `signoff run` spreads the runs over the
 cores that `make signoff` gives it. The psrr samples and the short benches
-finish within the first 26 minutes, and the carrier runs take the rest.
+finish within the first 30 minutes, and the carrier runs take the rest.
 
 ## Status
 
@@ -131,8 +141,10 @@ comes from the schematic with estimated wire loads. The behavioural model,
 the sequencer's own bench and flow, the first resonator's layout, three of
 the four planted faults and the datasheet are not built yet.
 `signoff/pending` lists them with every row that waits on them, the figures
-that are still missed after three recorded attempts and the open findings,
-and CI prints it at the end.
+that are still missed with their recorded attempts (the sizing model's
+settling agreement at slow_cold, the psrr bench against its reference and
+its shunts, the psrr sample's cost and the CI's wall time) and the open
+findings, and CI prints it at the end.
 
 ## Ports
 
