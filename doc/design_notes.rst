@@ -741,11 +741,14 @@ The power-down current sat in the sequencer and the phase generator
    its rail to vss, so no gate on it sees a floating supply. Always-on
    devices hold clkn, run and ready low, and rstin is held high from run
    while the rail is down. The same bench then reads 18 nA through the
-   header and 14 nA in the always-on gates, and the powerdown bench reads
-   1.336 uA at fast_hot, 0.031 uA at typical and 0.003 uA at slow_cold. The phase generator's drivers were left alone,
-   because a header there would leave the switch lines floating and a
+   header and 14 nA in the always-on gates, and the powerdown bench read
+   1.336 uA at fast_hot, 0.031 uA at typical and 0.003 uA at slow_cold with
+   the op-amp and DAC of that time. The phase generator's drivers were left
+   alone, because a header there would leave the switch lines floating and a
    footer or longer devices would slow the edges that set the first
-   resonator's settling.
+   resonator's settling. With the wider op-amps, the wide DAC switches and
+   the bootstrapped sampler, the CI run of commit 059e4be reads 1.597 uA at
+   fast_hot (``doc/leakage.rst``).
 
 The sequencer's flip-flops must be reset after their rail is up
    With the header, the sequencer's own pd inverter would release the
