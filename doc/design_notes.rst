@@ -291,10 +291,16 @@ The shunts to ground move the worst psrr sample at slow_cold
    the bench) the two read 39.2 and 39.0 dB, 0.19 dB apart. On the repaired
    circuit (sample 13 of the CI run of commit 059e4be, 45.6 dB in the bench)
    they read 46.8 and 45.6 dB, 1.16 dB apart, against the 0.5 dB aimed at.
-   The bench's own figure lies at the lower of the two. Which node the
-   1 GOhm shunt loads enough to move the supply's growth is not found yet,
-   and the row stands in ``signoff/pending`` as ``psrr_shunts``. Each run
-   took about 5.5 minutes of one core.
+   Both figures are lower bounds, though. The supply's growth is 5.6 uV a
+   cycle with 1 GOhm and 5.5 uV with 1 TOhm (5.7 uV in a third run with
+   100 GOhm, 45.2 dB), each below three sigmas of its fit (3.9 to 4.7 uV),
+   so the post script takes the resolution as the growth. The growths
+   agree within 0.4 dB, and the printed figures differ by the fit's noise,
+   which is about 8 uV in the first half of the supply run against 0.1 uV in
+   the second. The 0.5 dB agreement of the figures is therefore not shown,
+   and the row stands in ``signoff/pending`` as ``psrr_shunts`` until the
+   supply run resolves a growth this small. Each run took about 5.5 minutes
+   of one core.
 
 The psrr sample could not be made cheaper without moving its figure
    Tried on the nominal circuit at typical and slow_cold, each against the

@@ -242,8 +242,10 @@ Review of the first whole circuit
        delay stages.
      - supply_rejection at every corner in CI. ``make psrr-shunts`` reruns
        the worst slow_cold sample at reltol 1e-4 with 1 GOhm and 1 TOhm
-       shunts, which read 46.8 and 45.6 dB, so they are not yet within
-       0.5 dB (``psrr_shunts`` in ``signoff/pending``, design notes).
+       shunts, which read 46.8 and 45.6 dB. Both are lower bounds set by the
+       fit's resolution, and their growths agree within 0.4 dB, so the
+       0.5 dB agreement of the figures is not shown (``psrr_shunts`` in
+       ``signoff/pending``, design notes).
    * - RV6
      - The pending list said that signoff could not gate the block figures,
        but a row of the project's own can.
