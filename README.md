@@ -66,7 +66,10 @@ exact fs/4 carrier leaves the loop in (`res1_swing_margin` in
 `signoff/pending`). The supply rejection comes from the psrr bench, which
 reads 1.8 dB below a tone-on and tone-off reference of its own circuit at
 typical and 2.9 dB below it at slow_cold, without mismatch
-(`make psrr-reference`, see the design notes). The power-down current at
+(`make psrr-reference`, see the design notes). In 3, 7 and 0 of the 20
+samples at typical, slow_cold and fast_hot, among them the worst at
+slow_cold, the supply's growth lies below the fit's resolution, so those
+figures are lower bounds. The power-down current at
 fast_hot is kept below 1.7 uA by the sequencer's header, and
 `doc/leakage.rst` splits it by cell.
 
