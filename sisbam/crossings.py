@@ -5,16 +5,29 @@ import concurrent.futures
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 CONFIG = "signoff/crossings.toml"
-CORNERS = ("slow_hot", "fast_cold_low", "fast_hot_low", "slow_cold_bcs", "fast_hot_wcs")
 BENCHES = ("comparator", "phases", "dac", "sampler", "stability1", "stability2", "powerdown", "psrr")
 OUT = Path("build/crossings")
 RESULTS = Path("doc/crossings_results.rst")
 # Figures tabled where no row is judged, because the row takes mismatch samples
 UNJUDGED = {"psrr": ("psrr_db", "dB", "printed, not judged: supply_rejection takes 20 mismatch samples")}
 ROW = re.compile(r"^row (\S+), (.+?): (.+?) \((.+)\) at (\S+?)(;.*)?$")
+EXIT = re.compile(r"^crossings: \S+ at \S+ exit (-?\d+)$", re.MULTILINE)
+
+
+def crossing_corners():
+    """Names of the corners that the crossing configuration adds to the sign-off's."""
+    with open(CONFIG, "rb") as handle:
+        corners = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    if not corners:
+        raise SystemExit(f"crossings: {CONFIG} adds no corner")
+    return tuple(corners)
+
+
+CORNERS = crossing_corners()
 
 
 def figures_line(bench, corner, line):
@@ -56,8 +69,9 @@ def run(bench):
         print("crossings: " + " ".join(command), flush=True)
         done = subprocess.run(command, capture_output=True, text=True)
         codes.append(done.returncode)
-        texts.append(done.stdout + done.stderr)
-        print(f"crossings: {bench} at {corner} exit {done.returncode}", flush=True)
+        status = f"crossings: {bench} at {corner} exit {done.returncode}"
+        texts.append(done.stdout + done.stderr + status + "\n")
+        print(status, flush=True)
     text = "\n".join(texts)
     (OUT / f"{bench}.log").write_text(text)
     return max(codes), text
@@ -102,7 +116,11 @@ def main():
             log = OUT / f"{bench}.log"
             if not log.exists():
                 raise SystemExit(f"crossings: {log} is missing")
-            outputs[bench] = (0, log.read_text())
+            text = log.read_text()
+            codes = [int(code) for code in EXIT.findall(text)]
+            if len(codes) != len(CORNERS):
+                raise SystemExit(f"crossings: {log} gives {len(codes)} exit codes for {len(CORNERS)} corners")
+            outputs[bench] = (max(codes), text)
     else:
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
             outputs = dict(zip(args.benches, pool.map(run, args.benches)))

@@ -25,6 +25,7 @@ SHUNTS = {"1g": "1e9", "1t": "1e12"}
 OPTIONS = ".option method=gear reltol=1e-4 rshunt={shunt}"
 AGREEMENT_DB = 0.5
 FIGURE = re.compile(r"^psrr_db = (\S+)$", re.MULTILINE)
+SUPPLY = re.compile(r"^\.param vdd=(\S+)$", re.MULTILINE)
 
 
 def figure(text, where):
@@ -42,6 +43,14 @@ def worst_sample():
     worst = min(values, key=values.get)
     print(f"psrr_shunts: {len(values)} samples, worst {worst.name} at {values[worst]:.3f} dB")
     return worst, values[worst]
+
+
+def supply(text):
+    """The corner's vdd as the sample's deck sets it."""
+    found = SUPPLY.findall(text)
+    if len(found) != 1:
+        raise SystemExit(f"psrr_shunts: the deck sets vdd {len(found)} times")
+    return found[0]
 
 
 def deck(text, shunt, nodeset=None):
@@ -82,9 +91,10 @@ def run(sample, name, shunt, nodeset=None):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(sample / "cells.spice", folder)
-    (folder / "run.sp").write_text(deck((sample / "run.sp").read_text(), shunt, nodeset))
+    text = (sample / "run.sp").read_text()
+    (folder / "run.sp").write_text(deck(text, shunt, nodeset))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(INIT.resolve()),
-                       SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_VDD="1.08", SIGNOFF_CORNER=CORNER)
+                       SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_VDD=supply(text), SIGNOFF_CORNER=CORNER)
     print(f"psrr_shunts: ngspice in {folder} with rshunt={shunt}", flush=True)
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,

@@ -27,7 +27,6 @@ DAC_GAIN = 2 * GAIN * NEXT_GAIN
 SWITCHES_AND_WIRE = 0.35e-12
 CMFB_MAIN = 0.15e-12
 CMFB_REFRESH = 0.15e-12
-JUNCTION_PER_UM = 0.4e-15
 FIRST_STAGE_WIRE = 10e-15
 
 # Storage switches sit inside the loop, so their pole counts
@@ -60,15 +59,6 @@ BIAS = Path("spice/sisbam_bias.spice")
 CONFIG = Path("signoff/sisbam.toml")
 
 
-def library_cells():
-    """Block cells of the sign-off configuration, so the decks include each one."""
-    with open(CONFIG, "rb") as handle:
-        cells = tomllib.load(handle).get("library", {}).get("cells", [])
-    if "sisbam_opamp" not in cells or "sisbam_res1" not in cells:
-        raise SystemExit(f"sizing: {CONFIG} lists no op-amp or first resonator among {cells}")
-    return cells
-
-
 ROLES = {"tail": "XMtail", "pair": "XMinp", "load": "XMloadp", "averaging": "XMaveragep",
          "driver": "XMdrivep", "source": "XMsourcep", "replica": "XMreplica", "diode": "XMdiode",
          "foot": "XMpdp"}
@@ -82,6 +72,15 @@ SIGNED = ("cdd", "cdg", "cds", "csg", "csd", "css")
 
 class SizingError(RuntimeError):
     """Raised on a bad netlist, a failed run or an unreadable result."""
+
+
+def library_cells():
+    """Block cells of the sign-off configuration, so the decks include each one."""
+    with open(CONFIG, "rb") as handle:
+        cells = tomllib.load(handle).get("library", {}).get("cells", [])
+    if "sisbam_opamp" not in cells or "sisbam_res1" not in cells:
+        raise SystemExit(f"sizing: {CONFIG} lists no op-amp or first resonator among {cells}")
+    return cells
 
 
 def drawn(path=OPAMP):

@@ -30,3 +30,7 @@ def test_psrr_figure_is_tabled_without_a_row():
     table = crossings.table({"psrr": (0, rows, figures)})
     assert table.count("55.1 dB") == len(crossings.CORNERS)
     assert "printed, not judged" in table
+
+
+def test_corners_come_from_the_crossing_configuration():
+    assert crossings.CORNERS == ("slow_hot", "fast_cold_low", "fast_hot_low", "slow_cold_bcs", "fast_hot_wcs")

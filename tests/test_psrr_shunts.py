@@ -43,3 +43,9 @@ def test_first_run_writes_its_operating_point_and_second_starts_from_it(tmp_path
     second = psrr_shunts.deck(DECK, "1e12", nodes)
     assert ".nodeset v(vdd)=1.08 v(xres1.sump)=3.0e-01\n.control" in second
     assert "print all" not in second
+
+
+def test_supply_is_read_from_the_deck():
+    assert psrr_shunts.supply(".param vdd=1.08\n.param vrefp=0.9\n") == "1.08"
+    with pytest.raises(SystemExit):
+        psrr_shunts.supply(".param vrefp=0.9\n")
