@@ -1,5 +1,7 @@
 * Sisbam carrier amplitude and wake-up, whole circuit from power-down
 .include spice/sisbam.spice
+.include spice/sisbam_res1.spice
+.include spice/sisbam_res2.spice
 
 * chip supply and references
 Vvdd vdd 0 {vdd}
@@ -43,9 +45,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.platep) v(xdut.xres1.platen) v(xdut.xres2.platep) v(xdut.xres2.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
+save v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.xnetwork.platep) v(xdut.xres1.xnetwork.platen) v(xdut.xres2.xnetwork.platep) v(xdut.xres2.xnetwork.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
 tran 0.1n 14.1u 0 0.5n
-wrdata carrier.txt v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.platep) v(xdut.xres1.platen) v(xdut.xres2.platep) v(xdut.xres2.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
+wrdata carrier.txt v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.xnetwork.platep) v(xdut.xres1.xnetwork.platen) v(xdut.xres2.xnetwork.platep) v(xdut.xres2.xnetwork.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
 rusage time
 .endc
 .end

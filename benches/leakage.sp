@@ -1,5 +1,7 @@
 * Sisbam power-down leakage by cell
 .include spice/sisbam.spice
+.include spice/sisbam_res1.spice
+.include spice/sisbam_res2.spice
 
 * The top level is built again from its cells, each on its own vdd (and the
 * resonators on their own refp and refn), so each cell's current is read
@@ -86,8 +88,8 @@ Ehold_o1_sumn hold_o1_sumn 0 xres1.sumn 0 1
 Ehold_o1_sump hold_o1_sump 0 xres1.sump 0 1
 Ehold_o1_outp hold_o1_outp 0 o1p 0 1
 Ehold_o1_outn hold_o1_outn 0 o1n 0 1
-Xopamp1 hold_o1_sumn hold_o1_sump hold_o1_outp hold_o1_outn refp_opamp1 refn_opamp1
-+ pbias nbias phi1 phi1b phi2 phi2b pdb vdd_opamp1 0 sisbam_opamp
+Xopamp1 hold_o1_sumn hold_o1_sump hold_o1_outp hold_o1_outn cmfb_o1 cmfb_o1 refp_opamp1 refn_opamp1
++ pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd_opamp1 0 sisbam_opamp
 
 Vdd_opamp2 vdd_opamp2 0 {vdd}
 Vrefp_opamp2 refp_opamp2 0 {vrefp}
@@ -96,21 +98,21 @@ Ehold_o2_sumn hold_o2_sumn 0 xres2.sumn 0 1
 Ehold_o2_sump hold_o2_sump 0 xres2.sump 0 1
 Ehold_o2_outp hold_o2_outp 0 o2p 0 1
 Ehold_o2_outn hold_o2_outn 0 o2n 0 1
-Xopamp2 hold_o2_sumn hold_o2_sump hold_o2_outp hold_o2_outn refp_opamp2 refn_opamp2
-+ pbias nbias phi1 phi1b phi2 phi2b pdb vdd_opamp2 0 sisbam_opamp
+Xopamp2 hold_o2_sumn hold_o2_sump hold_o2_outp hold_o2_outn cmfb_o2 cmfb_o2 refp_opamp2 refn_opamp2
++ pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd_opamp2 0 sisbam_opamp
 
 Vdd_dac1 vdd_dac1 0 {vdd}
 Vrefp_dac1 refp_dac1 0 {vrefp}
 Vrefn_dac1 refn_dac1 0 {vrefn}
-Ehold_d1_platep hold_d1_platep 0 xres1.platep 0 1
-Ehold_d1_platen hold_d1_platen 0 xres1.platen 0 1
+Ehold_d1_platep hold_d1_platep 0 xres1.xnetwork.platep 0 1
+Ehold_d1_platen hold_d1_platen 0 xres1.xnetwork.platen 0 1
 Xdac1 hold_d1_platep hold_d1_platen refp_dac1 refn_dac1 bit bitb phi2 phi2b vdd_dac1 0 sisbam_dac
 
 Vdd_dac2 vdd_dac2 0 {vdd}
 Vrefp_dac2 refp_dac2 0 {vrefp}
 Vrefn_dac2 refn_dac2 0 {vrefn}
-Ehold_d2_platep hold_d2_platep 0 xres2.dacp 0 1
-Ehold_d2_platen hold_d2_platen 0 xres2.dacn 0 1
+Ehold_d2_platep hold_d2_platep 0 xres2.xnetwork.dacp 0 1
+Ehold_d2_platen hold_d2_platen 0 xres2.xnetwork.dacn 0 1
 Xdac2 hold_d2_platep hold_d2_platen refp_dac2 refn_dac2 bit bitb phi2 phi2b vdd_dac2 0 sisbam_dac
 
 * whole macro on one supply, as in the powerdown bench

@@ -1,5 +1,7 @@
 * Sisbam power-down current, clock running
 .include spice/sisbam.spice
+.include spice/sisbam_res1.spice
+.include spice/sisbam_res2.spice
 
 * chip supply and references
 Vvdd vdd 0 {vdd}

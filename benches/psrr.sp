@@ -1,4 +1,5 @@
 * Sisbam first resonator supply rejection
+.include spice/sisbam_res1.spice
 
 * Two runs out of reset with the bit held: an fs/4 input tone of 20 mV,
 * then 20 mV at 4 MHz on vdd for 18 cycles. The held bit drives the

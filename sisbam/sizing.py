@@ -55,6 +55,8 @@ FREQUENCIES = np.logspace(5, 10.5, 600)
 
 # Devices of the op-amp that the model reads
 OPAMP = Path("spice/sisbam_opamp.spice")
+# resonator parents, which the sign-off configuration does not list
+PARENTS = ("sisbam_res1", "sisbam_res2")
 BIAS = Path("spice/sisbam_bias.spice")
 CONFIG = Path("signoff/sisbam.toml")
 
@@ -78,9 +80,9 @@ def library_cells():
     """Block cells of the sign-off configuration, so the decks include each one."""
     with open(CONFIG, "rb") as handle:
         cells = tomllib.load(handle).get("library", {}).get("cells", [])
-    if "sisbam_opamp" not in cells or "sisbam_res1" not in cells:
+    if "sisbam_opamp" not in cells or "sisbam_res1_network" not in cells:
         raise SystemExit(f"sizing: {CONFIG} lists no op-amp or first resonator among {cells}")
-    return cells
+    return cells + list(PARENTS)
 
 
 def drawn(path=OPAMP):
@@ -135,10 +137,10 @@ def operating_deck(corner, geometry):
     lines += [f".include {(Path.cwd() / BIAS).resolve()}", f".include {(Path.cwd() / OPAMP).resolve()}",
               "Vvdd vdd 0 {vdd}", "Vbias_supply bias_supply 0 {vdd}", "Ibias bias_supply ibias {ibias}",
               "Vrefp refp 0 {vrefp}", "Vrefn refn 0 {vrefn}", "Vpd pd 0 0", "Vpdb pdb 0 {vdd}",
-              "Vphi1 phi1 0 0", "Vphi1b phi1b 0 {vdd}", "Vphi2 phi2 0 0", "Vphi2b phi2b 0 {vdd}",
+              "Vphi1 phi1 0 0", "Vphi1b phi1b 0 {vdd}", "Vphi2 phi2 0 0", "Vphi2b phi2b 0 {vdd}", "Vrst rst 0 {vdd}",
               f"Vinp inp 0 {VCMI}", f"Vinn inn 0 {VCMI}", f"Voutp outp 0 {VCMO}", f"Voutn outn 0 {VCMO}",
               "Xbias ibias pbias nbias pd pdb vdd 0 sisbam_bias",
-              "Xop inp inn outp outn refp refn pbias nbias phi1 phi1b phi2 phi2b pdb vdd 0 sisbam_opamp"]
+              "Xop inp inn outp outn cmfb cmfb refp refn pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd 0 sisbam_opamp"]
 
     # Copy Cc and Rz, measured by AC at 1 MHz and by DC
     cc, rz = geometry["cc"], geometry["rz"]
@@ -219,7 +221,7 @@ def network_deck(corner, phase, cin):
     lines = [f"* Sisbam feedback network of the first resonator, {phase}, {corner}"] + corner_header(corner)
     for cell in [cell for cell in library_cells() if cell != "sisbam_opamp"]:
         lines.append(f".include {(Path.cwd() / 'spice' / (cell + '.spice')).resolve()}")
-    lines += [".subckt sisbam_opamp inp inn outp outn refp refn pbias nbias phi1 phi1b phi2 phi2b pdb vdd vss",
+    lines += [".subckt sisbam_opamp inp inn outp outn cmfb cmgate refp refn pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd vss",
               f"Cinp inp vss {cin:.6g}", f"Cinn inn vss {cin:.6g}",
               "Rinp inp inputs 1g", "Rinn inn inputs 1g", f"Vinputs inputs vss {VCMI}",
               "Routp outp outputs 1g", "Routn outn outputs 1g", f"Voutputs outputs vss {VCMO}",

@@ -1,8 +1,10 @@
 * Sisbam op-amp
 
-.subckt sisbam_opamp inp inn outp outn refp refn pbias nbias phi1 phi1b phi2 phi2b pdb vdd vss
+.subckt sisbam_opamp inp inn outp outn cmfb cmgate refp refn pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd vss
 * nbias is not used, because the first stage biases its own loads and the
-* CMFB takes its level from the replica branch.
+* CMFB takes its level from the replica branch. cmfb (the sense node) and
+* cmgate (the output sources' gates) are joined by every parent, so that a
+* testbench can break the common-mode loop between them.
 
 * Tail and input pair
 XMtail tail pbias vdd vdd sg13_lv_pmos w=84u l=0.5u ng=14    ; 14 fingers of the bias diode, 151 uA at typical, 131 uA at slow_cold
@@ -30,8 +32,8 @@ XMdrivep outp firstp sinkp vss sg13_lv_nmos w=51u l=0.5u ng=30 ; mirrored from t
 XMdriven outn firstn sinkn vss sg13_lv_nmos w=51u l=0.5u ng=30
 XMpdp sinkp pdb vss vss sg13_lv_nmos w=60u l=0.13u ng=30      ; power-down foot, one finger per driver finger
 XMpdn sinkn pdb vss vss sg13_lv_nmos w=60u l=0.13u ng=30
-XMsourcep outp cmfb vdd vdd sg13_lv_pmos w=202.5u l=0.5u ng=30 ; gm/ID 9.5 at typical, VDsat below 0.2 V
-XMsourcen outn cmfb vdd vdd sg13_lv_pmos w=202.5u l=0.5u ng=30
+XMsourcep outp cmgate vdd vdd sg13_lv_pmos w=202.5u l=0.5u ng=30 ; gm/ID 9.5 at typical, VDsat below 0.2 V
+XMsourcen outn cmgate vdd vdd sg13_lv_pmos w=202.5u l=0.5u ng=30
 Cwireoutp outp vss 20f                                        ; wire estimate
 Cwireoutn outn vss 20f                                        ; wire estimate
 

@@ -71,7 +71,7 @@ def test_missing_bit_vector_fails(tmp_path):
 
 
 def test_missing_plate_vector_fails(tmp_path):
-    names = [name for name in NAMES if name != "v(xdut.xres2.platen)"]
+    names = [name for name in NAMES if name != "v(xdut.xres2.xnetwork.platen)"]
     record = write_record(tmp_path / "carrier.txt", names=names)
     with pytest.raises(MeasurementError, match="platen"):
         read_residuals(record)
