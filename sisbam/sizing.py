@@ -539,11 +539,11 @@ def transient_settling(path, periods, tolerance=TOLERANCE):
     open, and the value there is taken as settled. The edge is the DAC plates'
     differential share of their step on the model's time grid.
     """
-    column = read_columns(path, ("time", "v(o1p)", "v(o1n)", "v(phi2)", "v(phi2a)", "v(xdut.platep)",
-                                 "v(xdut.platen)"), "transient output")
+    column = read_columns(path, ("time", "v(o1p)", "v(o1n)", "v(phi2)", "v(phi2a)", "v(xdut.xnetwork.platep)",
+                                 "v(xdut.xnetwork.platen)"), "transient output")
     time = column["time"]
     output = column["v(o1p)"] - column["v(o1n)"]
-    plates = column["v(xdut.platep)"] - column["v(xdut.platen)"]
+    plates = column["v(xdut.xnetwork.platep)"] - column["v(xdut.xnetwork.platen)"]
 
     def crossings(wave):
         half = 0.5 * (np.max(wave) + np.min(wave))

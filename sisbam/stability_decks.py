@@ -136,7 +136,7 @@ def holds(resonators, outputs, strobe):
              "* op-amp in open loop. The hold pole stays below 200 kHz."]
     for tag, instance, cell in resonators:
         for node, path in (("sump", f"{instance}.sump"), ("sumn", f"{instance}.sumn"),
-                           ("cmfb", f"{instance}.xopamp.cmfb")):
+                           ("cmfb", f"{instance}.cmfb")):
             lines.append(f"Rhold_{tag}_{node} {path} hold_{tag}_{node} {{hold}}")
             lines.append(f"Vhold_{tag}_{node} hold_{tag}_{node} 0 {{{tag}_{node}}}")
     lines += ["",
@@ -145,7 +145,7 @@ def holds(resonators, outputs, strobe):
               "* ngspice's transient fallback then solved the reset state instead."]
     for tag, instance, cell in resonators:
         for node in floating_all(cell):
-            lines.append(f"Rhold_{tag}_{node} {instance}.{node} hold_{tag}_{node} {{hold_{tag}_{node}}}")
+            lines.append(f"Rhold_{tag}_{node} {instance}.xnetwork.{node} hold_{tag}_{node} {{hold_{tag}_{node}}}")
             lines.append(f"Vhold_{tag}_{node} hold_{tag}_{node} 0 {{{tag}_{node}}}")
     lines += ["",
               "* start the bias and the latch at their transient values",
@@ -159,7 +159,7 @@ def holds(resonators, outputs, strobe):
         nodeset.append(f"v({outp})={{{tag}_outp}}")
         nodeset.append(f"v({outn})={{{tag}_outn}}")
         nodeset += [f"v({instance}.sump)={{{tag}_sump}}", f"v({instance}.sumn)={{{tag}_sumn}}",
-                    f"v({instance}.xopamp.cmfb)={{{tag}_cmfb}}"]
+                    f"v({instance}.cmfb)={{{tag}_cmfb}}"]
     lines.append(".nodeset " + nodeset[0])
     for item in nodeset[1:]:
         lines.append("+ " + item)
@@ -192,8 +192,8 @@ def probes(instance, outp, outn):
         f"Vtian_n {instance}.sump gate_inn dc 0 ac 0",
         f"Itian_p 0 {instance}.sumn dc 0 ac 0",
         f"Itian_n 0 {instance}.sump dc 0 ac 0",
-        f"Vtian_cm {op}.cmfb gate_cm dc 0 ac 0",
-        f"Itian_cm 0 {op}.cmfb dc 0 ac 0",
+        f"Vtian_cm {instance}.cmfb gate_cm dc 0 ac 0",
+        f"Itian_cm 0 {instance}.cmfb dc 0 ac 0",
     ]
 
 
@@ -236,7 +236,7 @@ def freeze(phase, resonators, outputs, instance, strobe, index):
     levels = frozen(phase)
     lines = [f"* freeze {phase} at {at} ns, before its advanced phase opens", "setplot tran1"]
     for tag, inst, cell in resonators:
-        for node, path in (("sump", f"{inst}.sump"), ("sumn", f"{inst}.sumn"), ("cmfb", f"{inst}.xopamp.cmfb")):
+        for node, path in (("sump", f"{inst}.sump"), ("sumn", f"{inst}.sumn"), ("cmfb", f"{inst}.cmfb")):
             lines.append(f"meas tran {tag}_{node}_{phase} find v({path}) at={at}n >> frozen.txt")
         for node in PROBE_NODES:
             lines.append(f"meas tran {tag}_{node}_{phase} find v({inst}.xopamp.{node}) at={at}n >> frozen.txt")
@@ -244,7 +244,7 @@ def freeze(phase, resonators, outputs, instance, strobe, index):
         lines.append(f"meas tran {tag}_outp_{phase} find v({outp}) at={at}n >> frozen.txt")
         lines.append(f"meas tran {tag}_outn_{phase} find v({outn}) at={at}n >> frozen.txt")
         for node in floating(cell, phase):
-            lines.append(f"meas tran {tag}_{node}_{phase} find v({inst}.{node}) at={at}n >> frozen.txt")
+            lines.append(f"meas tran {tag}_{node}_{phase} find v({inst}.xnetwork.{node}) at={at}n >> frozen.txt")
     for node, param, guess in guides(strobe):
         lines.append(f"meas tran {param}_{phase} find v({node}) at={at}n >> frozen.txt")
     lines += control_levels(levels, strobe)
@@ -269,7 +269,7 @@ def freeze(phase, resonators, outputs, instance, strobe, index):
         f"let error_{phase} = vector(3)",
         f"let error_{phase}[0] = abs(v({instance}.sump) - $held_sump)",
         f"let error_{phase}[1] = abs(v({instance}.sumn) - $held_sumn)",
-        f"let error_{phase}[2] = abs(v({instance}.xopamp.cmfb) - $held_cmfb)",
+        f"let error_{phase}[2] = abs(v({instance}.cmfb) - $held_cmfb)",
         f"let op_error_{phase} = vecmax(error_{phase})*1e3",
         f"let out_cm_{phase} = (v({outputs['dut'][0]}) + v({outputs['dut'][1]}))/2",
         f"let out_error_{phase} = max(abs(v({outputs['dut'][0]}) - $held_outp), abs(v({outputs['dut'][1]}) - $held_outn))*1e3",
@@ -314,12 +314,12 @@ def freeze(phase, resonators, outputs, instance, strobe, index):
         "* break the common-mode loop at the source gates",
         "alter vtian_cm acmag=1",
         "ac dec 20 100k 10g",
-        f"let vv = v({instance}.xopamp.cmfb)",
+        f"let vv = v({instance}.cmfb)",
         "let iv = i(vtian_cm)",
         "alter vtian_cm acmag=0",
         "alter itian_cm acmag=1",
         "ac dec 20 100k 10g",
-        f"let vi = v({instance}.xopamp.cmfb)",
+        f"let vi = v({instance}.cmfb)",
         "let ii = i(vtian_cm)",
         f"let cm_loop = -1/(1-1/(2*(ac{first + 2}.iv*vi-ac{first + 2}.vv*ii)+ac{first + 2}.vv+ii))",
         "let cm_mag = mag(cm_loop)",
@@ -337,7 +337,9 @@ def freeze(phase, resonators, outputs, instance, strobe, index):
 
 def deck(number):
     strobe = number == 2
-    lines = [title_line(number), "* Generated by python3 -m sisbam.stability_decks from spice/sisbam_opamp.spice", ""]
+    lines = [title_line(number), "* Generated by python3 -m sisbam.stability_decks from spice/sisbam_opamp.spice"]
+    lines += [".include spice/sisbam_res1.spice"] if number == 1 else []
+    lines += [".include spice/sisbam_res2.spice", ""]
     lines += ["* supply, references and bias",
               "Vvdd vdd 0 {vdd}",
               "Vrefp refp_src 0 {vrefp}",
@@ -392,9 +394,9 @@ def deck(number):
     lines += ["", "* A shunt on every node gives the capacitor plates that reset leaves open a", "* DC level, without which the first .op of the transient does not converge at ss.", ".option method=gear reltol=1e-4 rshunt=1e12", ".control", "set num_threads=1"]
     saves = ["v(vdd)"]
     for tag, inst, cell in resonators:
-        saves += [f"v({inst}.sump)", f"v({inst}.sumn)", f"v({inst}.xopamp.cmfb)"]
+        saves += [f"v({inst}.sump)", f"v({inst}.sumn)", f"v({inst}.cmfb)"]
         saves += [f"v({inst}.xopamp.{node})" for node in PROBE_NODES]
-        saves += [f"v({inst}.{node})" for node in floating_all(cell)]
+        saves += [f"v({inst}.xnetwork.{node})" for node in floating_all(cell)]
         saves += [f"v({n})" for n in outputs[tag]]
     saves += ["v(gate_inp)", "v(gate_inn)", "i(vtian_p)", "i(vtian_n)", "i(vtian_cm)"]
     saves += [f"v({name})" for name, level in control_lines(frozen("phi1"), strobe)]
@@ -491,11 +493,11 @@ def settling_deck(swing):
     head = text[:text.index(".control")]
     head = head.replace(title_line(1), "* Sisbam settling of the first resonator's transfers", 1)
     lines = [head.rstrip("\n"), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "save v(o1p) v(o1n) v(phi2) v(phi2a) v(xdut.platep) v(xdut.platen)"]
+             "save v(o1p) v(o1n) v(phi2) v(phi2a) v(xdut.xnetwork.platep) v(xdut.xnetwork.platen)"]
     lines += nulls("xdut")
     lines += ["", "* run from reset through the last transfer with a fine step",
               f"tran 0.05n {LAST * T + T}n 0 0.05n",
-              "wrdata settling.txt v(o1p) v(o1n) v(phi2) v(phi2a) v(xdut.platep) v(xdut.platen)",
+              "wrdata settling.txt v(o1p) v(o1n) v(phi2) v(phi2a) v(xdut.xnetwork.platep) v(xdut.xnetwork.platen)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

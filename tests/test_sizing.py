@@ -8,7 +8,7 @@ import pytest
 from sisbam import sizing
 
 PERIOD = 62.5e-9
-COLUMNS = ("v(o1p)", "v(o1n)", "v(phi2)", "v(phi2a)", "v(xdut.platep)", "v(xdut.platen)")
+COLUMNS = ("v(o1p)", "v(o1n)", "v(phi2)", "v(phi2a)", "v(xdut.xnetwork.platep)", "v(xdut.xnetwork.platen)")
 
 
 def write_transfer(path, settle_ns, step, plate_step=-0.6, columns=COLUMNS):
@@ -25,7 +25,7 @@ def write_transfer(path, settle_ns, step, plate_step=-0.6, columns=COLUMNS):
     output = np.where(time > rise, step - error, 0.0)
     plates = np.where(time > rise, plate_step * (1 - np.exp(-after / 1e-9)), 0.0)
     values = {"v(o1p)": 0.6 + output / 2, "v(o1n)": 0.6 - output / 2, "v(phi2)": phase,
-              "v(phi2a)": advanced, "v(xdut.platep)": 0.6 + plates / 2, "v(xdut.platen)": 0.6 - plates / 2}
+              "v(phi2a)": advanced, "v(xdut.xnetwork.platep)": 0.6 + plates / 2, "v(xdut.xnetwork.platen)": 0.6 - plates / 2}
     with open(path, "w") as handle:
         handle.write("time " + " ".join(columns) + "\n")
         for index, moment in enumerate(time):
