@@ -6,7 +6,7 @@ CORNER ?= typical
 JOBS ?= $(shell nproc)
 BENCHES := carrier powerdown stability1 stability2 psrr phases comparator sampler dac
 
-.PHONY: all build rtl loop tables sizing stability-decks test signoff pending psrr-reference psrr-shunts crossings leakage clean $(addprefix bench-,$(BENCHES))
+.PHONY: all build rtl loop tables sizing stability-decks test signoff budget pending psrr-reference psrr-shunts crossings leakage clean $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -35,6 +35,11 @@ test:
 
 signoff: build
 	signoff run -j $(JOBS) $(CONFIG)
+
+# ratios of the last sign-off run's CPU times against the plan's budget:
+# make budget WALL=<the run's wall time in seconds>
+budget:
+	$(PYTHON) -m sisbam.budget build/signoff/sisbam --wall $(WALL)
 
 pending:
 	@cat signoff/pending
