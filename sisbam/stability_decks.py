@@ -1,6 +1,5 @@
 """Stability bench decks, benches/stability1.sp and benches/stability2.sp."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -14,6 +13,15 @@ HOLD = "1meg"
 PROBE_NODES = ("firstp", "firstn", "firstcm", "tail", "cmref")
 BIAS_GUESSES = (("ibias", 0.45), ("pbias", 0.65), ("nbias", 0.45))
 LATCH_GUESSES = (("xcomparator.latchp", 1.1), ("xcomparator.latchn", 1.1), ("decision", 1.1), ("decisionb", 0))
+HELD = ("sump", "sumn", "cmfb")
+PROBED = "stability_res{number}"
+NETWORK_SIDE = ("sump", "sumn", "cmfb")
+OPAMP_SIDE = ("gate_inp", "gate_inn", "cmgate")
+
+# A node read that finds nothing leaves -1 V, which no held node can match
+UNREAD = -1
+FAILING = {"op_error": 1000, "out_error": 1000, "control_error": 1000, "cmfb_plate_error": 1000,
+           "pm": 0, "cm_pm": 0, "ugf": 0, "cm_ugf": 0, "gain": 0, "out_cm": 0}
 
 
 def fmt(value):
@@ -129,14 +137,20 @@ def param_lines(resonators, strobe):
     return lines
 
 
+def held_nets(tag, instance):
+    """Summing and CMFB nodes, which are deck nets on the probed copy and parent nets on the load."""
+    if tag == "dut":
+        return {node: node for node in HELD}
+    return {node: f"{instance}.{node}" for node in HELD}
+
+
 def holds(resonators, outputs, strobe):
     lines = ["* hold the floating nodes, open in the switching transient",
              "* They are 1 MOhm when frozen, because through 1 TOhm the kit's gate and",
              "* junction leakage moved the summing nodes by millivolts, which rails the",
              "* op-amp in open loop. The hold pole stays below 200 kHz."]
     for tag, instance, cell in resonators:
-        for node, path in (("sump", f"{instance}.sump"), ("sumn", f"{instance}.sumn"),
-                           ("cmfb", f"{instance}.cmfb")):
+        for node, path in held_nets(tag, instance).items():
             lines.append(f"Rhold_{tag}_{node} {path} hold_{tag}_{node} {{hold}}")
             lines.append(f"Vhold_{tag}_{node} hold_{tag}_{node} 0 {{{tag}_{node}}}")
     lines += ["",
@@ -158,49 +172,112 @@ def holds(resonators, outputs, strobe):
         outp, outn = outputs[tag]
         nodeset.append(f"v({outp})={{{tag}_outp}}")
         nodeset.append(f"v({outn})={{{tag}_outn}}")
-        nodeset += [f"v({instance}.sump)={{{tag}_sump}}", f"v({instance}.sumn)={{{tag}_sumn}}",
-                    f"v({instance}.cmfb)={{{tag}_cmfb}}"]
+        nodeset += [f"v({path})={{{tag}_{node}}}" for node, path in held_nets(tag, instance).items()]
     lines.append(".nodeset " + nodeset[0])
     for item in nodeset[1:]:
         lines.append("+ " + item)
     return lines
 
 
-def opamp_size(device):
-    """Size of one op-amp device, read from its netlist so the probe copies match."""
-    text = Path("spice/sisbam_opamp.spice").read_text()
-    match = re.search(rf"^{device}\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\s+([^;\n]*)", text, re.MULTILINE)
-    if not match:
-        raise SystemExit(f"stability_decks: {device} not found in spice/sisbam_opamp.spice")
-    return match.group(1).strip()
+def joined_lines(path):
+    """Lines of a netlist with its continuation lines joined."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
 
 
-def probes(instance, outp, outn):
-    op = f"{instance}.xopamp"
-    pair = opamp_size("XMinp")
-    source = opamp_size("XMsourcep")
+def subckt_ports(lines, cell, path):
+    for line in lines:
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise SystemExit(f"stability_decks: no .subckt {cell} in {path}")
+
+
+def wrap(words, width=100):
+    """SPICE lines of at most about width characters, continued with '+'."""
+    lines = [words[0]]
+    for word in words[1:]:
+        if len(lines[-1]) + len(word) + 1 > width:
+            lines.append("+ " + word)
+        else:
+            lines[-1] += " " + word
+    return lines
+
+
+def probed_parent(number):
+    """The resonator's parent under a name of its own, with the loops opened at ports.
+
+    The op-amp's inputs and its cmgate port leave the parent as ports of their
+    own, so the Tian probes at the deck's top level stand between the network
+    and the op-amp. Everything else is the parent's netlist as it stands.
+    """
+    cell = f"sisbam_res{number}"
+    path = f"spice/{cell}.spice"
+    lines = joined_lines(path)
+    ports = subckt_ports(lines, cell, path)
+    amp_ports = subckt_ports(joined_lines("spice/sisbam_opamp.spice"), "sisbam_opamp", "spice/sisbam_opamp.spice")
+    probe = {amp_ports.index(port): net for port, net in zip(("inp", "inn", "cmgate"), OPAMP_SIDE)}
+    expected = {amp_ports.index("inp"): "sumn", amp_ports.index("inn"): "sump",
+                amp_ports.index("cmfb"): "cmfb", amp_ports.index("cmgate"): "cmfb"}
+
+    # Copy the body, opening the op-amp's inputs and cmgate
+    body = []
+    found = 0
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] == cell:
+            inside = True
+            continue
+        if words and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words or words[0].startswith("*"):
+            continue
+        if words[-1] == "sisbam_opamp":
+            nets = words[1:-1]
+            wrong = [f"{amp_ports[index]} on {nets[index]}" for index, net in expected.items() if nets[index] != net]
+            if len(nets) != len(amp_ports) or wrong:
+                raise SystemExit(f"stability_decks: the op-amp of {path} is not joined as the probes expect "
+                                 f"({', '.join(wrong) or 'port count'})")
+            for index, net in probe.items():
+                nets[index] = net
+            words = [words[0]] + nets + [words[-1]]
+            found += 1
+        body += wrap(words)
+    if found != 1:
+        raise SystemExit(f"stability_decks: {path} holds {found} op-amps, not one")
+    name = PROBED.format(number=number)
+    return ([f"* {cell} with its op-amp's inputs and source gates brought out for the probes"]
+            + wrap([".subckt", name] + ports + list(NETWORK_SIDE) + list(OPAMP_SIDE))
+            + body + [f".ends {name}"])
+
+
+def probes():
     return [
-        "* rebuild the input pair and output sources outside the op-amp, so Tian probes",
-        "* can break the loops at their gates",
-        "* The copies must keep the sizes of sisbam_opamp. The inner devices are",
-        "* scaled to nothing before the transient.",
-        f"XMprobe_inp {op}.firstp gate_inp {op}.tail {op}.tail sg13_lv_pmos {pair}",
-        f"XMprobe_inn {op}.firstn gate_inn {op}.tail {op}.tail sg13_lv_pmos {pair}",
-        f"XMprobe_sourcep {outp} gate_cm vdd vdd sg13_lv_pmos {source}",
-        f"XMprobe_sourcen {outn} gate_cm vdd vdd sg13_lv_pmos {source}",
-        f"Vtian_p {instance}.sumn gate_inp dc 0 ac 0",
-        f"Vtian_n {instance}.sump gate_inn dc 0 ac 0",
-        f"Itian_p 0 {instance}.sumn dc 0 ac 0",
-        f"Itian_n 0 {instance}.sump dc 0 ac 0",
-        f"Vtian_cm {instance}.cmfb gate_cm dc 0 ac 0",
-        f"Itian_cm 0 {instance}.cmfb dc 0 ac 0",
+        "* Tian probes, network side to op-amp side",
+        "Vtian_p sumn gate_inp dc 0 ac 0",
+        "Vtian_n sump gate_inn dc 0 ac 0",
+        "Itian_p 0 sumn dc 0 ac 0",
+        "Itian_n 0 sump dc 0 ac 0",
+        "Vtian_cm cmfb cmgate dc 0 ac 0",
+        "Itian_cm 0 cmfb dc 0 ac 0",
     ]
 
 
-def nulls(instance):
-    op = f"@n.{instance}.xopamp"
-    return [f"alter {op}.{device}.nsg13_lv_pmos[mult]=1e-4"
-            for device in ("xminp", "xminn", "xmsourcep", "xmsourcen")]
+def measure(kind, name, rest, failing):
+    """A meas that leaves its failing value in place when it finds nothing."""
+    return [f"let {name} = {failing}", f"meas {kind} {name} {rest} >> frozen.txt"]
+
+
+def derive(name, expression, failing):
+    """A let that leaves its failing value in place when it cannot be formed."""
+    return [f"let {name} = {failing}", f"let {name} = {expression}"]
 
 
 def control_lines(levels, strobe):
@@ -220,38 +297,61 @@ def control_levels(levels, strobe):
 
 
 def control_check(levels, strobe, phase):
-    """Largest departure of a control line from its frozen level in the .op."""
+    """Largest departure of a control line or the supply from its frozen level in the .op.
+
+    Every entry starts at 1 V, so a line whose check cannot be formed fails.
+    The supply is checked too, because a supply that was not read would set
+    every high line to 0 V and pass the rest.
+    """
     lines = control_lines(levels, strobe)
-    check = [f"let control_{phase} = vector({len(lines)})"]
+    check = [f"let control_{phase} = unitvec({len(lines) + 1})"]
     for index, (name, level) in enumerate(lines):
         check.append(f"let control_{phase}[{index}] = abs(v({name}) - {'$supply' if level else '0'})")
-    check += [f"let control_error_{phase} = vecmax(control_{phase})*1e3",
-              f'set control_error_{phase} = "$&control_error_{phase}"']
+    check.append(f"let control_{phase}[{len(lines)}] = abs(v(vdd) - $supply)")
+    check += derive(f"control_error_{phase}", f"vecmax(control_{phase})*1e3", FAILING["control_error"])
+    check.append(f'set control_error_{phase} = "$&control_error_{phase}"')
     return check
 
 
-def freeze(phase, resonators, outputs, instance, strobe, index):
+def tian(name, phase, first, gain=False):
+    """Loop gain from a voltage and a current injection, then its crossing and margin."""
+    loop = f"-1/(1-1/(2*(ac{first}.iv*vi-ac{first}.vv*ii)+ac{first}.vv+ii))"
+    prefix = "cm_" if name == "cm" else ""
+    lines = [f"let {name}_loop = {loop}",
+             f"let {name}_mag = mag({name}_loop)",
+             f"let {name}_phase = cph({name}_loop)*180/pi"]
+    lines += measure("ac", f"{prefix}ugf_{phase}", f"when {name}_mag=1 fall=1", FAILING["ugf"])
+    lines += measure("ac", f"{prefix}phase_{phase}", f"find {name}_phase at={prefix}ugf_{phase}",
+                     FAILING["pm"] - 180)
+    lines += derive(f"{prefix}pm_{phase}", f"180 + {prefix}phase_{phase}", FAILING["pm"])
+    if gain:
+        lines += derive(f"gain_{phase}", f"db(ac{first}.gain[0])", FAILING["gain"])
+        lines.append(f'set gain_{phase} = "$&gain_{phase}"')
+    lines += [f'set {prefix}pm_{phase} = "$&{prefix}pm_{phase}"',
+              f'set {prefix}ugf_{phase} = "$&{prefix}ugf_{phase}"']
+    return lines
+
+
+def freeze(phase, resonators, outputs, strobe, index):
     """Control lines for one frozen phase."""
     at = LAST * T + (29.5 if phase == "phi1" else 60.8)
     levels = frozen(phase)
+    outp, outn = outputs["dut"]
     lines = [f"* freeze {phase} at {at} ns, before its advanced phase opens", "setplot tran1"]
     for tag, inst, cell in resonators:
-        for node, path in (("sump", f"{inst}.sump"), ("sumn", f"{inst}.sumn"), ("cmfb", f"{inst}.cmfb")):
-            lines.append(f"meas tran {tag}_{node}_{phase} find v({path}) at={at}n >> frozen.txt")
-        for node in PROBE_NODES:
-            lines.append(f"meas tran {tag}_{node}_{phase} find v({inst}.xopamp.{node}) at={at}n >> frozen.txt")
-        outp, outn = outputs[tag]
-        lines.append(f"meas tran {tag}_outp_{phase} find v({outp}) at={at}n >> frozen.txt")
-        lines.append(f"meas tran {tag}_outn_{phase} find v({outn}) at={at}n >> frozen.txt")
-        for node in floating(cell, phase):
-            lines.append(f"meas tran {tag}_{node}_{phase} find v({inst}.xnetwork.{node}) at={at}n >> frozen.txt")
+        reads = list(held_nets(tag, inst).items())
+        reads += [(node, f"{inst}.xopamp.{node}") for node in PROBE_NODES]
+        reads += list(zip(("outp", "outn"), outputs[tag]))
+        reads += [(node, f"{inst}.xnetwork.{node}") for node in floating(cell, phase)]
+        for node, path in reads:
+            lines += measure("tran", f"{tag}_{node}_{phase}", f"find v({path}) at={at}n", UNREAD)
     for node, param, guess in guides(strobe):
-        lines.append(f"meas tran {param}_{phase} find v({node}) at={at}n >> frozen.txt")
+        lines += measure("tran", f"{param}_{phase}", f"find v({node}) at={at}n", UNREAD)
     lines += control_levels(levels, strobe)
     for node, param, guess in guides(strobe):
         lines.append(f"alterparam {param}=$&{param}_{phase}")
     for tag, inst, cell in resonators:
-        for node in ("sump", "sumn", "cmfb") + PROBE_NODES + ("outp", "outn"):
+        for node in HELD + PROBE_NODES + ("outp", "outn"):
             lines.append(f"alterparam {tag}_{node}=$&{tag}_{node}_{phase}")
         for node in floating_all(cell):
             if node in floating(cell, phase):
@@ -260,23 +360,20 @@ def freeze(phase, resonators, outputs, instance, strobe, index):
             else:
                 lines.append(f"alterparam hold_{tag}_{node}=1e15")
     lines.append(f"alterparam hold={HOLD}")
-    for node in ("sump", "sumn", "cmfb", "outp", "outn"):
+    for node in HELD + ("outp", "outn"):
         lines.append(f'set held_{node} = "$&dut_{node}_{phase}"')
-    lines.append("reset")
-    lines += nulls(instance)
-    lines += [
-        "op",
-        f"let error_{phase} = vector(3)",
-        f"let error_{phase}[0] = abs(v({instance}.sump) - $held_sump)",
-        f"let error_{phase}[1] = abs(v({instance}.sumn) - $held_sumn)",
-        f"let error_{phase}[2] = abs(v({instance}.cmfb) - $held_cmfb)",
-        f"let op_error_{phase} = vecmax(error_{phase})*1e3",
-        f"let out_cm_{phase} = (v({outputs['dut'][0]}) + v({outputs['dut'][1]}))/2",
-        f"let out_error_{phase} = max(abs(v({outputs['dut'][0]}) - $held_outp), abs(v({outputs['dut'][1]}) - $held_outn))*1e3",
-        f'set out_error_{phase} = "$&out_error_{phase}"',
-        f'set op_error_{phase} = "$&op_error_{phase}"',
-        f'set out_cm_{phase} = "$&out_cm_{phase}"',
-    ]
+
+    # Compare the frozen operating point with the transient
+    lines += ["reset", "op", f"let error_{phase} = unitvec({len(HELD)})"]
+    for number, node in enumerate(HELD):
+        lines.append(f"let error_{phase}[{number}] = abs(v({node}) - $held_{node})")
+    lines += derive(f"op_error_{phase}", f"vecmax(error_{phase})*1e3", FAILING["op_error"])
+    lines += derive(f"out_cm_{phase}", f"(v({outp}) + v({outn}))/2", FAILING["out_cm"])
+    lines += derive(f"out_error_{phase}",
+                    f"max(abs(v({outp}) - $held_outp), abs(v({outn}) - $held_outn))*1e3", FAILING["out_error"])
+    lines += [f'set out_error_{phase} = "$&out_error_{phase}"',
+              f'set op_error_{phase} = "$&op_error_{phase}"',
+              f'set out_cm_{phase} = "$&out_cm_{phase}"']
     lines += control_check(levels, strobe, phase)
     first = 4 * index + 1
     lines += [
@@ -286,60 +383,113 @@ def freeze(phase, resonators, outputs, instance, strobe, index):
         "alter vtian_n acmag=1",
         "alter vtian_n acphase=180",
         "ac dec 20 100k 10g",
-        f"let vv = (v({instance}.sumn)-v({instance}.sump))/2",
+        "let vv = (v(sumn)-v(sump))/2",
         "let iv = (i(vtian_p)-i(vtian_n))/2",
-        f"let gain = (v({outputs['dut'][0]})-v({outputs['dut'][1]}))/(v(gate_inp)-v(gate_inn))",
+        f"let gain = (v({outp})-v({outn}))/(v(gate_inp)-v(gate_inn))",
         "alter vtian_p acmag=0",
         "alter vtian_n acmag=0",
         "alter itian_p acmag=1",
         "alter itian_n acmag=1",
         "alter itian_n acphase=180",
         "ac dec 20 100k 10g",
-        f"let vi = (v({instance}.sumn)-v({instance}.sump))/2",
+        "let vi = (v(sumn)-v(sump))/2",
         "let ii = (i(vtian_p)-i(vtian_n))/2",
-        f"let loop = -1/(1-1/(2*(ac{first}.iv*vi-ac{first}.vv*ii)+ac{first}.vv+ii))",
-        "let loop_mag = mag(loop)",
-        "let loop_phase = cph(loop)*180/pi",
-        f"meas ac ugf_{phase} when loop_mag=1 fall=1 >> frozen.txt",
-        f"meas ac phase_{phase} find loop_phase at=ugf_{phase} >> frozen.txt",
-        f"let pm_{phase} = 180 + phase_{phase}",
-        f"let gain_{phase} = db(ac{first}.gain[0])",
-        f'set pm_{phase} = "$&pm_{phase}"',
-        f'set ugf_{phase} = "$&ugf_{phase}"',
-        f'set gain_{phase} = "$&gain_{phase}"',
+    ]
+    lines += tian("loop", phase, first, gain=True)
+    lines += [
         "alter itian_p acmag=0",
         "alter itian_n acmag=0",
         "alter itian_n acphase=0",
         "",
-        "* break the common-mode loop at the source gates",
+        "* break the common-mode loop between the CMFB node and the source gates",
         "alter vtian_cm acmag=1",
         "ac dec 20 100k 10g",
-        f"let vv = v({instance}.cmfb)",
+        "let vv = v(cmfb)",
         "let iv = i(vtian_cm)",
         "alter vtian_cm acmag=0",
         "alter itian_cm acmag=1",
         "ac dec 20 100k 10g",
-        f"let vi = v({instance}.cmfb)",
+        "let vi = v(cmfb)",
         "let ii = i(vtian_cm)",
-        f"let cm_loop = -1/(1-1/(2*(ac{first + 2}.iv*vi-ac{first + 2}.vv*ii)+ac{first + 2}.vv+ii))",
-        "let cm_mag = mag(cm_loop)",
-        "let cm_phase = cph(cm_loop)*180/pi",
-        f"meas ac cm_ugf_{phase} when cm_mag=1 fall=1 >> frozen.txt",
-        f"meas ac cm_phase_{phase} find cm_phase at=cm_ugf_{phase} >> frozen.txt",
-        f"let cm_pm_{phase} = 180 + cm_phase_{phase}",
-        f'set cm_pm_{phase} = "$&cm_pm_{phase}"',
-        f'set cm_ugf_{phase} = "$&cm_ugf_{phase}"',
-        "alter itian_cm acmag=0",
-        "",
+    ]
+    lines += tian("cm", phase, first + 2)
+    lines += ["alter itian_cm acmag=0", ""]
+    return lines
+
+
+def plate_check():
+    """Largest distance of the CMFB charge capacitors' bottom plates from cmref at each phi1 end."""
+    lines = ["* read the CMFB plates at the end of every phi1 after reset",
+             "let plate_p = v(xdut.xopamp.bottomp) - v(xdut.xopamp.cmref)",
+             "let plate_n = v(xdut.xopamp.bottomn) - v(xdut.xopamp.cmref)"]
+    names = []
+    for cycle in range(RESET, CYCLES):
+        for side in ("p", "n"):
+            name = f"plate_{side}_{cycle}"
+            lines += measure("tran", name, f"find plate_{side} at={cycle * T + 29.5}n", 1)
+            names.append(f"abs({name})")
+    largest = names[0]
+    for name in names[1:]:
+        largest = f"max({largest}, {name})"
+    lines += derive("cmfb_plate_error_mv", f"{largest}*1e3", FAILING["cmfb_plate_error"])
+    lines.append('set cmfb_plate_error_mv = "$&cmfb_plate_error_mv"')
+    return lines
+
+
+def combine(name, function, unit):
+    """A figure over both phases, failing until both phases' strings combine."""
+    return derive(f"{name}_{unit}", f"{function}(${name}_phi1, ${name}_phi2)", FAILING[name])
+
+
+def summary():
+    lines = ["* combine the phases and print the figures"]
+    lines += combine("op_error", "max", "mv")
+    lines += combine("out_error", "max", "mv")
+    lines += combine("control_error", "max", "mv")
+    lines += combine("gain", "min", "db")
+    lines += combine("pm", "min", "deg")
+    lines += combine("cm_pm", "min", "deg")
+    for name in ("ugf", "cm_ugf"):
+        for phase in ("phi1", "phi2"):
+            lines += derive(f"{name}_{phase}_mhz", f"${name}_{phase}/1e6", FAILING[name])
+    lines += [
+        "if op_error_mv > 20",
+        "  echo \"error: the frozen operating point differs from the transient by more than 20 mV\"",
+        f"  let pm_deg = {FAILING['pm']}",
+        f"  let cm_pm_deg = {FAILING['pm']}",
+        "end",
+        "if control_error_mv > 1",
+        "  echo \"error: a control line of the frozen operating point is off its level\"",
+        f"  let pm_deg = {FAILING['pm']}",
+        f"  let cm_pm_deg = {FAILING['pm']}",
+        "end",
+        'echo "op_error_mv = $&op_error_mv"',
+        'echo "out_error_mv = $&out_error_mv"',
+        'echo "control_error_mv = $&control_error_mv"',
+        'echo "cmfb_plate_error_mv = $cmfb_plate_error_mv"',
+        'echo "out_cm_phi1 = $out_cm_phi1"',
+        'echo "out_cm_phi2 = $out_cm_phi2"',
+        'echo "gain_db = $&gain_db"',
+        'echo "ugf_phi1_mhz = $&ugf_phi1_mhz"',
+        'echo "ugf_phi2_mhz = $&ugf_phi2_mhz"',
+        'echo "pm_phi1_deg = $pm_phi1"',
+        'echo "pm_phi2_deg = $pm_phi2"',
+        'echo "cm_ugf_phi1_mhz = $&cm_ugf_phi1_mhz"',
+        'echo "cm_ugf_phi2_mhz = $&cm_ugf_phi2_mhz"',
+        'echo "cm_pm_phi1_deg = $cm_pm_phi1"',
+        'echo "cm_pm_phi2_deg = $cm_pm_phi2"',
+        'echo "pm_deg = $&pm_deg"',
+        'echo "cm_pm_deg = $&cm_pm_deg"',
     ]
     return lines
 
 
 def deck(number):
     strobe = number == 2
-    lines = [title_line(number), "* Generated by python3 -m sisbam.stability_decks from spice/sisbam_opamp.spice"]
-    lines += [".include spice/sisbam_res1.spice"] if number == 1 else []
-    lines += [".include spice/sisbam_res2.spice", ""]
+    lines = [title_line(number),
+             "* Generated by python3 -m sisbam.stability_decks from spice/sisbam_opamp.spice and the parents"]
+    lines += [".include spice/sisbam_res2.spice"] if number == 1 else []
+    lines += [""] + probed_parent(number) + [""]
     lines += ["* supply, references and bias",
               "Vvdd vdd 0 {vdd}",
               "Vrefp refp_src 0 {vrefp}",
@@ -358,6 +508,7 @@ def deck(number):
     lines.append("")
     ports = ("refp refn bit bitb phi1 phi1b phi1a phi2 phi2b phi2a\n"
              "+ sad sadb sbd sbdb sac sacb sbc sbcb rst rstb pbias nbias pdb vdd 0")
+    probed = "\n+ " + " ".join(NETWORK_SIDE + OPAMP_SIDE) + " " + PROBED.format(number=number)
     if number == 1:
         lines += ["* carrier at its common mode through 1 kOhm a side",
                   "Vcarrier carrier 0 {(vrefp + vrefn) / 2}",
@@ -365,7 +516,7 @@ def deck(number):
                   "Rinn carrier inn 1k",
                   "",
                   "* first resonator, loaded by the second in phi1",
-                  f"Xdut inp inn o1p o1n {ports} sisbam_res1",
+                  f"Xdut inp inn o1p o1n {ports}{probed}",
                   f"Xload o1p o1n o2p o2n {ports} sisbam_res2",
                   "Cw_o1p o1p 0 15f",
                   "Cw_o1n o1n 0 15f",
@@ -379,14 +530,14 @@ def deck(number):
                   "Rinn drive o1n 200",
                   "",
                   "* second resonator, loaded by the comparator",
-                  f"Xdut o1p o1n o2p o2n {ports} sisbam_res2",
+                  f"Xdut o1p o1n o2p o2n {ports}{probed}",
                   "Xcomparator o2p o2n strobe decision decisionb decided vdd 0 sisbam_comparator",
                   "Cw_o2p o2p 0 10f",
                   "Cw_o2n o2n 0 10f",
                   ""]
         resonators = [("dut", "xdut", "sisbam_res2")]
         outputs = {"dut": ("o2p", "o2n")}
-    lines += probes("xdut", *outputs["dut"])
+    lines += probes()
     lines.append("")
     lines += holds(resonators, outputs, strobe)
     lines.append("")
@@ -394,79 +545,28 @@ def deck(number):
     lines += ["", "* A shunt on every node gives the capacitor plates that reset leaves open a", "* DC level, without which the first .op of the transient does not converge at ss.", ".option method=gear reltol=1e-4 rshunt=1e12", ".control", "set num_threads=1"]
     saves = ["v(vdd)"]
     for tag, inst, cell in resonators:
-        saves += [f"v({inst}.sump)", f"v({inst}.sumn)", f"v({inst}.cmfb)"]
+        saves += [f"v({path})" for path in held_nets(tag, inst).values()]
         saves += [f"v({inst}.xopamp.{node})" for node in PROBE_NODES]
         saves += [f"v({inst}.xnetwork.{node})" for node in floating_all(cell)]
         saves += [f"v({n})" for n in outputs[tag]]
+    saves += ["v(xdut.xopamp.bottomp)", "v(xdut.xopamp.bottomn)"]
     saves += ["v(gate_inp)", "v(gate_inn)", "i(vtian_p)", "i(vtian_n)", "i(vtian_cm)"]
     saves += [f"v({name})" for name, level in control_lines(frozen("phi1"), strobe)]
     saves += [f"v({node})" for node, param, guess in guides(strobe)]
     lines.append("save " + " ".join(saves))
-    lines += nulls("xdut")
     lines += ["", "* start every figure failing, so a missing one stays failing"]
-    for name in ("op_error", "out_error", "control_error"):
-        lines += [f"set {name}_{phase} = 1e3" for phase in ("phi1", "phi2")]
-    for name in ("pm", "cm_pm", "ugf", "cm_ugf", "gain", "out_cm"):
-        lines += [f"set {name}_{phase} = 0" for phase in ("phi1", "phi2")]
+    for name in ("op_error", "out_error", "control_error", "pm", "cm_pm", "ugf", "cm_ugf", "gain", "out_cm"):
+        lines += [f"set {name}_{phase} = {FAILING[name]}" for phase in ("phi1", "phi2")]
+    lines.append(f"set cmfb_plate_error_mv = {FAILING['cmfb_plate_error']}")
     lines += ["", "* run the switching transient from reset",
-              f"tran 0.1n {LAST * T + 61.6}n 0 0.5n",
-              "meas tran supply find v(vdd) at=1n >> frozen.txt",
-              'set supply = "$&supply"',
-              ""]
+              f"tran 0.1n {LAST * T + 61.6}n 0 0.5n"]
+    lines += measure("tran", "supply", "find v(vdd) at=1n", 0)
+    lines += ['set supply = "$&supply"', ""]
+    lines += plate_check()
+    lines.append("")
     for index, phase in enumerate(("phi1", "phi2")):
-        lines += freeze(phase, resonators, outputs, "xdut", strobe, index)
-    lines += [
-        "* print the figures, failing ones when the operating point left the transient",
-        "let both = vector(2)",
-        "let both[0] = $op_error_phi1",
-        "let both[1] = $op_error_phi2",
-        "let op_error_mv = vecmax(both)",
-        "let both[0] = $out_error_phi1",
-        "let both[1] = $out_error_phi2",
-        "let out_error_mv = vecmax(both)",
-        "let both[0] = $control_error_phi1",
-        "let both[1] = $control_error_phi2",
-        "let control_error_mv = vecmax(both)",
-        "let both[0] = $gain_phi1",
-        "let both[1] = $gain_phi2",
-        "let gain_db = vecmin(both)",
-        "let both[0] = $pm_phi1",
-        "let both[1] = $pm_phi2",
-        "let pm_deg = vecmin(both)",
-        "let both[0] = $cm_pm_phi1",
-        "let both[1] = $cm_pm_phi2",
-        "let cm_pm_deg = vecmin(both)",
-        "let ugf_phi1_mhz = $ugf_phi1/1e6",
-        "let ugf_phi2_mhz = $ugf_phi2/1e6",
-        "let cm_ugf_phi1_mhz = $cm_ugf_phi1/1e6",
-        "let cm_ugf_phi2_mhz = $cm_ugf_phi2/1e6",
-        "if op_error_mv > 20",
-        "  echo \"error: the frozen operating point differs from the transient by more than 20 mV\"",
-        "  let pm_deg = 0",
-        "  let cm_pm_deg = 0",
-        "end",
-        "if control_error_mv > 1",
-        "  echo \"error: a control line of the frozen operating point is off its level\"",
-        "  let pm_deg = 0",
-        "  let cm_pm_deg = 0",
-        "end",
-        'echo "op_error_mv = $&op_error_mv"',
-        'echo "out_error_mv = $&out_error_mv"',
-        'echo "control_error_mv = $&control_error_mv"',
-        'echo "out_cm_phi1 = $out_cm_phi1"',
-        'echo "out_cm_phi2 = $out_cm_phi2"',
-        'echo "gain_db = $&gain_db"',
-        'echo "ugf_phi1_mhz = $&ugf_phi1_mhz"',
-        'echo "ugf_phi2_mhz = $&ugf_phi2_mhz"',
-        'echo "pm_phi1_deg = $pm_phi1"',
-        'echo "pm_phi2_deg = $pm_phi2"',
-        'echo "cm_ugf_phi1_mhz = $&cm_ugf_phi1_mhz"',
-        'echo "cm_ugf_phi2_mhz = $&cm_ugf_phi2_mhz"',
-        'echo "cm_pm_phi1_deg = $cm_pm_phi1"',
-        'echo "cm_pm_phi2_deg = $cm_pm_phi2"',
-        'echo "pm_deg = $&pm_deg"',
-        'echo "cm_pm_deg = $&cm_pm_deg"',
-    ]
+        lines += freeze(phase, resonators, outputs, strobe, index)
+    lines += summary()
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -492,9 +592,11 @@ def settling_deck(swing):
                         "* differential DC carrier through 1 kOhm a side")
     head = text[:text.index(".control")]
     head = head.replace(title_line(1), "* Sisbam settling of the first resonator's transfers", 1)
+
+    # Drop the relative includes, because the sizing script includes every cell and parent by its full path
+    head = "\n".join(line for line in head.split("\n") if not line.startswith(".include "))
     lines = [head.rstrip("\n"), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save v(o1p) v(o1n) v(phi2) v(phi2a) v(xdut.xnetwork.platep) v(xdut.xnetwork.platen)"]
-    lines += nulls("xdut")
     lines += ["", "* run from reset through the last transfer with a fine step",
               f"tran 0.05n {LAST * T + T}n 0 0.05n",
               "wrdata settling.txt v(o1p) v(o1n) v(phi2) v(phi2a) v(xdut.xnetwork.platep) v(xdut.xnetwork.platen)",
