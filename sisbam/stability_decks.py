@@ -13,7 +13,6 @@ HOLD = "1meg"
 PROBE_NODES = ("firstp", "firstn", "firstcm", "tail", "cmref")
 BIAS_GUESSES = (("ibias", 0.45), ("pbias", 0.65), ("nbias", 0.45))
 LATCH_GUESSES = (("xcomparator.latchp", 1.1), ("xcomparator.latchn", 1.1), ("decision", 1.1), ("decisionb", 0))
-HELD = ("sump", "sumn", "cmfb")
 PROBED = "stability_res{number}"
 NETWORK_SIDE = ("sump", "sumn", "cmfb")
 OPAMP_SIDE = ("gate_inp", "gate_inn", "cmgate")
@@ -140,8 +139,8 @@ def param_lines(resonators, strobe):
 def held_nets(tag, instance):
     """Summing and CMFB nodes, which are deck nets on the probed copy and parent nets on the load."""
     if tag == "dut":
-        return {node: node for node in HELD}
-    return {node: f"{instance}.{node}" for node in HELD}
+        return {node: node for node in NETWORK_SIDE}
+    return {node: f"{instance}.{node}" for node in NETWORK_SIDE}
 
 
 def holds(resonators, outputs, strobe):
@@ -351,7 +350,7 @@ def freeze(phase, resonators, outputs, strobe, index):
     for node, param, guess in guides(strobe):
         lines.append(f"alterparam {param}=$&{param}_{phase}")
     for tag, inst, cell in resonators:
-        for node in HELD + PROBE_NODES + ("outp", "outn"):
+        for node in NETWORK_SIDE + PROBE_NODES + ("outp", "outn"):
             lines.append(f"alterparam {tag}_{node}=$&{tag}_{node}_{phase}")
         for node in floating_all(cell):
             if node in floating(cell, phase):
@@ -360,12 +359,12 @@ def freeze(phase, resonators, outputs, strobe, index):
             else:
                 lines.append(f"alterparam hold_{tag}_{node}=1e15")
     lines.append(f"alterparam hold={HOLD}")
-    for node in HELD + ("outp", "outn"):
+    for node in NETWORK_SIDE + ("outp", "outn"):
         lines.append(f'set held_{node} = "$&dut_{node}_{phase}"')
 
     # Compare the frozen operating point with the transient
-    lines += ["reset", "op", f"let error_{phase} = unitvec({len(HELD)})"]
-    for number, node in enumerate(HELD):
+    lines += ["reset", "op", f"let error_{phase} = unitvec({len(NETWORK_SIDE)})"]
+    for number, node in enumerate(NETWORK_SIDE):
         lines.append(f"let error_{phase}[{number}] = abs(v({node}) - $held_{node})")
     lines += derive(f"op_error_{phase}", f"vecmax(error_{phase})*1e3", FAILING["op_error"])
     lines += derive(f"out_cm_{phase}", f"(v({outp}) + v({outn}))/2", FAILING["out_cm"])

@@ -299,3 +299,38 @@ def test_ngspice_keeps_the_failing_value_as_the_replay_does(tmp_path):
     assert float(printed["twice"]) == pytest.approx(2 / (2 * np.pi * 1e-6), rel=0.02)
     assert float(printed["stale"]) == -1, "a vector of the AC plot was found in the operating point's plot"
     assert float(printed["carried"]) == pytest.approx(float(printed["twice"]), rel=1e-4)
+
+
+def subckt_lines(lines, cell):
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell])
+    end = next(index for index, line in enumerate(lines) if line.split()[:2] == [".ends", cell])
+    return [line.split() for line in lines[start + 1:end] if line.strip() and not line.startswith("*")]
+
+
+def test_probed_copy_differs_from_its_parent_only_at_the_probes(tmp_path):
+    for number in (1, 2):
+        print(f"comparing stability{number}'s probed copy with sisbam_res{number}")
+        parent = subckt_lines(stability_decks.joined_lines(f"spice/sisbam_res{number}.spice"), f"sisbam_res{number}")
+        deck = tmp_path / f"stability{number}.sp"
+        deck.write_text(stability_decks.deck(number))
+        copy = subckt_lines(stability_decks.joined_lines(deck), f"stability_res{number}")
+        assert len(copy) == len(parent) == 2
+        for original, probed in zip(parent, copy):
+            if original[-1] != "sisbam_opamp":
+                assert probed == original
+                continue
+            changed = {(before, after) for before, after in zip(original, probed) if before != after}
+            assert changed == {("sumn", "gate_inp"), ("sump", "gate_inn"), ("cmfb", "cmgate")}
+            assert probed.index("gate_inp") == 1 and probed.index("cmgate") == 6
+
+
+def test_decks_define_no_listed_cell_and_include_no_dut_parent():
+    listed = set(re.findall(r'"(sisbam_\w+)"', Path("signoff/sisbam.toml").read_text()))
+    assert "sisbam_opamp" in listed
+    for number in (1, 2):
+        text = stability_decks.deck(number)
+        defined = set(re.findall(r"^\.subckt (\S+)", text, re.MULTILINE))
+        assert defined == {f"stability_res{number}"}
+        assert not defined & (listed | {"sisbam_res1", "sisbam_res2"})
+        assert f".include spice/sisbam_res{number}.spice" not in text
+        assert "alter " not in text.replace("alter vtian", "").replace("alter itian", "")
