@@ -240,10 +240,13 @@ def probed_parent(number):
             continue
         if words[-1] == "sisbam_opamp":
             nets = words[1:-1]
+            if len(nets) != len(amp_ports):
+                raise SystemExit(f"stability_decks: the op-amp of {path} has {len(nets)} nets "
+                                 f"for {len(amp_ports)} ports")
             wrong = [f"{amp_ports[index]} on {nets[index]}" for index, net in expected.items() if nets[index] != net]
-            if len(nets) != len(amp_ports) or wrong:
+            if wrong:
                 raise SystemExit(f"stability_decks: the op-amp of {path} is not joined as the probes expect "
-                                 f"({', '.join(wrong) or 'port count'})")
+                                 f"({', '.join(wrong)})")
             for index, net in probe.items():
                 nets[index] = net
             words = [words[0]] + nets + [words[-1]]

@@ -334,3 +334,20 @@ def test_decks_define_no_listed_cell_and_include_no_dut_parent():
         assert not defined & (listed | {"sisbam_res1", "sisbam_res2"})
         assert f".include spice/sisbam_res{number}.spice" not in text
         assert "alter " not in text.replace("alter vtian", "").replace("alter itian", "")
+
+
+def test_a_parent_joined_otherwise_stops_the_generator(tmp_path, monkeypatch):
+    print("writing the decks from a first resonator whose op-amp inputs are swapped")
+    (tmp_path / "spice").mkdir()
+    for name in ("sisbam_opamp", "sisbam_res2"):
+        (tmp_path / "spice" / f"{name}.spice").write_text(Path(f"spice/{name}.spice").read_text())
+    parent = Path("spice/sisbam_res1.spice").read_text()
+    assert "Xopamp sumn sump " in parent
+    (tmp_path / "spice" / "sisbam_res1.spice").write_text(parent.replace("Xopamp sumn sump ", "Xopamp sump sumn "))
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit, match="inp on sump"):
+        stability_decks.deck(1)
+    assert "stability_res2" in stability_decks.deck(2)
+    (tmp_path / "spice" / "sisbam_res2.spice").write_text("* empty\n")
+    with pytest.raises(SystemExit, match="no .subckt sisbam_res2"):
+        stability_decks.deck(2)
