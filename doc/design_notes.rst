@@ -853,3 +853,127 @@ A pass-gate delay stage made the phase edges follow vdd
    phi2 rising     -51.1 / -43.6    -111.6 / -92.0   -28.2 / -24.5
    window          38.7 / 31.7      86.0 / 66.5      21.3 / 18.0
    ==============  ===============  ===============  ===============
+
+Stability decks on the split resonators
+---------------------------------------
+
+Stability loops broken by altered devices inside the op-amp
+   The stability decks rebuilt the op-amp's input pair and output sources
+   outside the op-amp, so that the Tian probes could stand at the copies'
+   gates, and scaled the inner devices to 1e-4 of their size with
+   ``alter @n.xdut.xopamp...``. Neither signoff's path rewriting nor an
+   extracted netlist keeps a device path, so these decks would stop on a
+   drawn op-amp (RV13). Each deck now writes its own copy of the resonator's
+   parent, ``stability_res1`` or ``stability_res2``, from
+   ``spice/sisbam_res1.spice`` or ``spice/sisbam_res2.spice``. The copy places
+   the listed sisbam_opamp and the resonator's network directly, and it brings
+   the network's summing nodes, the op-amp's inputs and the op-amp's cmgate
+   port out as ports. The op-amp's cmfb stays on the network side. At the
+   deck's top level the differential probe stands between sumn and sump and
+   the op-amp's inp and inn, and the common-mode probe stands between cmfb and
+   cmgate. The load of the first resonator in stability1 is still the real
+   parent sisbam_res2. The generator stops if a parent no longer joins the
+   op-amp's inp to sumn, inn to sump and both cmfb and cmgate to cmfb,
+   because the probes would then open the wrong nets.
+
+   No deck alters a device now. The decks read the copy's ports, the
+   network's own plates through the copy (``xdut.xnetwork.top_b1``) and the
+   op-amp's own nets firstp, firstn, firstcm, tail, cmref, bottomp and
+   bottomn (``xdut.xopamp.tail``). In the run folder of stability2 at typical,
+   ``cells.spice`` defines sisbam_opamp as a cell of its own.
+
+   The figures before and after, from ``signoff sim`` of each deck at each
+   corner on 2026-12-21, with the deck of commit a9dc863 (before) and that of
+   commit ddde268 (after) on the same cells:
+
+   ===========================  ===============  ===============  ===============
+   Figure, before / after       typical          slow_cold        fast_hot
+   ===========================  ===============  ===============  ===============
+   stability1 pm_deg            78.652 / 78.647  74.813 / 74.808  74.578 / 74.573
+   stability1 cm_pm_deg         106.93 / 106.93  100.80 / 100.79  112.61 / 112.61
+   stability1 op_error_mv       0.407 / 0.408    0.104 / 0.105    5.407 / 5.407
+   stability1 gain_db           51.12 / 51.40    52.05 / 52.38    48.12 / 48.32
+   stability2 pm_deg            89.385 / 89.380  85.442 / 85.453  87.066 / 87.060
+   stability2 cm_pm_deg         111.39 / 111.39  105.57 / 105.56  117.22 / 117.22
+   stability2 op_error_mv       0.403 / 0.404    0.104 / 0.105    2.152 / 2.153
+   stability2 gain_db           51.40 / 51.46    52.40 / 52.47    48.27 / 48.30
+   ===========================  ===============  ===============  ===============
+
+   The margins move by at most 0.011 degrees and op_error_mv by at most
+   1.3 uV, and the figures at typical agree with the CI run of commit 579fbcd
+   (78.7 and 89.4 deg, 106.9 and 111.4 deg, 0.41 and 0.40 mV). The gain at
+   100 kHz, which no row reads, rose by 0.19 to 0.32 dB in stability1 and by
+   0.03 to 0.07 dB in stability2. Its cause was not traced.
+
+Stale figures in the stability printout
+   ngspice keeps a vector's old value when a meas finds nothing or a let
+   cannot be formed, and a let of an empty string fails. With the common-mode
+   crossing of phi1 missing, the old decks therefore printed an empty
+   cm_pm_phi1_deg and cm_pm_deg equal to the differential margin (RV11). Every
+   meas, and every let that rests on one, is now preceded by a let of the
+   same name to a failing value in the same plot, because a vector made in an
+   earlier plot is not found after the next analysis. The failing values
+   are:
+
+   ===============================================  ==============
+   Figure                                           Failing value
+   ===============================================  ==============
+   margins (pm, cm_pm) and crossings (ugf, cm_ugf)  0
+   phase at the crossing                            -180 deg
+   op_error, out_error, control_error, plate error  1000 mV
+   a node read from the transient                   -1 V
+   the supply read from the transient               0 V
+   ===============================================  ==============
+
+   The two phases are combined with max() and min() of their printed
+   strings, and the operating-point and control checks start from unitvec, so
+   an entry that cannot be formed reads 1 V. The control check also compares
+   v(vdd) with the supply that was read, because a supply read of 0 V would
+   set every high control line to 0 V and pass the others.
+
+   ``tests/test_stability_decks.py`` replays each deck's control section in
+   Python, with every analysis in a plot of its own, and shows that a removed
+   or failed measurement prints the figures that rest on it as failing. On the
+   deck of commit a9dc863 the same replay, with the common-mode phase of phi1
+   removed, prints the differential margin as cm_pm_deg, the failing case of
+   RV11. A short
+   ngspice run of an RC stand-in checks the two rules of ngspice that the
+   replay relies on.
+
+CMFB plates at the end of phi1
+   Both decks print cmfb_plate_error_mv, with no row. It is the largest
+   distance of the CMFB charge capacitors' bottom plates (bottomp, bottomn)
+   from cmref at 29.5 ns into each of the three cycles after reset in the
+   switching transient. The runs of commit ddde268 read:
+
+   ==========  =======  =========  ========
+   Deck        typical  slow_cold  fast_hot
+   ==========  =======  =========  ========
+   stability1  0.024    57.4       0.008
+   stability2  0.008    57.1       0.002
+   ==========  =======  =========  ========
+
+   At slow_cold bottomp ends phi1 54 to 57 mV above cmref and bottomn 29 to
+   35 mV below it in both decks, which is the slow settling of the CMFB
+   switches of RV10. The finding res1_common_mode in ``signoff/pending``
+   quotes 60 and 31 mV for the two plates from the CI run of commit dba99f5.
+
+Settling deck of the sizing script stopped on a relative include
+   The split made the stability decks include ``spice/sisbam_res1.spice``
+   and ``spice/sisbam_res2.spice`` by relative paths. The sizing script runs
+   the settling deck in its own folder, where ngspice cannot find such a file
+   and stops with a fatal error (checked on a stand-in deck). The settling
+   deck now drops the deck's includes, because the sizing script includes
+   every cell and both parents by their full paths. ``python3 -m sisbam.sizing
+   --transient`` then ran at every corner (2026-12-21, the working tree of
+   commit 6e92102) and read a settling difference of +5.6, +22.4 and -1.2 %
+   at typical, slow_cold and fast_hot, against +5.5, +22.4 and -1.4 % in the
+   note on the two-pole model. The slow_cold figure is still the pending
+   opamp_settling_agreement.
+
+Deck rules
+   ``tests/test_deck_rules.py`` reads every deck in ``benches/``, the
+   generator's stability decks and the settling deck. It fails with the deck
+   and line of every ``@`` device path, every altermod, every node path
+   through xsampler, xboost_* or xdac*, and every path through a device
+   instance of the design's netlists. Every committed deck passes.
