@@ -958,18 +958,19 @@ CMFB plates at the end of phi1
    switches of RV10. The finding res1_common_mode in ``signoff/pending``
    quotes 60 and 31 mV for the two plates from the CI run of commit dba99f5.
 
-Settling deck of the sizing script stopped on a relative include
-   The split made the stability decks include ``spice/sisbam_res1.spice``
-   and ``spice/sisbam_res2.spice`` by relative paths. The sizing script runs
-   the settling deck in its own folder, where ngspice cannot find such a file
-   and stops with a fatal error (checked on a stand-in deck). The settling
-   deck now drops the deck's includes, because the sizing script includes
-   every cell and both parents by their full paths. ``python3 -m sisbam.sizing
-   --transient`` then ran at every corner (2026-12-21, the working tree of
-   commit 6e92102) and read a settling difference of +5.6, +22.4 and -1.2 %
-   at typical, slow_cold and fast_hot, against +5.5, +22.4 and -1.4 % in the
-   note on the two-pole model. The slow_cold figure is still the pending
-   opamp_settling_agreement.
+Settling deck of the sizing script lost its includes
+   Since the split, the stability decks include ``spice/sisbam_res1.spice``
+   and ``spice/sisbam_res2.spice`` by relative paths, and the settling deck
+   is cut from stability1's deck. The sizing script runs it in a folder of
+   its own, where ngspice cannot find such a file and stops with a fatal
+   error (checked on a stand-in deck, not on the settling run itself). The
+   settling deck now drops the deck's includes, because the sizing script
+   includes every cell and both parents by their full paths.
+   ``python3 -m sisbam.sizing --transient`` then ran at every corner
+   (2026-12-21, commit eede45a) and read a settling difference of +5.6,
+   +22.4 and -1.2 % at typical, slow_cold and fast_hot, against +5.5, +22.4
+   and -1.4 % in the note on the two-pole model. The slow_cold figure is
+   still the pending opamp_settling_agreement.
 
 Deck rules
    ``tests/test_deck_rules.py`` reads every deck in ``benches/``, the
