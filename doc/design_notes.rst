@@ -936,13 +936,12 @@ Stale figures in the stability printout
    or failed measurement prints the figures that rest on it as failing. On the
    deck of commit a9dc863 the same replay, with the common-mode phase of phi1
    removed, prints the differential margin as cm_pm_deg, the failing case of
-   RV11. A short
-   ngspice run of an RC stand-in checks the two rules of ngspice that the
-   replay relies on. With the common-mode crossing of phi1 made unreachable
-   by hand (its meas asked for a loop gain of 1e9), stability1 at typical
-   printed cm_pm_phi1_deg = 0 and cm_pm_deg = 0 beside pm_deg = 78.647, and
-   signoff refused the run because other figures rest on the failed
-   measure (``signoff sim``, 2026-12-21, deck of commit 32e917d).
+   RV11. A short ngspice run of an RC stand-in checks the two rules of ngspice
+   that the replay relies on. With the common-mode crossing of phi1 made
+   unreachable by hand (its meas asked for a loop gain of 1e9), stability1 at
+   typical printed cm_pm_phi1_deg = 0 and cm_pm_deg = 0 beside pm_deg =
+   78.647, and signoff refused the run because other figures rest on the
+   failed measure (``signoff sim``, 2026-12-21, deck of commit 32e917d).
 
 CMFB plates at the end of phi1
    Both decks print cmfb_plate_error_mv, with no row. It is the largest

@@ -271,6 +271,7 @@ def test_an_unread_plate_fails_the_plate_error():
 
 def test_every_measurement_starts_at_its_failing_value():
     for number in (1, 2):
+        print(f"checking that every meas of stability{number} follows a let of its name")
         lines = stability_decks.deck(number).splitlines()
         for index, line in enumerate(lines):
             if line.startswith("meas "):
@@ -328,6 +329,7 @@ def test_decks_define_no_listed_cell_and_include_no_dut_parent():
     listed = set(re.findall(r'"(sisbam_\w+)"', Path("signoff/sisbam.toml").read_text()))
     assert "sisbam_opamp" in listed
     for number in (1, 2):
+        print(f"checking the cells that stability{number} defines and includes")
         text = stability_decks.deck(number)
         defined = set(re.findall(r"^\.subckt (\S+)", text, re.MULTILINE))
         assert defined == {f"stability_res{number}"}
