@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIG := signoff/sisbam.toml
 CORNER ?= typical
 JOBS ?= $(shell nproc)
-BENCHES := carrier powerdown stability1 stability2 psrr phases comparator sampler dac
+BENCHES := carrier powerdown stability1 stability2 psrr replay phases comparator sampler dac
 
-.PHONY: all build rtl loop tables sizing stability-decks test signoff pending psrr-reference psrr-shunts crossings leakage clean $(addprefix bench-,$(BENCHES))
+.PHONY: all build rtl loop replay-search tables sizing stability-decks test signoff pending psrr-reference psrr-shunts crossings leakage clean $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -19,6 +19,10 @@ build/rtl/sisbam_sequencer.spice: rtl/sisbam_sequencer.sv flow/synth.sh
 
 loop:
 	$(PYTHON) -m sisbam.loop
+
+# rewrites benches/replay.sp from the behavioural loop's worst carrier phase
+replay-search:
+	$(PYTHON) -m sisbam.replay
 
 tables:
 	$(PYTHON) -m sisbam.tables

@@ -24,13 +24,15 @@ SAMPLING1_PF = 1.0
 SAMPLING2_PF = 0.25
 
 
-def run(x, a1, a2, c2, y1_start=(0.0, 0.0), y2_start=(0.0, 0.0)):
+def run(x, a1, a2, c2, y1_start=(0.0, 0.0), y2_start=(0.0, 0.0), first_bits=()):
     """Ideal difference equations of the phase table, one step a clock cycle.
 
     In phi1 of cycle k both resonators show -y[k-2] (storage crossed), the
     second resonator samples the first one's output and the comparator
     decides on the second one's output. In phi2 both DACs apply that bit.
-    Levels are in full-scale units (0.6 V differential).
+    Levels are in full-scale units (0.6 V differential). first_bits, if
+    given, replace the first decisions, as a comparator that leaves reset
+    on a zero input may decide either way.
     """
     count = len(x)
     y1 = np.zeros(count + 2)
@@ -41,7 +43,10 @@ def run(x, a1, a2, c2, y1_start=(0.0, 0.0), y2_start=(0.0, 0.0)):
     for k in range(count):
         shown1 = -y1[k]
         shown2 = -y2[k]
-        v[k] = 1.0 if shown2 >= 0 else -1.0
+        if k < len(first_bits):
+            v[k] = first_bits[k]
+        else:
+            v[k] = 1.0 if shown2 >= 0 else -1.0
         y1[k + 2] = shown1 + a1 * (x[k] - v[k])
         y2[k + 2] = shown2 + a2 * shown1 - c2 * v[k]
     return v, y1[2:], y2[2:]
