@@ -853,3 +853,95 @@ A pass-gate delay stage made the phase edges follow vdd
    phi2 rising     -51.1 / -43.6    -111.6 / -92.0   -28.2 / -24.5
    window          38.7 / 31.7      86.0 / 66.5      21.3 / 18.0
    ==============  ===============  ===============  ===============
+
+First resonator replay
+----------------------
+
+The carrier run reads the first resonator at one carrier phase and from one
+start of the loop, while the ideal loop moves its peak by about 10 % of the
+room with either. The replay bench (``benches/replay.sp``) therefore drives
+the first resonator, with its real load, by the carrier and bits of the ideal
+loop at the phase and start state that swing it furthest. You regenerate the
+deck with ``make replay-search``, which prints the search below.
+
+Search
+   Because the first resonator leaves reset at zero, its state follows from
+   the carrier and the bits alone, and only the second resonator's and the
+   comparator's start can be chosen. The search runs the phase table of
+   ``sisbam/loop.py`` for 76 cycles from the release, the replay's length, on
+   the -6 dBFS carrier at exactly 4 MHz. It steps the carrier phase at the
+   first sample by 0.5 deg over a whole period (720 phases) and tries 32 start
+   states at each. Four leave the second resonator at zero with each pair of
+   first decisions, because a comparator on a zero input can decide either
+   way. The other 28 start the second resonator within 0.05 FS (30 mV
+   differential) of zero, drawn with seed 12, to cover the op-amp's offset
+   and the reset switches' charge. Reset shorts the second resonator's
+   outputs, so it cannot leave reset further out.
+
+   The search at commit 6546c24 gave these peaks, as shares of the room at
+   1.08 V (0.33 V on each side).
+
+   ==========================================  ==============  ===================================
+   Case                                        Room            Where
+   ==========================================  ==============  ===================================
+   Worst over 76 cycles (0.6818 FS)            62.0 %          191.0 deg, start state 19, cycle 66
+   Worst at each phase, over the phases        49.8 to 62.0 %
+   Zero start, comparator's first decisions    60.1 %          284.0 deg
+   Worst case run for 4096 cycles              62.0 %
+   Second resonator within 0.3 FS (0.7506 FS)  68.2 %          0.0 deg, start state 15, cycle 2
+   SNDR tone, 76 cycles                        62.4 %          252.5 deg
+   SNDR tone, 65536 cycles from reset          61.6 %
+   ==========================================  ==============  ===================================
+
+   The worst case holds a second resonator start of +0.0293 and +0.0162 FS.
+   The wider start range of the scaling run (0.3 FS) peaks within the first
+   three cycles, from a second-resonator state that reset cannot leave, and
+   is not replayed by the bench.
+
+Deck
+   Reset lasts 8 cycles and the run 84 cycles in all. Each carrier sample is
+   held flat through its phi1 and moved in 4 ns in the middle of the phi2
+   before, through the 1 kOhm source on each side. Because the bits replay
+   open loop, a carrier sampled a degree away from the search's phase would
+   leave an error at fs/4 that the resonator integrates from cycle to cycle,
+   and the sampling instant moves with the corner. The bits change 0.2 ns after the
+   middle of the falling clk edge and pass two kit inverters. The second
+   resonator's network loads o1p and o1n with its summing nodes held on
+   VREFN and its outputs on VCMO (an ideal op-amp), beside the top level's
+   15 fF wire estimate on each output. The deck carries the ideal first
+   resonator's sequence in its comments.
+
+Post script
+   ``sisbam/replay_post.py`` prints res1_swing_pct and res1_peak_pct with the
+   carrier bench's definitions from the release on, and res1_drift_pct, the
+   largest distance of the output at the end of each phi2 from the ideal
+   sequence, in % of the room. The drift shows that the run follows the
+   replayed loop.
+
+Results
+   ``signoff sim`` of the replay bench at commit 6546c24 (2026-12-21) read the
+   following. The rows replay_swing and replay_peak hold the two figures at
+   70 % and 100 %.
+
+   ==========  ==============  =============  ==============  ==============
+   Corner      res1_swing_pct  res1_peak_pct  res1_drift_pct  Analysis time
+   ==========  ==============  =============  ==============  ==============
+   typical     45.18           58.40          0.67            411 s
+   slow_cold   63.22           74.11          0.73            411 s
+   fast_hot    46.76           64.36          0.71            352 s
+   ==========  ==============  =============  ==============  ==============
+
+   At slow_cold the differential peak alone is 61.3 % of the room, and the
+   output common mode adds the rest. At the ends of phi2 it lies 55 mV above
+   VCMO in the first cycle after the release and between 27 mV below and
+   23 mV above it from cycle 8 on (``res1_common_mode`` in
+   ``signoff/pending``). The replay reads 2.0 % above the carrier run's
+   61.2 % at slow_cold (CI of commit 059e4be) and leaves 6.8 % to the 70 %
+   limit.
+
+   A replay of the 0.3 FS start (0.0 deg, start state 15) at slow_cold, run
+   outside the sign-off configuration on the same day, read 72.7 % and a
+   waveform peak of 88.3 %, with a drift of 0.64 %. Its worst sample is the
+   end of phi1 in the fourth cycle after the release (68.0 % differential
+   and 16 mV of common mode), and from cycle 8 on it reads 50.3 %. That start
+   needs the second resonator 0.25 FS away from zero at the release.
