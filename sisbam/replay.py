@@ -13,7 +13,6 @@ from sisbam.measure import MeasurementError
 RESET_CYCLES = 8
 REPLAY_CYCLES = 76
 PERIOD_NS = 62.5
-CARRIER_HZ = 4e6
 
 # Search grid
 PHASE_STEPS = 720              # 0.5 deg over a whole carrier period
@@ -78,12 +77,12 @@ def search(states, cycles=REPLAY_CYCLES, steps=PHASE_STEPS, offset_bins=0):
     return worst
 
 
-def long_peak(phase, state, cycles=LONG_CYCLES, offset_bins=0, skip=0):
+def long_peak(phase, state, cycles=LONG_CYCLES, offset_bins=0):
     a1, a2, c2 = gains()
     y2_start, first_bits = state
     _, y1, _ = loop.run(carrier(cycles, phase, offset_bins), a1, a2, c2,
                         y2_start=y2_start, first_bits=first_bits)
-    return float(np.max(np.abs(y1[skip:])))
+    return float(np.max(np.abs(y1)))
 
 
 def _ns(value):
@@ -272,17 +271,17 @@ def main(argv=None):
     print(f"zero start, comparator ties only: {swing_pct(ties_only['peak']):.1f} % "
           f"at {math.degrees(ties_only['phase']):.1f} deg")
 
-    # the same case run long
+    # run the same case long
     state = states[worst["start"]]
     print(f"same case over {LONG_CYCLES} cycles: {swing_pct(long_peak(worst['phase'], state)):.1f} %")
 
-    # wide start states of the scaling run
+    # try the scaling run's wide start states
     wide_states = start_states(WIDE_SPREAD_FS)
     wide = search(wide_states)
     print(f"second resonator starts within {WIDE_SPREAD_FS} FS: {swing_pct(wide['peak']):.1f} % "
           f"at {math.degrees(wide['phase']):.1f} deg, start state {wide['start']}, cycle {wide['cycle']}")
 
-    # SNDR tone for comparison
+    # compare the SNDR tone
     offset = loop.TONE_BIN - loop.CENTER_BIN
     tone = search(states, offset_bins=offset)
     print(f"SNDR tone, {offset} bins above fs/4: {swing_pct(tone['peak']):.1f} % over {REPLAY_CYCLES} cycles "
@@ -290,7 +289,7 @@ def main(argv=None):
     tone_long = long_peak(0.0, states[0], cycles=loop.SAMPLES, offset_bins=offset)
     print(f"SNDR tone over {loop.SAMPLES} cycles from reset: {swing_pct(tone_long):.1f} %")
 
-    # deck
+    # write the deck
     path = Path(args.deck)
     path.write_text(deck(worst, states, RESET_SPREAD_FS))
     print(f"wrote {path}")
