@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import post_scripts
-from sisbam import replay, wave
+from sisbam import replay
 
 VDD = 1.2
 COMMON_MODE = 0.6
