@@ -693,16 +693,16 @@ Unequal plate time constants let the supply in
    mismatch (``signoff sim signoff/sisbam.toml psrr --corner slow_cold
    --samples 0``, 2026-12-21) located the path as follows.
 
-   ===========================================  ========  ===============
-   Circuit at slow_cold                          psrr_db   supply growth
-   ===========================================  ========  ===============
-   bootstrapped sampler, 580/110 Ohm DAC          39.8     26.4 uV/cycle
-   bootstrapped sampler, DAC of the earlier cut   54.3      5.0 uV/cycle
-   580/110 Ohm DAC with the resistors shorted     58.2      3.2 uV/cycle
-   580/110 Ohm DAC on a clean supply              39.6     27.1 uV/cycle
-   580/570 Ohm DAC (equal series resistance)      63.1      1.8 uV/cycle
-   580/700 Ohm DAC with a 16 um refn switch       66.8      1.2 uV/cycle
-   ===========================================  ========  ===============
+   ==============================================  ========  ===============
+   Circuit at slow_cold                             psrr_db   supply growth
+   ==============================================  ========  ===============
+   bootstrapped sampler, 580/110 Ohm DAC             39.8     26.4 uV/cycle
+   bootstrapped sampler, DAC of the earlier cut      54.3      5.0 uV/cycle
+   580/110 Ohm DAC with the resistors shorted        58.2      3.2 uV/cycle
+   580/110 Ohm DAC on a clean supply                 39.6     27.1 uV/cycle
+   580/570 Ohm DAC (equal series resistance)         63.1      1.8 uV/cycle
+   580/700 Ohm DAC with a 16 um refn switch          66.8      1.2 uV/cycle
+   ==============================================  ========  ===============
 
    The DAC's own supply is not the path, because the DAC on a clean supply
    reads the same figure, and the bootstrapped switches are not the path
@@ -886,8 +886,7 @@ Stability loops broken by altered devices inside the op-amp
    corner on 2026-12-21, with the deck of commit a9dc863 (before) and that of
    commit ddde268 (after) on the same cells:
 
-   ===========================  ===============  ===============  ========
-
+   ===========================  ===============  ===============  ===============
    Figure, before / after       typical          slow_cold        fast_hot
    ===========================  ===============  ===============  ===============
    stability1 pm_deg            78.652 / 78.647  74.813 / 74.808  74.578 / 74.573
@@ -982,7 +981,7 @@ Deck rules
    and line of every ``@`` device path, every altermod, every node path
    through xsampler, xboost_* or xdac*, and every path through a device
    instance of the design's netlists. Every committed deck passes.
-=======
+
 First resonator replay
 ----------------------
 
