@@ -12,17 +12,23 @@ APPLIED_FS = 0.5            # -6 dBFS carrier, 0.3 V differential peak
 SETTLED_BEFORE_EDGE = 0.3e-9
 
 
-def resonator_figures(record, start, stop, vdd, common_mode):
-    """Settled swing and waveform peak of the first resonator, in % of the room."""
-    room = wave.room(vdd, common_mode)
-    if room <= 0:
-        raise measure.MeasurementError(f"no room between the rails at vdd = {vdd}")
+def phase_ends(record, start, stop, vdd):
+    """Settled instants just before each clk edge, the ends of phi1 and phi2."""
     falling = record.crossings("v(clk)", vdd / 2, rising=False)
     rising = record.crossings("v(clk)", vdd / 2, rising=True)
     ends = np.sort(np.concatenate((falling, rising)))
     ends = ends[(ends > start) & (ends < stop)] - SETTLED_BEFORE_EDGE
     if ends.size < 8:
         raise measure.MeasurementError(f"only {ends.size} phase ends between {start} and {stop}")
+    return ends
+
+
+def resonator_figures(record, start, stop, vdd, common_mode):
+    """Settled swing and waveform peak of the first resonator, in % of the room."""
+    room = wave.room(vdd, common_mode)
+    if room <= 0:
+        raise measure.MeasurementError(f"no room between the rails at vdd = {vdd}")
+    ends = phase_ends(record, start, stop, vdd)
 
     # settled samples at the end of each phase
     settled = max(
@@ -35,6 +41,13 @@ def resonator_figures(record, start, stop, vdd, common_mode):
         np.max(np.abs(record["v(xdut.o1p)"][mask] - common_mode)),
         np.max(np.abs(record["v(xdut.o1n)"][mask] - common_mode)))
     return 100 * settled / room, 100 * peak / room
+
+
+def common_mode_error(record, start, stop, vdd, common_mode):
+    """Lowest and highest offset of the first resonator's output common mode at the phase ends, in V."""
+    ends = phase_ends(record, start, stop, vdd)
+    mode = 0.5 * (record.at("v(xdut.o1p)", ends) + record.at("v(xdut.o1n)", ends))
+    return float(np.min(mode - common_mode)), float(np.max(mode - common_mode))
 
 
 def summing_common_mode(record, when):
@@ -80,6 +93,9 @@ def main():
         record, window_start, window_stop, {"i(vvdd)": vdd, "i(vrefp)": vrefp, "i(vrefn)": vrefn})
     swing, peak = resonator_figures(record, reset_end[0], window_stop, vdd, (vrefp + vrefn) / 2)
     first, second = residual.residuals(record, ready, window_stop, vdd)
+    lowest, highest = common_mode_error(record, ready, window_stop, vdd, (vrefp + vrefn) / 2)
+    print(f"first resonator's output common mode {lowest * 1e3:+.2f} to {highest * 1e3:+.2f} mV "
+          f"from the references' midpoint at the phase ends after ready")
     print(f"bitstream amplitude {amplitude:.4f} FS against {APPLIED_FS} FS applied")
     print(f"t_ready_us = {(ready - released) * 1e6:.4f}")
     print(f"wake_amp_err_pct = {wake_error:.4f}")
@@ -89,6 +105,7 @@ def main():
     print(f"res1_peak_pct = {peak:.3f}")
     print(f"res1_residual_pct = {first:.4f}")
     print(f"res2_residual_pct = {second:.4f}")
+    print(f"res1_cm_error_mv = {1e3 * max(-lowest, highest):.3f}")
     print(f"vgcm_release_v = {summing_common_mode(record, reset_end[0]):.4f}")
     print(f"vgcm_ready_v = {summing_common_mode(record, ready):.4f}")
     return 0

@@ -49,29 +49,49 @@ XCsensep outp cmfb cap_cmim w=10u l=10u                       ; 0.15 pF, light l
 XCsensen outn cmfb cap_cmim w=10u l=10u
 XCchargep topp bottomp cap_cmim w=10u l=10u                   ; equal to the sense caps, removes about half the CM error a cycle
 XCchargen topn bottomn cap_cmim w=10u l=10u
-* CMFB switches, small because each moves 0.15 pF
-XMrefp topp phi1b refp vdd sg13_lv_pmos w=1u l=0.13u
-XMrefn topn phi1 refn vss sg13_lv_nmos w=0.5u l=0.13u
-XMlowpn bottomp phi1 cmref vss sg13_lv_nmos w=0.5u l=0.13u
-XMlowpp bottomp phi1b cmref vdd sg13_lv_pmos w=1u l=0.13u
-XMlownn bottomn phi1 cmref vss sg13_lv_nmos w=0.5u l=0.13u
-XMlownp bottomn phi1b cmref vdd sg13_lv_pmos w=1u l=0.13u
-XMoutpn topp phi2 outp vss sg13_lv_nmos w=0.5u l=0.13u
-XMoutpp topp phi2b outp vdd sg13_lv_pmos w=1u l=0.13u
-XMoutnn topn phi2 outn vss sg13_lv_nmos w=0.5u l=0.13u
-XMoutnp topn phi2b outn vdd sg13_lv_pmos w=1u l=0.13u
-XMcmpn bottomp phi2 cmfb vss sg13_lv_nmos w=0.5u l=0.13u
-XMcmpp bottomp phi2b cmfb vdd sg13_lv_pmos w=1u l=0.13u
-XMcmnn bottomn phi2 cmfb vss sg13_lv_nmos w=0.5u l=0.13u
-XMcmnp bottomn phi2b cmfb vdd sg13_lv_pmos w=1u l=0.13u
+
+* Charge capacitors onto the references in phi1
+XMrefp topp phi1b refp vdd sg13_lv_pmos w=8u l=0.3u           ; as the gates' PMOS, so its charge offsets XMrefn's in common mode
+XMrefn topn phi1 refn vss sg13_lv_nmos w=4u l=0.3u
+XMlowpn bottomp phi1 cmref vss sg13_lv_nmos w=4u l=0.3u       ; 3.8 kOhm at slow_cold over 0.45 to 0.65 V
+XMlowpp bottomp phi1b cmref vdd sg13_lv_pmos w=8u l=0.3u
+XMlownn bottomn phi1 cmref vss sg13_lv_nmos w=4u l=0.3u
+XMlownp bottomn phi1b cmref vdd sg13_lv_pmos w=8u l=0.3u
+
+* Charge capacitors across the sense capacitors in phi2
+* Every transmission gate here passes 0.45 to 0.65 V, where a gate of
+* minimum length has no overdrive at ss and -40 C (160 to 275 kOhm at
+* 0.5/0.13 and 1/0.13 um). At L = 0.3 um the threshold is lower, and
+* 4 and 8 um read 3.8 kOhm at worst, with less channel charge than the
+* 2.9 kOhm of 4 and 12 um at L = 0.5 um.
+XMoutpn topp phi2 outp vss sg13_lv_nmos w=4u l=0.3u
+XMoutpp topp phi2b outp vdd sg13_lv_pmos w=8u l=0.3u
+XMoutnn topn phi2 outn vss sg13_lv_nmos w=4u l=0.3u
+XMoutnp topn phi2b outn vdd sg13_lv_pmos w=8u l=0.3u
+XMcmpn bottomp phi2 cmfb vss sg13_lv_nmos w=4u l=0.3u
+XMcmpp bottomp phi2b cmfb vdd sg13_lv_pmos w=8u l=0.3u
+XMcmnn bottomn phi2 cmfb vss sg13_lv_nmos w=4u l=0.3u
+XMcmnp bottomn phi2b cmfb vdd sg13_lv_pmos w=8u l=0.3u
+
+* Half-size dummies on the CMFB node
+* Each turns on as its gate turns off and takes back the half of the channel
+* charge that the gate leaves on the CMFB node. Without them that charge
+* moved the output common mode by 30 mV in phi1 at fast_hot.
+XMdummypn cmfb phi2b cmfb vss sg13_lv_nmos w=2u l=0.3u
+XMdummypp cmfb phi2 cmfb vdd sg13_lv_pmos w=4u l=0.3u
+XMdummynn cmfb phi2b cmfb vss sg13_lv_nmos w=2u l=0.3u
+XMdummynp cmfb phi2 cmfb vdd sg13_lv_pmos w=4u l=0.3u
 Cwirecmfb cmfb vss 10f                                        ; wire estimate
 
-* Tie the CMFB node to the replica while no phase runs
+* Tie the CMFB node to the replica in reset while no phase runs
 * Without phases the CMFB node touches only capacitors and gates, so after
-* power-down it would sit wherever leakage takes it. This path holds it at
-* the replica level until the phases start. Its 1 ns openings in each
-* non-overlap gap move it by well under 1 mV.
-XMidlep cmfb phi1b idle vss sg13_lv_nmos w=2u l=0.5u          ; 6 kOhm pair, 12 ns on the CMFB node
+* power-down it would sit wherever leakage takes it. In reset the tie also
+* conducts in the non-overlap gaps, while the CMFB settles, and never after
+* reset, where those gaps left an offset of about 15 mV. A tie held through
+* the whole reset outvoted the CMFB and left the output common mode at the
+* replica's level, 65 mV low at slow_cold and 180 mV high at fast_hot.
+XMidlerst cmfb rst idlerst vss sg13_lv_nmos w=2u l=0.5u       ; weak, so each 1 ns gap barely moves the CMFB node
+XMidlep idlerst phi1b idle vss sg13_lv_nmos w=2u l=0.5u
 XMidlen idle phi2b cmref vss sg13_lv_nmos w=2u l=0.5u
 
 * Park the CMFB node in power-down

@@ -59,7 +59,8 @@ def carrier(time):
 
 
 def write_record(path, cycles=60, transfer=1.0, c2=residual.C2, names=NAMES, undecided=None,
-                 disturbed=False, reset_cycle=2, ready_cycle=8, spike=0.0, vdd_current=-2e-3):
+                 disturbed=False, reset_cycle=2, ready_cycle=8, spike=0.0, vdd_current=-2e-3,
+                 common_mode_shifts=()):
     """A carrier record whose resonators follow the difference equations exactly.
 
     transfer scales the first resonator's charge transfer, and c2 is the second
@@ -69,7 +70,9 @@ def write_record(path, cycles=60, transfer=1.0, c2=residual.C2, names=NAMES, und
     neither of which reaches the stored charge. pd falls in the middle of
     the first phi2, reset ends in the middle of phi2 of reset_cycle, ready
     rises 5 ns into ready_cycle, and spike adds a glitch to o1p halfway
-    through the record. Levels are differential full-scale units around a
+    through the record. common_mode_shifts holds (cycle, volts) pairs, each
+    moving both first-resonator outputs by volts from that cycle's rising clk
+    edge to the next pair. Levels are differential full-scale units around a
     0.6 V common mode.
     """
     time = np.arange(0.0, (cycles + 1) * PERIOD + STEP / 2, STEP)
@@ -104,6 +107,11 @@ def write_record(path, cycles=60, transfer=1.0, c2=residual.C2, names=NAMES, und
 
     out1[len(time) // 2] += 2 * spike / FULL_SCALE
 
+    # common-mode steps on the first resonator
+    shift1 = np.zeros_like(time)
+    for cycle, volts in common_mode_shifts:
+        shift1[time >= clock[cycle]] = volts
+
     # bit after each falling clk edge
     bit_levels = np.concatenate(([0.0], VDD * (v > 0)))
     if undecided is not None:
@@ -124,8 +132,8 @@ def write_record(path, cycles=60, transfer=1.0, c2=residual.C2, names=NAMES, und
         "v(xdut.rstin)": logic(time, [0.0], [clock[reset_cycle] + 0.75 * PERIOD]),
         "v(xdut.phi1a)": logic(time, clock + PHI1A_RISE, clock + PHI1A_FALL),
         "v(xdut.phi2a)": logic(time, clock + PHI2A_RISE, clock + PHI2A_FALL),
-        "v(xdut.o1p)": COMMON_MODE + FULL_SCALE * out1 / 2,
-        "v(xdut.o1n)": COMMON_MODE - FULL_SCALE * out1 / 2,
+        "v(xdut.o1p)": COMMON_MODE + shift1 + FULL_SCALE * out1 / 2,
+        "v(xdut.o1n)": COMMON_MODE + shift1 - FULL_SCALE * out1 / 2,
         "v(xdut.o2p)": COMMON_MODE + FULL_SCALE * out2 / 2,
         "v(xdut.o2n)": COMMON_MODE - FULL_SCALE * out2 / 2,
         "v(xdut.xres1.xnetwork.platep)": COMMON_MODE + FULL_SCALE * plate1 / 2,

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import post_scripts
-from carrier_records import COMMON_MODE, PERIOD, VDD, write_record
+from carrier_records import COMMON_MODE, NAMES, PERIOD, VDD, write_record
 from sisbam import measure, wave
 
 READY_CYCLE = 20
@@ -90,6 +90,50 @@ def test_carrier_room_shrinks_at_low_supply(tmp_path):
     code, low, stderr = run_post(tmp_path, vdd=1.08)
     assert code == 0, stderr
     assert low["res1_peak_pct"] == pytest.approx(typical["res1_peak_pct"] * 0.45 / 0.33, rel=1e-3)
+
+
+def test_common_mode_error_reads_a_known_step(tmp_path):
+    carrier_record(tmp_path)
+    _, plain, _ = run_post(tmp_path)
+    assert plain["res1_cm_error_mv"] == pytest.approx(0.0, abs=1e-3)
+
+    carrier_record(tmp_path, common_mode_shifts=[(READY_CYCLE + 50, 0.012)])
+    code, figures, stderr = run_post(tmp_path)
+    assert code == 0, stderr
+    assert figures["res1_cm_error_mv"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_common_mode_error_takes_either_sign(tmp_path):
+    carrier_record(tmp_path, common_mode_shifts=[(READY_CYCLE + 50, -0.012)])
+    code, figures, stderr = run_post(tmp_path)
+    assert code == 0, stderr
+    assert figures["res1_cm_error_mv"] == pytest.approx(12.0, abs=0.01)
+
+
+@pytest.mark.parametrize("shifts", [
+    [(READY_CYCLE + 30, 0.008), (READY_CYCLE + 90, -0.015)],
+    [(READY_CYCLE + 30, -0.015), (READY_CYCLE + 90, 0.008)],
+])
+def test_common_mode_error_keeps_the_worst(tmp_path, shifts):
+    carrier_record(tmp_path, common_mode_shifts=shifts)
+    code, figures, stderr = run_post(tmp_path)
+    assert code == 0, stderr
+    assert figures["res1_cm_error_mv"] == pytest.approx(15.0, abs=0.01)
+
+
+def test_common_mode_error_starts_at_ready(tmp_path):
+    carrier_record(tmp_path, common_mode_shifts=[(RESET_CYCLE + 2, 0.05), (READY_CYCLE - 1, 0.004)])
+    code, figures, stderr = run_post(tmp_path)
+    assert code == 0, stderr
+    assert figures["res1_cm_error_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_common_mode_error_fails_without_an_output(tmp_path):
+    names = [name for name in NAMES if name != "v(xdut.o1n)"]
+    carrier_record(tmp_path, names=names)
+    code, figures, stderr = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert "v(xdut.o1n)" in stderr
 
 
 def test_carrier_fails_without_ready(tmp_path):

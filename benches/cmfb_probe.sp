@@ -1,0 +1,75 @@
+* Sisbam op-amp common mode on capacitive feedback
+
+* supply, references and bias
+Vvdd vdd 0 {vdd}
+Vrefp refp_src 0 {vrefp}
+Vrefn refn_src 0 {vrefn}
+Rrefp refp_src refp 20
+Rrefn refn_src refn 20
+Crefp refp 0 20p
+Crefn refn 0 20p
+Vbias_supply bias_supply 0 {vdd}
+Ibias bias_supply ibias {ibias}
+Vpd pd 0 0
+Vpdb pdb 0 {vdd}
+Xbias ibias pbias nbias pd pdb vdd 0 sisbam_bias
+
+* clock phases, 200 ps edges
+Vphi1 phi1 0 pulse(0 {vdd} 0.5n 0.2n 0.2n 29.8n 62.5n)
+Vphi1b phi1b 0 pulse({vdd} 0 0.5n 0.2n 0.2n 29.8n 62.5n)
+Vphi2 phi2 0 pulse(0 {vdd} 31.75n 0.2n 0.2n 29.8n 62.5n)
+Vphi2b phi2b 0 pulse({vdd} 0 31.75n 0.2n 0.2n 29.8n 62.5n)
+
+* reset for eight cycles, released after phi2 as in the resonators
+Vrst rst 0 pwl(0n {vdd} 500.2n {vdd} 500.4n 0)
+
+* op-amp with 1 pF in and 4 pF of feedback a side, as in the first resonator
+* The summing nodes sit on VREFN in reset and float after it.
+.subckt cmfb_probe_stage drivep driven outp outn refp refn pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd vss
+Xopamp sumn sump outp outn cmfb cmfb refp refn pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd vss sisbam_opamp
+XCsp drivep sump cap_cmim w=25.8u l=25.8u
+XCsn driven sumn cap_cmim w=25.8u l=25.8u
+XCfp sump outp cap_cmim w=51.6u l=51.6u
+XCfn sumn outn cap_cmim w=51.6u l=51.6u
+XMresetp sump rst refn vss sg13_lv_nmos w=1u l=0.5u
+XMresetn sumn rst refn vss sg13_lv_nmos w=1u l=0.5u
+
+* about the second resonator's sampling capacitor and the wires
+XCloadp outp vss cap_cmim w=12.86u l=12.86u
+XCloadn outn vss cap_cmim w=12.86u l=12.86u
+.ends cmfb_probe_stage
+
+* one stage with no signal, one with a 4 MHz drive of 1.08 V a side, which
+* swings each output by 0.27 V, 60 % of the room at 1.08 V
+Vquiet quiet 0 {(vrefp + vrefn) / 2}
+Xquiet quiet quiet quietp quietn refp refn pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd 0 cmfb_probe_stage
+Vdrivep drivep 0 sin({(vrefp + vrefn) / 2} 1.08 4meg 500.5n)
+Vdriven driven 0 sin({(vrefp + vrefn) / 2} -1.08 4meg 500.5n)
+Xswing drivep driven swingp swingn refp refn pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd 0 cmfb_probe_stage
+
+* copies of the CMFB transmission gates, fully on, for their resistance
+* The post script checks that they keep the op-amp's sizes.
+Vsweep sweep 0 dc 0.55
+Ecopy copy_ref 0 sweep 0 1
+Vcopy copy copy_ref dc 1m
+XMcopyn sweep vdd copy 0 sg13_lv_nmos w=4u l=0.3u
+XMcopyp sweep 0 copy vdd sg13_lv_pmos w=8u l=0.3u
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(phi1) v(phi2) v(rst) v(quietp) v(quietn) v(swingp) v(swingn) v(xquiet.cmfb) v(xswing.cmfb)
+tran 0.1n 3.5u 0 0.5n
+wrdata cmfb_probe.txt v(phi1) v(phi2) v(rst) v(quietp) v(quietn) v(swingp) v(swingn) v(xquiet.cmfb) v(xswing.cmfb)
+
+* switch resistance over the CMFB node's range
+save all
+dc Vsweep 0.45 0.65 0.01
+let switch_ohm = 1m / abs(i(vcopy))
+wrdata cmfb_switch.txt switch_ohm
+rusage time
+.endc
+.end
