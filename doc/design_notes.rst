@@ -853,3 +853,121 @@ A pass-gate delay stage made the phase edges follow vdd
    phi2 rising     -51.1 / -43.6    -111.6 / -92.0   -28.2 / -24.5
    window          38.7 / 31.7      86.0 / 66.5      21.3 / 18.0
    ==============  ===============  ===============  ===============
+
+Op-amp common-mode feedback
+---------------------------
+
+The CMFB switches starved at the slow corner
+   The CMFB transmission gates were 0.5/0.13 um NMOS and 1/0.13 um PMOS.
+   At ss, 1.08 V and -40 C a gate of minimum length has almost no
+   overdrive at mid-supply, and a DC sweep reads up to 307 kOhm over 0.45
+   to 0.65 V. The 0.15 pF charge capacitors then do not settle within a
+   phase, and the first resonator's output common mode follows the
+   signal. The minimum length also raises the threshold, so a longer
+   device is the better trade. Every CMFB transmission gate is now
+   4/0.3 um NMOS and 8/0.3 um PMOS, which reads 3.8 kOhm at worst at
+   slow_cold, against the 5 kOhm that the switches are sized for.
+
+   Largest resistance in kOhm of a transmission gate over 0.45 to
+   0.65 V, fully on (DC sweeps of 2026-12-21):
+
+   =======================  ===========  ==========  ========
+   NMOS and PMOS (W/L, um)  slow_cold    slow_hot    typical
+   =======================  ===========  ==========  ========
+   0.5/0.13 and 1/0.13      307          30.4        11.0
+   2/0.13 and 6/0.13        40.2         4.9         1.9
+   4/0.13 and 12/0.13       15.7         2.2         0.88
+   2/0.25 and 6/0.25        7.8          3.4         1.75
+   4/0.25 and 12/0.25       3.4          1.6         0.83
+   3/0.3 and 9/0.3          4.2          2.3         1.19
+   4/0.3 and 8/0.3          3.8          2.2         1.04
+   2/0.5 and 6/0.5          6.3          4.5         2.34
+   4/0.5 and 12/0.5         2.9          2.2         1.12
+   =======================  ===========  ==========  ========
+
+   The 4/0.3 and 8/0.3 um gate holds 3.6 um2 of channel, less than half
+   the 8 um2 of the 4/0.5 and 12/0.5 um gate, for 1 kOhm more.
+
+The wider switches moved the common mode with their channel charge
+   With the new gates and no other change, the cmfb_probe bench read the
+   output common mode up to 27.4 mV from (VREFP + VREFN)/2 at fast_hot and
+   10.2 mV at slow_cold (runs of 2026-12-21). At fast_hot the CMFB node
+   sits at 0.83 V, where the PMOS holds most of the channel charge, and
+   the charge that the phi2 gates leave on the CMFB node at the end of
+   phi2 moved the common mode by about 30 mV for the whole of phi1, while
+   it was within 3 mV at the end of phi2. A half-size dummy of each gate
+   now sits on the CMFB node, clocked by the opposite phase, and takes that
+   charge back. The probe then read 3.1 mV at fast_hot and 6.5 mV at
+   slow_cold with 0.15 pF sense and charge capacitors, so they were not
+   enlarged. The reference switches follow the gates' devices (8/0.3 um
+   PMOS onto VREFP, 4/0.3 um NMOS onto VREFN), so their charge on the two
+   top plates partly cancels in common mode.
+
+A tie held through reset left the outputs at the replica's level
+   The tie from the CMFB node to the replica conducted in both
+   non-overlap gaps and left a static offset of about 15 mV. Gated by rst
+   alone, it held the CMFB node at cmref through the whole reset, where
+   the phases already run. cmref is the source gate for an output at
+   cmref, not at VCMO (the charge capacitors add that shift), so in reset
+   the probe's outputs sat 65 mV low at slow_cold and 180 mV high at
+   fast_hot and took about 12 cycles after the release to settle. In the
+   resonator, that error would also be stored on the storage capacitors
+   in reset. The tie is now an NMOS on rst in series with the earlier
+   pair on phi1b and phi2b. It conducts while the phases are stopped, as
+   before, and in the non-overlap gaps of reset, and never after reset.
+   In the probe the common mode is then within 10 mV of its final value
+   at the release and settled within 4 cycles.
+
+Common-mode probe
+   The cmfb_probe bench (``signoff sim signoff/outside.toml cmfb_probe
+   --corner ...``) holds two copies of the op-amp, each with 1 pF of
+   cap_cmim in and 4 pF of feedback a side and 0.25 pF of load, driven by
+   phases with 200 ps edges. Reset lasts 8 cycles and the run 48 cycles
+   more. One copy has no signal, the other a 4 MHz drive that swings each
+   output by 0.27 V. The bench prints the largest distance of each output
+   common mode from (VREFP + VREFN)/2 at the ends of phi1 and phi2 over the
+   last 8 cycles, and the largest resistance of a copy of the CMFB gate
+   (its size is checked against the op-amp's) over 0.45 to 0.65 V. The
+   crossing corners were run with a configuration that includes
+   ``signoff/crossings.toml`` and adds the same bench entry.
+
+   Common-mode error in mV (larger of no signal and swing) and gate
+   resistance in kOhm, before (commit 55aba90's op-amp) and after (commit
+   bc6b2e7), runs of 2026-12-21:
+
+   ==============  ===========  ===========  ===========
+   Corner          Before       After        Resistance
+   ==============  ===========  ===========  ===========
+   typical         0.8          2.3          1.04
+   slow_cold       24.9         6.5          3.83
+   fast_hot        10.7         4.0          0.62
+   slow_hot        11.5         9.2          2.17
+   fast_cold_low                5.6          1.26
+   fast_hot_low    11.5         9.9          1.09
+   slow_cold_bcs                7.1          3.83
+   fast_hot_wcs                 5.1          0.62
+   ==============  ===========  ===========  ===========
+
+   The gate resistance before was 307, 11.0 and 3.5 kOhm at slow_cold,
+   typical and fast_hot. fast_cold_low, slow_cold_bcs and fast_hot_wcs
+   were not run before the change.
+
+Resonator benches after the CMFB change
+   Runs of 2026-12-21 on commit bc6b2e7 (``signoff sim`` at each corner
+   named) read the figures below, every row met. The psrr runs have no
+   mismatch (``--samples 0``), so they are not the supply_rejection row.
+
+   ==========================  ===============  ===============
+   Figure                      typical          slow_cold
+   ==========================  ===============  ===============
+   stability1 pm_deg           78.5             74.2
+   stability1 cm_pm_deg        111.1            107.2
+   stability1 op_error_mv      0.40             0.10
+   stability2 pm_deg           89.3             85.1
+   stability2 cm_pm_deg        115.9            111.8
+   stability2 op_error_mv      0.39             0.10
+   sampler hd3_dbc             -113.2           -107.8
+   psrr psrr_db, no mismatch   63.1             55.5
+   ==========================  ===============  ===============
+
+   The powerdown bench read 1.60 uA at fast_hot, as before.
