@@ -40,7 +40,7 @@ XCloadn outn vss cap_cmim w=12.86u l=12.86u
 .ends cmfb_probe_stage
 
 * one stage with no signal, one with a 4 MHz drive of 1.08 V a side, which
-* swings each output by 0.27 V, 60 % of the room at 1.08 V
+* swings each output by 0.27 V
 Vquiet quiet 0 {(vrefp + vrefn) / 2}
 Xquiet quiet quiet quietp quietn refp refn pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd 0 cmfb_probe_stage
 Vdrivep drivep 0 sin({(vrefp + vrefn) / 2} 1.08 4meg 500.5n)
