@@ -857,6 +857,16 @@ A pass-gate delay stage made the phase edges follow vdd
 Stability decks on the split resonators
 ---------------------------------------
 
+The common-mode probe opened a net that no longer existed
+   After the split, the first stability runs on the parents (signoff sim of
+   stability1 and stability2 at typical, 2026-12-21) stopped with 'argument
+   out of range for divide' in the common-mode loop. The deck still read the
+   CMFB node as ``xdut.xopamp.cmfb``, but a port of a subcircuit takes the
+   caller's net name in ngspice, so once cmfb became a port of the op-amp
+   that path named a new, unconnected node and the probe drove nothing. The
+   decks now read the parent's net, ``xdut.cmfb``, and read the op-amp's
+   inner nets only where they are not ports.
+
 Stability loops broken by altered devices inside the op-amp
    The stability decks rebuilt the op-amp's input pair and output sources
    outside the op-amp, so that the Tian probes could stand at the copies'

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases
 through it by hand and with difference-equation runs of the ideal loop. A second
 review of the plan and specification found six more cases (R1 to R6), and a
-review of the first whole circuit on transistors found nine (RV1 to RV9). Each row
-gives the failing case, its severity, the fix and the test or run that covers
-it. Where no test exists yet, the row says so and the item stands in
+review of the first whole circuit on transistors found nine (RV1 to RV9). A
+review of the repaired circuit found four more (RV10 to RV13), and a review of
+the plan to split each resonator into two leaf cells found five (Q1 to Q5).
+Each row gives the failing case, its severity, the fix and the test or run
+that covers it. Where no test exists yet, the row says so and the item stands in
 ``signoff/pending``.
 
 First review
@@ -272,3 +274,99 @@ Review of the first whole circuit
      - serious
      - Wake-up rows read the carrier run, and a cheaper psrr sample.
      - The README's CPU table from the CI run.
+
+Review of the repaired circuit and of the two-leaf split
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV10
+     - The CMFB switches were minimum-length transmission gates that read up
+       to 307 kOhm over 0.45 to 0.65 V at slow_cold, so the first
+       resonator's output common mode followed the signal (0.568 to
+       0.629 V at the phase ends), and the idle tie to the replica left
+       about 15 mV of offset.
+     - serious
+     - Every CMFB gate is 4/0.3 um NMOS and 8/0.3 um PMOS (3.8 kOhm at worst
+       at slow_cold and the crossings), half-size dummies on the CMFB node
+       take back the channel charge, and the tie conducts only in reset.
+     - Row res1_cm_error (carrier.res1_cm_error_mv, at most 20 mV) at every
+       corner. stability1 and stability2 print cmfb_plate_error_mv. The
+       cmfb_probe bench ran at the three corners and the five crossings
+       outside CI, and ``make crossings`` was rerun (design notes,
+       ``doc/crossings.rst``).
+   * - RV11
+     - A failed margin measurement left the stability decks printing another
+       figure's value.
+     - minor
+     - Every figure is set to a failing value just before it is measured,
+       and the phases are combined with max and min of those values.
+     - ``tests/test_stability_decks.py`` removes and breaks one phase's
+       measurement and checks that the figures resting on it print as
+       failing.
+   * - RV12
+     - The swing row read one carrier phase, while the ideal loop's peak
+       moves by about 10 % of the room with the phase and the start state.
+     - serious
+     - A search of the behavioural loop over 720 carrier phases and 32 start
+       states that reset can reach finds the worst case, 62.0 % of the room,
+       and the replay bench drives the first resonator with its real load by
+       that case's carrier and bits.
+     - Rows replay_swing (at most 70 %) and replay_peak (at most 100 %) at
+       every corner; ``tests/test_replay.py`` and
+       ``tests/test_replay_post.py``.
+   * - RV13
+     - The stability decks altered devices inside the op-amp by path, which
+       no extracted netlist keeps.
+     - serious
+     - Each resonator is an op-amp and a network under a parent, and the
+       decks break both loops at the ports of a probed copy of the parent.
+     - ``tests/test_deck_rules.py`` fails on any device path or altermod in a
+       deck. The split moved no margin by more than 0.011 degrees at any
+       corner (design notes). The extracted run waits for the layout
+       (``layout_res1`` in ``signoff/pending``).
+   * - Q1
+     - The common-mode loop closes inside the op-amp, so a probe at its
+       input ports cannot open it.
+     - serious
+     - The op-amp brings out cmfb and cmgate, which every parent joins and
+       the stability decks join through the common-mode probe.
+     - Rows cm_phase_margin_res1 and cm_phase_margin_res2 at every corner.
+   * - Q2
+     - A listed sisbam_res2 hid its op-amp, so stability2 would run the
+       second op-amp as a schematic.
+     - serious
+     - The second resonator is split the same way, and each stability deck's
+       probed parent has a name of its own.
+     - The cells.spice of a stability2 run lists sisbam_opamp as a cell of
+       its own (checked once, 2026-12-21); ``tests/test_stability_decks.py``
+       fails if a deck defines a listed cell.
+   * - Q3
+     - A drawn network holding the sampler's wire-load capacitors fails LVS.
+     - serious
+     - No estimates under the drawn network, the sampler and dac benches on
+       the network cells, and an analog configuration that lists every cell
+       the network needs.
+     - Not covered yet. It comes with the layout (``layout_res1`` in
+       ``signoff/pending``).
+   * - Q4
+     - A 10 mV common-mode bound did not fit the replica's own offset and the
+       channel charge of wider switches.
+     - serious
+     - The bound is 20 mV, and the switches, capacitors and replica were
+       sized together on a probe at the corners and crossings.
+     - Row res1_cm_error; the cmfb_probe table in the design notes.
+   * - Q5
+     - Node paths under a parent are not rewritten for a drawn cell.
+     - minor
+     - Decks read only a cell's own nets through the parents, and nothing
+       inside the sampler, bootstrap or DAC.
+     - ``tests/test_deck_rules.py`` fails on any path through xsampler,
+       xboost or xdac, or through a device instance.

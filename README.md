@@ -31,6 +31,14 @@ first on 0.25 pF, takes its feedback through a DAC capacitor of its own
 (0.125 pF) and stores on 0.5 pF pairs. The comparator decides at the falling
 edge of clk, and both DACs act in the following phi2.
 
+Each resonator is a parent of two leaf cells: the op-amp (`sisbam_opamp`) and
+its network (`sisbam_res1_network`, `sisbam_res2_network`), which holds
+everything else of the resonator. The op-amp brings out its CMFB sense node
+(`cmfb`) and its output sources' gates (`cmgate`), and each parent joins them.
+The parents (`spice/sisbam_res1.spice`, `spice/sisbam_res2.spice`) and the top
+level are included by the decks and are not listed cells, so that a drawn
+leaf is simulated extracted wherever a parent places it.
+
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated wire
@@ -185,11 +193,20 @@ Run the tests alone:
     make test
 
 `make signoff` runs the whole sign-off on every core (`JOBS=4` limits it).
+`make budget WALL=<seconds>` then prints the run's CPU budget as ratios within
+the run: a psrr sample's mean analysis time against the carrier run at the
+same corner (at most 0.048, the plan's 2 CPU-minutes against a third of its
+125 carrier CPU-minutes) and the sign-off's wall time against its longest
+carrier run (at most 1.44, the plan's 60 minutes against the same third).
+CI runs it after the sign-off and fails if it cannot read a run or a ratio is
+missed without a row in `signoff/pending`.
 `make bench-carrier` (or any bench name) runs one bench at the typical corner,
 and `CORNER=slow_cold` or `CORNER=fast_hot` picks another. `make loop` runs the
 behavioural loop, `make tables` builds the gm/ID tables, `make sizing` sizes
 the first op-amp from them and `make stability-decks` writes the two stability
-decks from the op-amp netlist.
+decks from the resonator parents. `make replay-search` searches the
+behavioural loop for the first resonator's worst carrier phase and start
+state and writes `benches/replay.sp`.
 
 Runs outside CI use `signoff/outside.toml`, which adds their benches to the
 sign-off configuration. `make psrr-reference` runs the psrr bench's circuit
@@ -201,6 +218,9 @@ beside a copy of the whole macro (about 3 minutes, `doc/leakage.rst`).
 `make psrr-shunts` reruns the worst slow_cold psrr sample of the last
 `make signoff` at reltol 1e-4 with 1 GOhm and with 1 TOhm from every node to
 ground, and fails if the two differ by more than 0.5 dB (about 15 minutes).
+`signoff sim signoff/outside.toml cmfb_probe --corner slow_cold` runs the
+op-amp's common-mode probe (two op-amps in capacitive feedback, one idle and
+one swinging, and a copy of the CMFB switch swept over 0.45 to 0.65 V).
 `make crossings` runs each block's shortest bench at the five crossing
 corners of `signoff/crossings.toml` and writes `doc/crossings_results.rst`
 (`doc/crossings.rst`, about 40 minutes on four cores).
@@ -209,9 +229,10 @@ corners of `signoff/crossings.toml` and writes `doc/crossings_results.rst`
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| carrier | whole circuit from power-down, pd released in the middle of phi2, -6 dBFS carrier at exactly 4 MHz at its worst phase from reset, 14.1 us | t_ready_us, wake_amp_err_pct (128 cycles from ready), amp_err_pct (128 cycles after 64), power_mw, res1_swing_pct, res1_peak_pct, res1_residual_pct, res2_residual_pct, vgcm_release_v, vgcm_ready_v |
+| carrier | whole circuit from power-down, pd released in the middle of phi2, -6 dBFS carrier at exactly 4 MHz at its worst phase from reset, 14.1 us | t_ready_us, wake_amp_err_pct (128 cycles from ready), amp_err_pct (128 cycles after 64), power_mw, res1_swing_pct, res1_peak_pct, res1_residual_pct, res2_residual_pct, res1_cm_error_mv (the first resonator's output common mode from (VREFP + VREFN)/2 at every phase end after ready), vgcm_release_v, vgcm_ready_v |
 | powerdown | whole circuit with pd high and the clock and carrier running | ipd_ua |
-| stability1, stability2 | each resonator frozen in phi1 and in phi2 after a short switching run, loops broken at the op-amp | pm_deg, cm_pm_deg, op_error_mv, control_error_mv |
+| stability1, stability2 | each resonator frozen in phi1 and in phi2 after a short switching run, in a probed copy of its parent whose Tian probes break the differential loop between the network's summing nodes and the op-amp's inputs and the common-mode loop between cmfb and cmgate | pm_deg, cm_pm_deg, op_error_mv, control_error_mv, cmfb_plate_error_mv (the CMFB charge capacitors' bottom plates from cmref at the end of phi1) |
+| replay | first resonator with the second one's network as its load (summing nodes and outputs held), driven through 1 kOhm a side by the ideal loop's carrier samples and bits at the phase and start state that swing it furthest, 84 cycles | res1_swing_pct, res1_peak_pct (the carrier bench's definitions), res1_drift_pct (distance from the ideal sequence) |
 | psrr | first resonator with the second one's sampling network as its load and the phase generator, an input run and an 18-cycle supply run whose 4 MHz tone flips its phase halfway, 20 mismatch samples a corner | psrr_db |
 | phases | phase generator with both resonators' and the comparator's gate loads | advance_ns, nonoverlap_ns, order_errors |
 | comparator | comparator on a 1 mV input alternating each cycle, driven through 300 Ohm and 1 pF | t_decide_ns, decide_errors, kick_mv |
