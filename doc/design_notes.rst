@@ -1201,3 +1201,13 @@ Resonator benches after the CMFB change
    ==========================  ===============  ===============
 
    The powerdown bench read 1.60 uA at fast_hot, as before.
+
+The psrr bench read high against its reference at typical after the CMFB change
+   ``make psrr-reference`` on the new CMFB (2026-12-21, no mismatch) reads
+   60.75 dB at typical and 55.6 dB at slow_cold at the bench's tone phase,
+   and 60.3 and 55.5 dB at the worst phases. The psrr bench on the same
+   circuit reads 63.1 and 55.5 dB, so it agrees within 0.1 dB at slow_cold,
+   the corner that sets the row, and reads 2.4 dB high at typical, where the
+   figure has 25 dB of margin. Before the change it read 1.8 and 2.9 dB low.
+   The bench's figure at typical is therefore not within the 1 dB aimed at,
+   and psrr_agreement stays in ``signoff/pending``.
