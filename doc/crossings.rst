@@ -37,18 +37,21 @@ cores.
 Results
 -------
 
-The table below is from ``make crossings`` on commit c92b8ed, 2026-12-21,
-on the schematic with estimated wire loads. Every run printed its figures
-and every row was met at every crossing corner, so no block was mended for
-them. The psrr bench is run without mismatch here, so signoff does not
-judge its 20-sample row, and the figure is printed beside the others. It
-reads 55.5 to 65.0 dB, against 55.1 to 57.8 dB at the CI corners in the
-same kind of run.
+The table below is from ``make crossings`` on commit 1151843, 2026-12-21,
+on the schematic with estimated wire loads, with the op-amp's resized CMFB
+switches and its tie to the replica closed in reset only. Every run printed
+its figures and every row was met at every crossing corner, so no block was
+mended for them. The psrr bench is run without mismatch here, so signoff does
+not judge its 20-sample row, and the figure is printed beside the others. It
+reads 51.9 to 57.4 dB, against 55.5 and 63.1 dB at slow_cold and typical in
+the same kind of run. With the CMFB before the change the crossings read 55.5
+to 65.0 dB (commit c92b8ed).
 
 The tightest margins are the DAC's slowest plate at slow_hot (2.68 ns
 against 3 ns), its fastest plate at fast_hot_low (1.06 ns against 1 ns) and
 the phase advance at fast_hot_wcs (0.38 ns against 0.3 ns, the same as at
 fast_hot). The first resonator's phase margin is lowest at slow_cold_bcs
-(66.3 degrees), where the fast passives meet the slow transistors.
+(65.5 degrees), where the fast passives meet the slow transistors, and its
+common-mode margin lowest there too (103.8 degrees).
 
 .. include:: crossings_results.rst
