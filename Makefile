@@ -30,7 +30,7 @@ tables:
 sizing: tables
 	$(PYTHON) -m sisbam.sizing
 
-# rewrites benches/stability1.sp and benches/stability2.sp from the op-amp netlist
+# rewrites benches/stability1.sp and benches/stability2.sp from the resonator parents
 stability-decks:
 	$(PYTHON) -m sisbam.stability_decks
 
