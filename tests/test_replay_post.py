@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import post_scripts
+from carrier_records import settle
 from sisbam import replay
 
 VDD = 1.2
@@ -12,7 +13,6 @@ FULL_SCALE = 0.6
 PERIOD = 62.5e-9
 STEP = 0.25e-9
 RAMP = 0.2e-9
-SETTLE_TAU = 1e-9
 SHOWN = 2.5e-9            # phi1 shows -y[k-2]
 TRANSFER = PERIOD / 2 + 2.2e-9
 ROOM = 0.45               # to 0.15 V from the rail at 1.2 V
@@ -25,15 +25,6 @@ def logic(time, rises, falls):
     points = np.column_stack([changes - RAMP / 2, changes + RAMP / 2]).ravel()
     values = np.column_stack([levels[:-1], levels[1:]]).ravel()
     return np.interp(time, points, values)
-
-
-def settle(time, changes, targets):
-    index = np.searchsorted(changes, time, side="right") - 1
-    after = index >= 0
-    target = np.where(after, targets[np.clip(index, 0, None)], 0.0)
-    previous = np.where(index >= 1, targets[np.clip(index - 1, 0, None)], 0.0)
-    elapsed = np.where(after, time - changes[np.clip(index, 0, None)], 0.0)
-    return np.where(after, target + (previous - target) * np.exp(-elapsed / SETTLE_TAU), 0.0)
 
 
 def write_record(path, y1, gain=1.0, sign=1.0, rename=None, cycles=None, garbled=False):
