@@ -14,14 +14,19 @@ Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 Xbias ibias pbias nbias pd pdb vdd 0 sisbam_bias
 
-* clock phases, 200 ps edges
-Vphi1 phi1 0 pulse(0 {vdd} 0.5n 0.2n 0.2n 29.8n 62.5n)
-Vphi1b phi1b 0 pulse({vdd} 0 0.5n 0.2n 0.2n 29.8n 62.5n)
-Vphi2 phi2 0 pulse(0 {vdd} 31.75n 0.2n 0.2n 29.8n 62.5n)
-Vphi2b phi2b 0 pulse({vdd} 0 31.75n 0.2n 0.2n 29.8n 62.5n)
-
-* reset for eight cycles, released after phi2 as in the resonators
-Vrst rst 0 pwl(0n {vdd} 500.2n {vdd} 500.4n 0)
+* phases from the phase generator, with its own edges and loads
+* With ideal 200 ps pulses the probe read the common mode 13 mV closer to
+* its target at typical than with these phases and than the carrier run.
+Vclkn clkn 0 pulse({vdd} 0 10n 0.2n 0.2n 31.05n 62.5n)
+Vrun run 0 pwl(0 0 135.4n 0 135.6n {vdd})
+Vrstin rstin 0 pwl(0 {vdd} 635.4n {vdd} 635.6n 0)
+Xphases clkn run rstin phi1 phi1b phi1a phi2 phi2b phi2a
++ sad sadb sbd sbdb sac sacb sbc sbcb rst rstb strobe vdd 0 sisbam_phases
+Cphi1 phi1 0 0.5p
+Cphi1b phi1b 0 0.5p
+Cphi2 phi2 0 0.5p
+Cphi2b phi2b 0 0.5p
+Crst rst 0 0.3p
 
 * op-amp with 1 pF in and 4 pF of feedback a side, as in the first resonator
 * The summing nodes sit on VREFN in reset and float after it.
@@ -43,8 +48,8 @@ XCloadn outn vss cap_cmim w=12.86u l=12.86u
 * swings each output by 0.27 V
 Vquiet quiet 0 {(vrefp + vrefn) / 2}
 Xquiet quiet quiet quietp quietn refp refn pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd 0 cmfb_probe_stage
-Vdrivep drivep 0 sin({(vrefp + vrefn) / 2} 1.08 4meg 500.5n)
-Vdriven driven 0 sin({(vrefp + vrefn) / 2} -1.08 4meg 500.5n)
+Vdrivep drivep 0 sin({(vrefp + vrefn) / 2} 1.08 4meg 640n)
+Vdriven driven 0 sin({(vrefp + vrefn) / 2} -1.08 4meg 640n)
 Xswing drivep driven swingp swingn refp refn pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd 0 cmfb_probe_stage
 
 * copies of the CMFB transmission gates, fully on, for their resistance
@@ -62,7 +67,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(phi1) v(phi2) v(rst) v(quietp) v(quietn) v(swingp) v(swingn) v(xquiet.cmfb) v(xswing.cmfb)
-tran 0.1n 3.5u 0 0.5n
+tran 0.1n 3.7u 0 0.5n
 wrdata cmfb_probe.txt v(phi1) v(phi2) v(rst) v(quietp) v(quietn) v(swingp) v(swingn) v(xquiet.cmfb) v(xswing.cmfb)
 
 * switch resistance over the CMFB node's range

@@ -921,32 +921,45 @@ A tie held through reset left the outputs at the replica's level
 Common-mode probe
    The cmfb_probe bench (``signoff sim signoff/outside.toml cmfb_probe
    --corner ...``) holds two copies of the op-amp, each with 1 pF of
-   cap_cmim in and 4 pF of feedback a side and 0.25 pF of load, driven by
-   phases with 200 ps edges. Reset lasts 8 cycles and the run 48 cycles
-   more. One copy has no signal, the other a 4 MHz drive that swings each
-   output by 0.27 V. The bench prints the largest distance of each output
-   common mode from (VREFP + VREFN)/2 at the ends of phi1 and phi2 over the
-   last 8 cycles, and the largest resistance of a copy of the CMFB gate
-   (its size is checked against the op-amp's) over 0.45 to 0.65 V. The
-   crossing corners were run with a configuration that includes
+   cap_cmim in and 4 pF of feedback a side and 0.25 pF of load, and the
+   phase generator with its loads. The phases run 8 cycles in reset, and 49
+   cycles follow it. One copy has no signal, the other a 4 MHz drive that swings
+   each output by 0.27 V. The bench prints the largest distance of each
+   output common mode from (VREFP + VREFN)/2 at the ends of phi1 and phi2
+   over the last 8 cycles, and the largest resistance of a copy of the CMFB
+   gate (its size is checked against the op-amp's) over 0.45 to 0.65 V.
+   The crossing corners were run with a configuration that includes
    ``signoff/crossings.toml`` and adds the same bench entry.
 
-   Common-mode error in mV (larger of no signal and swing) and gate
-   resistance in kOhm, before (commit 55aba90's op-amp) and after (commit
-   bc6b2e7), runs of 2026-12-21:
+The probe on ideal phases missed most of the carrier's offset
+   The first version of the probe drove the op-amps with ideal 200 ps
+   pulses. On commit bc6b2e7 it read 2.3 mV at typical and 6.5 mV at
+   slow_cold, while the carrier runs of the same commit read 17.6 and
+   17.7 mV (below). Driven by the phase generator, the probe read 15.5 mV
+   at typical, -15.5 mV at the end of phi1 and -9.1 mV at the end of phi2,
+   close to the carrier's -17.1 and -9.8 mV. The phases' 20 to 80 % edges
+   take 0.2 to 0.26 ns, phi2b rises 27 ps before phi2 falls, the
+   non-overlap is 1.24 ns and the levels reach the rails, and none of this
+   explains the 11 mV by itself, so the cause is not found yet. The probe
+   now uses the phase generator.
 
-   ==============  ===========  ===========  ===========
-   Corner          Before       After        Resistance
-   ==============  ===========  ===========  ===========
-   typical         0.8          2.3          1.04
-   slow_cold       24.9         6.5          3.83
-   fast_hot        10.7         4.0          0.62
-   slow_hot        11.5         9.2          2.17
-   fast_cold_low                5.6          1.26
-   fast_hot_low    11.5         9.9          1.09
-   slow_cold_bcs                7.1          3.83
-   fast_hot_wcs                 5.1          0.62
-   ==============  ===========  ===========  ===========
+   Common-mode error in mV (larger of no signal and swing) and gate
+   resistance in kOhm, runs of 2026-12-21. Before is commit 55aba90's
+   op-amp on ideal phases. After is commit bc6b2e7's op-amp on ideal
+   phases and on the phase generator.
+
+   ==============  ===========  ===========  ===============  ===========
+   Corner          Before       After        After, phases    Resistance
+   ==============  ===========  ===========  ===============  ===========
+   typical         0.8          2.3          15.5             1.04
+   slow_cold       24.9         6.5          13.1             3.83
+   fast_hot        10.7         4.0          20.3             0.62
+   slow_hot        11.5         9.2          17.9             2.17
+   fast_cold_low                5.6          FCL              1.26
+   fast_hot_low    11.5         9.9          FHL              1.09
+   slow_cold_bcs                7.1          SCB              3.83
+   fast_hot_wcs                 5.1          FHW              0.62
+   ==============  ===========  ===========  ===============  ===========
 
    The gate resistance before was 307, 11.0 and 3.5 kOhm at slow_cold,
    typical and fast_hot. fast_cold_low, slow_cold_bcs and fast_hot_wcs
@@ -971,3 +984,16 @@ Resonator benches after the CMFB change
    ==========================  ===============  ===============
 
    The powerdown bench read 1.60 uA at fast_hot, as before.
+
+Carrier runs after the CMFB change
+   The carrier runs of commit bc6b2e7 (``signoff sim`` of the carrier
+   bench, 2026-12-21) read res1_cm_error_mv = 17.7 at slow_cold and 17.6
+   at typical, against 20 mV. At slow_cold the first resonator's output
+   common mode lies between -17.7 and -10.4 mV from (VREFP + VREFN)/2 at
+   the phase ends after ready (0.574 to 0.629 V at the end of phi2 before
+   the change), -16.7 mV on average at the end of phi1 and -11.6 mV at the
+   end of phi2. The spread that followed the signal is gone, and what is
+   left is an offset that the probe only shows on the phase generator's
+   phases (above). Every other row of the carrier bench is met at both
+   corners, with first_resonator_swing at 62.0 and 45.4 % and
+   first_resonator_headroom at 71.1 and 55.3 %.
