@@ -955,15 +955,18 @@ The probe on ideal phases missed most of the carrier's offset
    slow_cold       24.9         6.5          13.1             3.83
    fast_hot        10.7         4.0          20.3             0.62
    slow_hot        11.5         9.2          17.9             2.17
-   fast_cold_low                5.6          FCL              1.26
-   fast_hot_low    11.5         9.9          FHL              1.09
-   slow_cold_bcs                7.1          SCB              3.83
-   fast_hot_wcs                 5.1          FHW              0.62
+   fast_cold_low                5.6          21.7             1.26
+   fast_hot_low    11.5         9.9          25.5             1.09
+   slow_cold_bcs                7.1          not run          3.83
+   fast_hot_wcs                 5.1          not run          0.62
    ==============  ===========  ===========  ===============  ===========
 
    The gate resistance before was 307, 11.0 and 3.5 kOhm at slow_cold,
    typical and fast_hot. fast_cold_low, slow_cold_bcs and fast_hot_wcs
-   were not run before the change.
+   were not run before the change. On the phase generator the probe reads
+   more than 20 mV at fast_cold_low and fast_hot_low, both fast devices at
+   1.08 V, and 20.3 mV at fast_hot, where the carrier run reads 18.1 mV.
+   The carrier bench is not run at the crossings.
 
 Resonator benches after the CMFB change
    Runs of 2026-12-21 on commit bc6b2e7 (``signoff sim`` at each corner
@@ -987,13 +990,17 @@ Resonator benches after the CMFB change
 
 Carrier runs after the CMFB change
    The carrier runs of commit bc6b2e7 (``signoff sim`` of the carrier
-   bench, 2026-12-21) read res1_cm_error_mv = 17.7 at slow_cold and 17.6
-   at typical, against 20 mV. At slow_cold the first resonator's output
-   common mode lies between -17.7 and -10.4 mV from (VREFP + VREFN)/2 at
-   the phase ends after ready (0.574 to 0.629 V at the end of phi2 before
-   the change), -16.7 mV on average at the end of phi1 and -11.6 mV at the
-   end of phi2. The spread that followed the signal is gone, and what is
-   left is an offset that the probe only shows on the phase generator's
-   phases (above). Every other row of the carrier bench is met at both
-   corners, with first_resonator_swing at 62.0 and 45.4 % and
-   first_resonator_headroom at 71.1 and 55.3 %.
+   bench, 2026-12-21) read res1_cm_error_mv = 17.6 at typical, 17.7 at
+   slow_cold and 18.1 at fast_hot, against 20 mV. At slow_cold the first
+   resonator's output common mode lies between -17.7 and -10.4 mV from
+   (VREFP + VREFN)/2 at the phase ends after ready (0.574 to 0.629 V at the
+   end of phi2 before the change), -16.7 mV on average at the end of phi1
+   and -11.6 mV at the end of phi2. At fast_hot it lies between -18.1 and
+   -6.1 mV (-17.6 and -6.6 mV on average). The spread that followed the
+   signal is gone, and what is left is an offset that the probe only shows
+   on the phase generator's phases (above), so the margin is about 2 mV.
+   Every other row of the carrier bench is met at typical and slow_cold,
+   with first_resonator_swing at 45.4 and 62.0 % and
+   first_resonator_headroom at 55.3 and 71.1 %. At fast_hot the swing and
+   headroom read 45.2 and 57.1 %, and power_mw reads 4.74, which the
+   active_power row judges at typical only.
