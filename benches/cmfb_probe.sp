@@ -53,8 +53,10 @@ Vdriven driven 0 sin({(vrefp + vrefn) / 2} -1.08 4meg 640n)
 Xswing drivep driven swingp swingn refp refn pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd 0 cmfb_probe_stage
 
 * copies of the CMFB transmission gates, fully on, for their resistance
-* The post script checks that they keep the op-amp's sizes.
-Vsweep sweep 0 dc 0.55
+* The post script checks that they keep the op-amp's sizes. The sweep is a
+* slow ramp in the transient, because a DC sweep needs an operating point
+* of the phase generator, which failed at slow_cold_bcs.
+Vsweep sweep 0 pwl(0 0.45 3.7u 0.65)
 Ecopy copy_ref 0 sweep 0 1
 Vcopy copy copy_ref dc 1m
 XMcopyn sweep vdd copy 0 sg13_lv_nmos w=4u l=0.3u
@@ -66,13 +68,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(phi1) v(phi2) v(rst) v(quietp) v(quietn) v(swingp) v(swingn) v(xquiet.cmfb) v(xswing.cmfb)
+save i(vcopy) v(phi1) v(phi2) v(rst) v(quietp) v(quietn) v(swingp) v(swingn) v(xquiet.cmfb) v(xswing.cmfb)
 tran 0.1n 3.7u 0 0.5n
 wrdata cmfb_probe.txt v(phi1) v(phi2) v(rst) v(quietp) v(quietn) v(swingp) v(swingn) v(xquiet.cmfb) v(xswing.cmfb)
 
 * switch resistance over the CMFB node's range
-save all
-dc Vsweep 0.45 0.65 0.01
 let switch_ohm = 1m / abs(i(vcopy))
 wrdata cmfb_switch.txt switch_ohm
 rusage time

@@ -957,8 +957,8 @@ The probe on ideal phases missed most of the carrier's offset
    slow_hot        11.5         9.2          17.9             2.17
    fast_cold_low                5.6          21.7             1.26
    fast_hot_low    11.5         9.9          25.5             1.09
-   slow_cold_bcs                7.1          not run          3.83
-   fast_hot_wcs                 5.1          not run          0.62
+   slow_cold_bcs                7.1          15.0             3.82
+   fast_hot_wcs                 5.1          15.1             0.62
    ==============  ===========  ===========  ===============  ===========
 
    The gate resistance before was 307, 11.0 and 3.5 kOhm at slow_cold,
@@ -966,7 +966,12 @@ The probe on ideal phases missed most of the carrier's offset
    were not run before the change. On the phase generator the probe reads
    more than 20 mV at fast_cold_low and fast_hot_low, both fast devices at
    1.08 V, and 20.3 mV at fast_hot, where the carrier run reads 18.1 mV.
-   The carrier bench is not run at the crossings.
+   The carrier bench is not run at the crossings. At slow_cold_bcs the
+   probe's DC sweep of the gate copy found no operating point of the
+   phase generator, so the copy is now swept by a slow ramp in the
+   transient. That run gave the slow_cold_bcs figures (3.82 kOhm, against
+   3.83 kOhm from the DC sweep at slow_cold), and the other runs on the
+   phase generator used the DC sweep.
 
 Resonator benches after the CMFB change
    Runs of 2026-12-21 on commit bc6b2e7 (``signoff sim`` at each corner
