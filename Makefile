@@ -6,7 +6,7 @@ CORNER ?= typical
 JOBS ?= $(shell nproc)
 BENCHES := carrier powerdown stability1 stability2 psrr replay phases comparator sampler dac
 
-.PHONY: all build rtl loop replay-search tables sizing stability-decks test signoff budget pending psrr-reference psrr-shunts crossings leakage clean $(addprefix bench-,$(BENCHES))
+.PHONY: all build rtl loop replay-search tables sizing stability-decks test signoff budget pending psrr-reference psrr-shunts crossings cmfb-probe leakage clean $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -67,6 +67,11 @@ leakage: build
 # reltol 1e-4 with 1 GOhm and 1 TOhm shunts, which must agree within 0.5 dB
 psrr-shunts:
 	$(PYTHON) -m sisbam.psrr_shunts
+
+# outside CI: the op-amp's common-mode probe at the three corners and the
+# five crossings (signoff/crossings.toml includes signoff/outside.toml)
+cmfb-probe: build
+	signoff sim -j 4 signoff/crossings.toml cmfb_probe --corner typical,slow_cold,fast_hot,slow_hot,fast_cold_low,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 
 # outside CI: each block's shortest bench at the crossing corners of
 # signoff/crossings.toml, tabled in doc/crossings_results.rst

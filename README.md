@@ -218,9 +218,10 @@ beside a copy of the whole macro (about 3 minutes, `doc/leakage.rst`).
 `make psrr-shunts` reruns the worst slow_cold psrr sample of the last
 `make signoff` at reltol 1e-4 with 1 GOhm and with 1 TOhm from every node to
 ground, and fails if the two differ by more than 0.5 dB (about 15 minutes).
-`signoff sim signoff/outside.toml cmfb_probe --corner slow_cold` runs the
-op-amp's common-mode probe (two op-amps in capacitive feedback, one idle and
-one swinging, and a copy of the CMFB switch swept over 0.45 to 0.65 V).
+`make cmfb-probe` runs the op-amp's common-mode probe (two op-amps in
+capacitive feedback on the phase generator's phases, one idle and one
+swinging, and a copy of the CMFB switch swept over 0.45 to 0.65 V) at the
+three corners and the five crossings, on four cores.
 `make crossings` runs each block's shortest bench at the five crossing
 corners of `signoff/crossings.toml` and writes `doc/crossings_results.rst`
 (`doc/crossings.rst`, about 40 minutes on four cores).
