@@ -300,8 +300,12 @@ Review of the repaired circuit and of the two-leaf split
      - Row res1_cm_error (carrier.res1_cm_error_mv, at most 20 mV) at every
        corner. stability1 and stability2 print cmfb_plate_error_mv. The
        cmfb_probe bench ran at the three corners and the five crossings
-       outside CI, and ``make crossings`` was rerun (design notes,
-       ``doc/crossings.rst``).
+       outside CI (``make cmfb-probe``), and ``make crossings`` was rerun
+       (design notes, ``doc/crossings.rst``). The common mode keeps an
+       offset of 10 to 18 mV below the midpoint that only the phase
+       generator's phases show, so the row has about 2 mV of margin, and
+       the probe reads up to 25.5 mV at the crossings. Its cause is not
+       found (``cmfb_phase_offset`` in ``signoff/pending``).
    * - RV11
      - A failed margin measurement left the stability decks printing another
        figure's value.
