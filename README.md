@@ -141,21 +141,23 @@ finish within the first 30 minutes, and the carrier runs take the rest.
 
 The whole circuit works on transistors at the three locked corners, and every
 locked row that has a bench is met there, as is every row of the project's
-own. The slow-corner repairs are in: the carrier is sampled by bootstrapped
-NMOS switches, the DAC plates move with equal resistor-set edges of 1 to 3 ns,
-the op-amp is sized from its drawn fingers and simulated currents, the
-sequencer sits behind a power-down header, and every matched capacitor array
-is written one instance a unit. Each block's shortest bench also passes at
-five crossing corners outside CI (`doc/crossings.rst`), and the leakage table
-is in `doc/leakage.rst`. Nothing is drawn or extracted yet, so every figure
-comes from the schematic with estimated wire loads. The behavioural model,
-the sequencer's own bench and flow, the first resonator's layout, three of
-the four planted faults and the datasheet are not built yet.
-`signoff/pending` lists them with every row that waits on them, the figures
-that are still missed with their recorded attempts (the sizing model's
-settling agreement at slow_cold, the psrr bench against its reference and
-its shunts, the psrr sample's cost and the CI's wall time) and the open
-findings, and CI prints it at the end.
+own. Each resonator is split into its op-amp and its network, so every bench
+runs unchanged once a leaf is drawn and extracted, and no deck alters or
+addresses a device inside a cell. The op-amp's CMFB switches are 0.3 um
+transmission gates of at most 3.8 kOhm at slow_cold and the crossings, and the
+first resonator's output common mode no longer follows the signal. It keeps an
+offset of 10 to 18 mV whose cause is not found. The replay bench holds the
+first resonator's swing at the ideal loop's worst carrier phase. Each block's
+shortest bench passes at five crossing corners outside CI
+(`doc/crossings.rst`), and the leakage table is in `doc/leakage.rst`.
+Nothing is drawn or extracted yet, so every figure comes from the schematic
+with estimated wire loads. The behavioural model, the sequencer's own bench
+and flow, the first resonator's layout, three of the four planted faults and
+the datasheet are not built yet. `signoff/pending` lists them with every row
+that waits on them, the figures that are still missed with their recorded
+attempts (the sizing model's settling agreement at slow_cold, the psrr bench
+against its reference and its shunts) and the open findings, and CI prints it
+at the end.
 
 ## Ports
 
