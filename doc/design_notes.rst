@@ -1203,6 +1203,10 @@ The probe on ideal phases missed most of the carrier's offset
    3.83 kOhm from the DC sweep at slow_cold), and the other runs on the
    phase generator used the DC sweep.
 
+   ``make cmfb-probe`` on commit e35464f (2026-12-21, the
+   probe on the phase generator, with the slow ramp at every corner)
+   gave the same figures within 0.2 mV and 0.01 kOhm at all eight corners.
+
 Resonator benches after the CMFB change
    Runs of 2026-12-21 on commit bc6b2e7 (``signoff sim`` at each corner
    named) read the figures below, every row met. The psrr runs have no
