@@ -1205,7 +1205,7 @@ The probe on ideal phases missed most of the carrier's offset
 
    ``make cmfb-probe`` on commit e35464f (2026-12-21, the
    probe on the phase generator, with the slow ramp at every corner)
-   gave the same figures within 0.2 mV and 0.01 kOhm at all eight corners.
+   gave the same figures within 0.1 mV and 0.02 kOhm at all eight corners.
 
 Resonator benches after the CMFB change
    Runs of 2026-12-21 on commit bc6b2e7 (``signoff sim`` at each corner
