@@ -317,8 +317,13 @@ The psrr sample could not be made cheaper without moving its figure
    took 113 to 117 s at slow_cold with six runs sharing the 8 cores. At
    typical it took 133 s on average in the CI run of commit ce42de3,
    111 s (99 to 122 s) in that of commit d3f683c and 100 s (84 to 111 s)
-   in that of commit dba99f5, with the same deck, so the 120 s aimed at is
-   not yet held in every run (``psrr_cost`` in ``signoff/pending``).
+   in that of commit dba99f5, with the same deck, so the 120 s aimed at was
+   not held in every run. Because absolute times move by a third between
+   machines, the cost is now taken as a ratio within one CI run
+   (``make budget``): in that of commit a4d3b11 a sample took 0.033 to 0.034
+   of the carrier run at its corner (80, 84 and 77 s against 2399, 2466 and
+   2256 s), against 0.048 in the plan, and the sign-off's wall time was 1.02
+   times its longest carrier run, against 1.44.
 
 One psrr sample had no operating point at slow_cold
    Mismatch sample 16 of the psrr bench at slow_cold found no operating
@@ -1253,3 +1258,20 @@ The psrr bench read high against its reference at typical after the CMFB change
    figure has 25 dB of margin. Before the change it read 1.8 and 2.9 dB low.
    The bench's figure at typical is therefore not within the 1 dB aimed at,
    and psrr_agreement stays in ``signoff/pending``.
+
+The worst psrr sample at typical fell with the new CMFB
+   In the CI run of commit a4d3b11 the worst of 20 mismatch samples reads
+   43.5 dB at typical (sample 14), 47.6 dB at slow_cold and 44.0 dB at
+   fast_hot, against 51.5, 45.6 and 45.1 dB in that of commit 059e4be
+   before the CMFB change. Sample 14 at typical is not a lower bound (its
+   supply growth is 18.2 uV a cycle against a fit error of 4.2 uV). The
+   cause of the fall at typical is not traced; the row keeps 8.5 dB of
+   margin.
+
+The replay's swing grew by the common-mode offset
+   The replay bench read 63.2 % at slow_cold on the op-amp before the CMFB
+   change (signoff sim, commit 6546c24) and 67.2 % in the CI run of commit
+   a4d3b11, with the peak at 76.5 %. The common mode's offset of 10 to
+   18 mV below the midpoint (``cmfb_phase_offset`` in ``signoff/pending``)
+   takes that much of the room on the low side, so the row keeps 2.8 % of
+   margin at slow_cold.

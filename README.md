@@ -42,100 +42,105 @@ leaf is simulated extracted wherever a parent places it.
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated wire
-loads) in the CI run of commit 059e4be (`bash .ci/run` in a fresh clone beside
+loads) in the CI run of commit a4d3b11 (`bash .ci/run` in a fresh clone beside
 a copy of the shared documents, with an empty HOME, 2026-12-21), which ended
-SIGNOFF OPEN with every failed row on the pending list. The commits after it
-change the sizing script and its tests, a comment of the sampler netlist,
-the fault patch's header, the README, the notes and `signoff/pending`, and
-no device, deck or row.
-Nothing is drawn or extracted yet, and the model does not exist yet.
-Mismatch rows give the worst of 20 fixed-seed samples. The margin is the
-worst corner's distance to the limit.
+SIGNOFF OPEN with every failed row on the pending list. Nothing is drawn or
+extracted yet, and the model does not exist yet. Mismatch rows give the worst
+of 20 fixed-seed samples. The margin is the worst corner's distance to the
+limit.
 
 | Row | Limit | Typical | Slow cold | Fast hot | Margin |
 |---|---|---|---|---|---|
-| function_typical, carrier amplitude error | at most 3 % | 0.270 | | | 2.73 % |
-| carrier_amplitude | at most 3 % | 0.270 | 0.210 | 0.275 | 2.72 % |
-| first_resonator_swing | at most 70 % | 40.9 | 61.2 | 42.3 | 8.8 % |
-| first_resonator_headroom | at most 100 % | 53.1 | 69.5 | 58.8 | 30.5 % |
-| active_power | at most 4.6 mW | 3.27 | | | 1.33 mW |
-| phase_margin_res1 | at least 55 deg | 78.7 | 74.8 | 74.6 | 19.6 deg |
-| phase_margin_res2 | at least 55 deg | 89.4 | 85.4 | 87.1 | 30.4 deg |
-| cm_phase_margin_res1 | at least 45 deg | 106.9 | 100.8 | 112.6 | 55.8 deg |
-| cm_phase_margin_res2 | at least 45 deg | 111.4 | 105.6 | 117.2 | 60.6 deg |
-| supply_rejection | at least 35 dB | 51.5 | 45.6 | 45.1 | 10.1 dB |
+| function_typical, carrier amplitude error | at most 3 % | 0.220 | | | 2.78 % |
+| carrier_amplitude | at most 3 % | 0.220 | 0.102 | 0.030 | 2.78 % |
+| first_resonator_swing | at most 70 % | 45.4 | 62.0 | 45.2 | 8.0 % |
+| first_resonator_headroom | at most 100 % | 55.3 | 71.1 | 57.1 | 28.9 % |
+| active_power | at most 4.6 mW | 3.26 | | | 1.34 mW |
+| phase_margin_res1 | at least 55 deg | 78.5 | 74.2 | 74.6 | 19.2 deg |
+| phase_margin_res2 | at least 55 deg | 89.3 | 85.0 | 87.0 | 30.0 deg |
+| cm_phase_margin_res1 | at least 45 deg | 111.1 | 107.2 | 113.2 | 62.2 deg |
+| cm_phase_margin_res2 | at least 45 deg | 115.9 | 111.8 | 117.8 | 66.8 deg |
+| supply_rejection | at least 35 dB | 43.5 | 47.6 | 44.0 | 8.5 dB |
 | wakeup_time | at most 2 us | 1.642 | 1.642 | 1.642 | 0.358 us |
-| wakeup_amplitude | at most 3 % | 0.157 | 0.187 | 0.159 | 2.81 % |
-| powerdown_current | at most 2 uA | 0.034 | 0.003 | 1.60 | 0.40 uA |
+| wakeup_amplitude | at most 3 % | 0.055 | 0.100 | 0.027 | 2.90 % |
+| powerdown_current | at most 2 uA | 0.035 | 0.003 | 1.60 | 0.40 uA |
 
 The SNDR, model agreement, logic and flow rows wait on parts that are not
-built yet. The settled swing at slow_cold depends on the limit cycle that the
-exact fs/4 carrier leaves the loop in (`res1_swing_margin` in
-`signoff/pending`). The supply rejection comes from the psrr bench, which
-reads 1.8 dB below a tone-on and tone-off reference of its own circuit at
-typical and 2.9 dB below it at slow_cold, without mismatch
-(`make psrr-reference`, see the design notes). In 3, 7 and 0 of the 20
-samples at typical, slow_cold and fast_hot, among them the worst at
-slow_cold, the supply's growth lies below the fit's resolution, so those
-figures are lower bounds. The power-down current at
-fast_hot is kept below 1.7 uA by the sequencer's header, and
-`doc/leakage.rst` splits it by cell.
+built yet. The supply rejection comes from the psrr bench, which without
+mismatch reads within 0.1 dB of a tone-on and tone-off reference of its own
+circuit at slow_cold and 2.4 dB above it at typical (`make psrr-reference`,
+see the design notes). In 4, 0 and 3 of the 20 samples at typical, slow_cold
+and fast_hot the supply's growth lies below the fit's resolution, so those
+figures are lower bounds. The worst sample at typical, 43.5 dB, is not one of
+them. The power-down current at fast_hot is kept below 1.7 uA by the
+sequencer's header, and `doc/leakage.rst` splits it by cell.
 
 Rows of the project's own hold the block figures that the locked rows depend
 on, at every corner in the same run.
 
 | Row | Figure | Bound | Typical | Slow cold | Fast hot |
 |---|---|---|---|---|---|
-| res1_residual | carrier.res1_residual_pct | at most 0.5 % | 0.088 | 0.073 | 0.118 |
-| res2_residual | carrier.res2_residual_pct | at most 0.5 % | 0.145 | 0.113 | 0.189 |
+| res1_residual | carrier.res1_residual_pct | at most 0.5 % | 0.093 | 0.071 | 0.132 |
+| res2_residual | carrier.res2_residual_pct | at most 0.5 % | 0.149 | 0.111 | 0.207 |
+| res1_cm_error | carrier.res1_cm_error_mv | at most 20 mV | 17.6 | 17.7 | 18.1 |
+| replay_swing | replay.res1_swing_pct | at most 70 % | 49.1 | 67.2 | 48.7 |
+| replay_peak | replay.res1_peak_pct | at most 100 % | 59.3 | 76.5 | 61.5 |
 | phase_advance | phases.advance_ns | at least 0.3 ns | 0.46 | 0.60 | 0.38 |
 | phase_nonoverlap | phases.nonoverlap_ns | at least 0.5 ns | 1.21 | 1.62 | 1.02 |
 | storage_phase_order | phases.order_errors | 0 | 0 | 0 | 0 |
 | comparator_decisions | comparator.decide_errors | 0 | 0 | 0 | 0 |
-| operating_point_res1 | stability1.op_error_mv | at most 20 mV | 0.41 | 0.10 | 5.41 |
-| operating_point_res2 | stability2.op_error_mv | at most 20 mV | 0.40 | 0.10 | 2.15 |
+| operating_point_res1 | stability1.op_error_mv | at most 20 mV | 0.40 | 0.10 | 5.34 |
+| operating_point_res2 | stability2.op_error_mv | at most 20 mV | 0.39 | 0.10 | 2.49 |
 | sampler_hd3 | sampler.hd3_dbc | at most -78 dBc | -113.2 | -107.8 | -117.5 |
 | dac_plate_settling | dac.plate_settling_ns | at most 3 ns | 2.09 | 2.64 | 1.70 |
 | dac_plate_edge | dac.plate_edge_min_ns | at least 1 ns | 1.23 | 1.69 | 1.04 |
 
+The first resonator's output common mode sits 10 to 18 mV below
+(VREFP + VREFN)/2 at every corner, an offset that only the phase generator's
+phases show and whose cause is not found (`cmfb_phase_offset` in
+`signoff/pending`). It leaves res1_cm_error about 2 mV of margin, and it adds
+to the replay's swing, which reads 67.2 % at slow_cold against 63.2 % before
+the CMFB change.
+
 The planted fault `opamp_miller_cap` (both Miller capacitors drawn at a tenth
-of their area) fails phase_margin_res1 at every corner in the same run: the
-margin falls to 8 degrees at typical and fast_hot, and at slow_cold, where
-the differential margin falls to 13 degrees, the common-mode loop's
-measurement finds no crossing and the row has no value there.
+of their area) fails phase_margin_res1 in the same run.
 
 ![Carrier run at typical](doc/carrier_typical.png)
 
 The plot shows the first resonator's outputs and the bitstream of the carrier
-run at typical in the same CI run, with the room to 0.15 V from either rail
-dashed. It is made by `python3 -m sisbam.plots` from that run's record. The
-outputs dip toward vss from about 60 to 240 ns after the pd release, while
-the op-amps start up in reset. The swing and headroom rows count from the
-end of reset.
+run at typical in the CI run of commit a4d3b11, with the room to 0.15 V from
+either rail dashed. It is made by
+`python3 -m sisbam.plots` from that run's record. The outputs dip toward vss
+from about 60 to 240 ns after the pd release, while the op-amps start up in
+reset. The swing and headroom rows count from the end of reset.
 
 ## Run time
 
-The CI run took 63 minutes on 8 cores and 310 minutes of CPU, within the
-plan's 350 CPU-minutes but over its 60 minutes of wall time (`ci_time` in
-`signoff/pending`). The three carrier runs set the wall time. Each takes
-about an hour of one core, and the slow_cold run ends last. The 60 psrr
-samples take about 110 CPU-minutes. The times of each bench's ngspice
-analysis in that run were:
+The CI run took 43 minutes on 8 cores and 246 CPU-minutes, of which the
+sign-off took 42 minutes (2522 s). That is within the plan's 350 CPU-minutes
+and 60 minutes of wall time on this machine. Absolute times move by a third
+between machines, so `make budget` gives the cost as ratios within the run.
+A psrr sample took 0.033 to 0.034 of the carrier run at its corner, against
+0.048 in the plan, and the sign-off's wall time was 1.02 times its longest
+carrier run, against 1.44. The three carrier runs set the wall time, and the
+slow_cold run ends last. The times of each bench's ngspice analysis in that
+run were:
 
 | Bench | Typical | Slow cold | Fast hot |
 |---|---|---|---|
-| carrier (14.1 us) | 3603 s | 3611 s | 3517 s |
-| psrr (2.0 us), average of 20 samples | 131 s (105 to 152 s) | 125 s | 74 s |
-| sampler (two networks, 72 cycles) | 347 s | 355 s | 355 s |
-| phases | 87 s | 95 s | 89 s |
-| powerdown (0.75 us) | 48 s | 34 s | 37 s |
-| dac | 36 s | 36 s | 33 s |
-| comparator | 6 s | 7 s | 6 s |
-| stability1, stability2 | about 1 minute each, from the run folders' file times | | |
+| carrier (14.1 us) | 2399 s | 2466 s | 2256 s |
+| psrr (2.0 us), average of 20 samples | 80 s (77 to 81 s) | 84 s | 77 s |
+| replay (84 cycles) | 412 s | 425 s | 383 s |
+| sampler (two networks, 72 cycles) | 227 s | 221 s | 206 s |
+| phases | 91 s | 99 s | 88 s |
+| powerdown (0.75 us) | 35 s | 44 s | 35 s |
+| dac | 16 s | 18 s | 16 s |
+| comparator | 6 s | 5 s | 6 s |
+| stability1, stability2 | 37 to 45 s and 17 to 21 s, from the run folders' file times | | |
 
 Each ngspice run uses one thread, and `signoff run` spreads the runs over the
 cores that `make signoff` gives it. The psrr samples and the short benches
-finish within the first 30 minutes, and the carrier runs take the rest.
+finish within the first 10 minutes, and the carrier runs take the rest.
 
 ## Status
 
