@@ -142,6 +142,10 @@ Each ngspice run uses one thread, and `signoff run` spreads the runs over the
 cores that `make signoff` gives it. The psrr samples and the short benches
 finish within the first 10 minutes, and the carrier runs take the rest.
 
+A second CI run, of commit f3e7fba (which changes documents and takes the two
+budget rows off `signoff/pending`), gave every figure unchanged in 47 minutes
+and 262 CPU-minutes, with ratios of 0.031 to 0.032 and 1.03.
+
 ## Status
 
 The whole circuit works on transistors at the three locked corners, and every
