@@ -23,7 +23,11 @@ def phase_ends(record, start, stop, vdd):
     return ends
 
 
-def resonator_figures(record, start, stop, vdd, common_mode):
+# the first resonator's outputs under the top level
+OUTPUTS = ("v(xdut.o1p)", "v(xdut.o1n)")
+
+
+def resonator_figures(record, start, stop, vdd, common_mode, outputs=OUTPUTS):
     """Settled swing and waveform peak of the first resonator, in % of the room."""
     room = wave.room(vdd, common_mode)
     if room <= 0:
@@ -31,15 +35,11 @@ def resonator_figures(record, start, stop, vdd, common_mode):
     ends = phase_ends(record, start, stop, vdd)
 
     # settled samples at the end of each phase
-    settled = max(
-        np.max(np.abs(record.at("v(xdut.o1p)", ends) - common_mode)),
-        np.max(np.abs(record.at("v(xdut.o1n)", ends) - common_mode)))
+    settled = max(np.max(np.abs(record.at(name, ends) - common_mode)) for name in outputs)
 
     # whole waveform
     mask = (record.time >= start) & (record.time <= stop)
-    peak = max(
-        np.max(np.abs(record["v(xdut.o1p)"][mask] - common_mode)),
-        np.max(np.abs(record["v(xdut.o1n)"][mask] - common_mode)))
+    peak = max(np.max(np.abs(record[name][mask] - common_mode)) for name in outputs)
     return 100 * settled / room, 100 * peak / room
 
 

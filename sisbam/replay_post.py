@@ -6,15 +6,7 @@ import numpy as np
 
 from sisbam import carrier, measure, replay, wave
 
-# The carrier bench reads the first resonator under the top level's name.
-TOP_LEVEL_NAMES = {"v(o1p)": "v(xdut.o1p)", "v(o1n)": "v(xdut.o1n)"}
-
-
-def as_top_level(record):
-    """Give the first resonator's outputs the names that the carrier figures read."""
-    for name, alias in TOP_LEVEL_NAMES.items():
-        record.columns[alias] = record[name]
-    return record
+OUTPUTS = ("v(o1p)", "v(o1n)")
 
 
 def release(record, vdd):
@@ -39,16 +31,15 @@ def phase_two_ends(record, start, count, vdd):
 def drift_pct(record, start, ideal, vdd, vrefp, vrefn):
     """Largest distance of the settled output from the ideal loop's, in % of the room."""
     ends = phase_two_ends(record, start, ideal.size, vdd)
-    differential = record.at("v(o1p)", ends) - record.at("v(o1n)", ends)
+    differential = record.at(OUTPUTS[0], ends) - record.at(OUTPUTS[1], ends)
     error = differential / (vrefp - vrefn) - ideal
     room = wave.room(vdd, (vrefp + vrefn) / 2)
     return 100 * float(np.max(np.abs(error))) * (vrefp - vrefn) / 2 / room
 
 
 def figures(record, ideal, vdd, vrefp, vrefn):
-    as_top_level(record)
     start = release(record, vdd)
-    swing, peak = carrier.resonator_figures(record, start, record.time[-1], vdd, (vrefp + vrefn) / 2)
+    swing, peak = carrier.resonator_figures(record, start, record.time[-1], vdd, (vrefp + vrefn) / 2, OUTPUTS)
     return swing, peak, drift_pct(record, start, ideal, vdd, vrefp, vrefn)
 
 
