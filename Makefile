@@ -6,7 +6,9 @@ CORNER ?= typical
 JOBS ?= $(shell nproc)
 BENCHES := carrier powerdown stability1 stability2 psrr replay phases comparator sampler dac
 
-.PHONY: all build rtl loop replay-search tables sizing stability-decks test signoff budget pending psrr-reference psrr-shunts crossings cmfb-probe leakage clean $(addprefix bench-,$(BENCHES))
+LAYOUT := build/layout
+
+.PHONY: all build layout rtl loop replay-search tables sizing stability-decks test signoff budget pending psrr-reference psrr-shunts crossings cmfb-probe leakage clean $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -19,6 +21,21 @@ build/rtl/sisbam_sequencer.spice: rtl/sisbam_sequencer.sv flow/synth.sh
 
 loop:
 	$(PYTHON) -m sisbam.loop
+
+# drawn cells of the first resonator, written to build/layout/CELL.gds
+layout: $(LAYOUT)/sisbam_res1.gds
+
+$(LAYOUT)/sisbam_opamp.gds: layout/sisbam_opamp.py layout/draw.py layout/devices.py
+	$(PYTHON) layout/sisbam_opamp.py
+
+$(LAYOUT)/sisbam_sampler.gds: layout/sisbam_sampler.py layout/draw.py layout/devices.py
+	$(PYTHON) layout/sisbam_sampler.py
+
+$(LAYOUT)/sisbam_res1_network.gds: layout/sisbam_res1_network.py $(LAYOUT)/sisbam_sampler.gds $(LAYOUT)/sisbam_opamp.gds
+	$(PYTHON) layout/sisbam_res1_network.py
+
+$(LAYOUT)/sisbam_res1.gds: layout/sisbam_res1.py $(LAYOUT)/sisbam_res1_network.gds $(LAYOUT)/sisbam_opamp.gds
+	$(PYTHON) layout/sisbam_res1.py
 
 # rewrites benches/replay.sp from the behavioural loop's worst carrier phase
 replay-search:

@@ -1,6 +1,8 @@
 * Sisbam op-amp
 
 .subckt sisbam_opamp inp inn outp outn cmfb cmgate refp refn pbias nbias phi1 phi1b phi2 phi2b rst pdb vdd vss
+* The cell is drawn (layout/sisbam_opamp.py), and its wiring comes from
+* the extraction, so it carries no wire estimates.
 * nbias is not used, because the first stage biases its own loads and the
 * CMFB takes its level from the replica branch. cmfb (the sense node) and
 * cmgate (the output sources' gates) are joined by every parent, so that a
@@ -18,8 +20,6 @@ XMaveragep firstp vdd firstcm vss sg13_lv_nmos w=0.15u l=10u  ; about 0.5 MOhm t
 XMaveragen firstn vdd firstcm vss sg13_lv_nmos w=0.15u l=10u
 XCaveragep firstp firstcm cap_cmim w=6.3u l=6.3u                ; 60 fF, damps the first-stage CM loop past its 25 ns RC
 XCaveragen firstn firstcm cap_cmim w=6.3u l=6.3u
-Cwirefirstp firstp vss 10f                                    ; wire estimate
-Cwirefirstn firstn vss 10f                                    ; wire estimate
 
 * Miller compensation
 XRzp firstp zerop vss rppd w=1u l=3u                          ; 841 Ohm at typical, 914 Ohm at slow_cold, above 1/gm2
@@ -34,8 +34,6 @@ XMpdp sinkp pdb vss vss sg13_lv_nmos w=60u l=0.13u ng=30      ; power-down foot,
 XMpdn sinkn pdb vss vss sg13_lv_nmos w=60u l=0.13u ng=30
 XMsourcep outp cmgate vdd vdd sg13_lv_pmos w=202.5u l=0.5u ng=30 ; gm/ID 9.5 at typical, VDsat below 0.2 V
 XMsourcen outn cmgate vdd vdd sg13_lv_pmos w=202.5u l=0.5u ng=30
-Cwireoutp outp vss 20f                                        ; wire estimate
-Cwireoutn outn vss 20f                                        ; wire estimate
 
 * Replica of one output branch at 1/30
 * Each replica device is one finger of its output device, because the
@@ -81,7 +79,6 @@ XMdummypn cmfb phi2b cmfb vss sg13_lv_nmos w=2u l=0.3u
 XMdummypp cmfb phi2 cmfb vdd sg13_lv_pmos w=4u l=0.3u
 XMdummynn cmfb phi2b cmfb vss sg13_lv_nmos w=2u l=0.3u
 XMdummynp cmfb phi2 cmfb vdd sg13_lv_pmos w=4u l=0.3u
-Cwirecmfb cmfb vss 10f                                        ; wire estimate
 
 * Tie the CMFB node to the replica in reset while no phase runs
 * Without phases the CMFB node touches only capacitors and gates, so after

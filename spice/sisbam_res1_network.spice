@@ -3,6 +3,10 @@
 .subckt sisbam_res1_network inp inn outp outn sump sumn refp refn bit bitb phi1 phi1b phi1a phi2 phi2b phi2a
 + sad sadb sbd sbdb sac sacb sbc sbcb rst rstb pdb vdd vss
 
+* The cell is drawn (layout/sisbam_res1_network.py) with the sampler,
+* bootstrap and DAC under it, and its wiring comes from the extraction, so
+* none of them carries wire estimates.
+
 * Every capacitor has its PLUS (top) plate on the op-amp side, because the
 * bottom plate carries the larger parasitic and belongs on a driven node.
 
@@ -161,11 +165,5 @@ XMreset_sump sump rst refn vss sg13_lv_nmos w=8u l=0.13u ng=2   ; 1.3 ns on the 
 XMreset_sumn sumn rst refn vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMshort_n outp rst outn vss sg13_lv_nmos w=8u l=0.5u ng=2    ; 600 Ohm at tt, outvotes the op-amp's drive
 XMshort_p outp rstb outn vdd sg13_lv_pmos w=24u l=0.5u ng=4
-
-* wire estimates
-Cwire_sump sump vss 5f
-Cwire_sumn sumn vss 5f
-Cwire_outp outp vss 10f
-Cwire_outn outn vss 10f
 
 .ends sisbam_res1_network

@@ -51,11 +51,6 @@ XMrun_n innern rstb transfern vss sg13_lv_nmos w=16u l=0.13u ng=4
 XMhold_p innerp rst refn vss sg13_lv_nmos w=2u l=0.13u
 XMhold_n innern rst refn vss sg13_lv_nmos w=2u l=0.13u
 
-* wire estimates
-Cwire_platep platep vss 5f
-Cwire_platen platen vss 5f
-Cwire_open open vss 5f
-
 .ends sisbam_sampler
 
 * The boost capacitor is charged to VDD while the switch is open and then
@@ -100,9 +95,5 @@ XMtop_gate_hold top_gate gate bottom vss sg13_lv_nmos w=1u l=0.13u  ; keeps top_
 * pull the gate down through a cascode while open
 XMgate_cascode gate vdd gate_low vss sg13_lv_nmos w=3u l=0.13u   ; keeps the pull-down within VDD
 XMgate_low gate_low open vss vss sg13_lv_nmos w=3u l=0.13u
-
-* wire estimates
-Cwire_gate gate vss 5f
-Cwire_top top vss 3f
 
 .ends sisbam_bootstrap
