@@ -12,7 +12,7 @@ LAYOUT := build/layout
 
 all: build
 
-build: rtl loop
+build: rtl loop layout
 
 rtl: build/rtl/sisbam_sequencer.spice
 
@@ -54,8 +54,12 @@ stability-decks:
 test:
 	$(PYTHON) -m pytest -v tests
 
+# the drawn first resonator's own configuration, then the whole macro
 signoff: build
-	signoff run -j $(JOBS) $(CONFIG)
+	status=0; \
+	signoff run -j $(JOBS) signoff/sisbam_res1.toml || status=$$?; \
+	signoff run -j $(JOBS) $(CONFIG) || status=$$?; \
+	exit $$status
 
 # ratios of the last sign-off run's CPU times against the plan's budget:
 # make budget WALL=<the run's wall time in seconds>

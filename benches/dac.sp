@@ -30,26 +30,28 @@ Vinn carrier_n 0 {(vrefp + vrefn) / 2 + 0.2}
 Rinp carrier_p inp 1k
 Rinn carrier_n inn 1k
 
-* first resonator's DAC on its sampling network, summing nodes on VREFN
-Xsampler inp inn plate1p plate1n sump sumn refp refn bit bitb phi1 phi1b phi1a phi2 phi2b phi2a
-+ rst rstb pdb vdd 0 sisbam_sampler
-Vsump sump 0 {vrefn}
-Vsumn sumn 0 {vrefn}
+* storage switches open, outputs held at mid-reference
+Vopen open 0 0
+Vopenb openb 0 {vdd}
+Vout out 0 {(vrefp + vrefn) / 2}
 
-* second resonator's DAC on its 0.125 pF capacitors, joined in phi1
-Xdac2 dac2p dac2n refp refn bit bitb phi2 phi2b vdd 0 sisbam_dac
-XCdac2_p inner2 dac2p cap_cmim w=9.08u l=9.08u
-XCdac2_n inner2 dac2n cap_cmim w=9.08u l=9.08u
-XMjoin2_n dac2p phi1 dac2n 0 sg13_lv_nmos w=1u l=0.5u
-XMjoin2_p dac2p phi1b dac2n vdd sg13_lv_pmos w=3u l=0.5u
-Vinner2 inner2 0 {vrefn}
+* first resonator's DAC in its network, summing nodes on VREFN
+Xnetwork1 inp inn out out sum1p sum1n refp refn bit bitb phi1 phi1b phi1a phi2 phi2b phi2a
++ open openb open openb open openb open openb rst rstb pdb vdd 0 sisbam_res1_network
+Vsum1p sum1p 0 {vrefn}
+Vsum1n sum1n 0 {vrefn}
 
+* second resonator's DAC in its network, inputs at mid-reference
+Xnetwork2 out out out out sum2p sum2n refp refn bit bitb phi1 phi1b phi1a phi2 phi2b phi2a
++ open openb open openb open openb open openb rst rstb pdb vdd 0 sisbam_res2_network
+Vsum2p sum2p 0 {vrefn}
+Vsum2n sum2n 0 {vrefn}
 
 * time from phi2 at VDD/2 to 90 % of each plate's step, both bits
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(phi2) v(plate1p) v(plate1n) v(dac2p) v(dac2n)
+save v(vdd) v(phi2) v(xnetwork1.platep) v(xnetwork1.platen) v(xnetwork2.dacp) v(xnetwork2.dacn)
 tran 0.1n 260n 0 20p
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
@@ -61,46 +63,46 @@ meas tran phi2_on_4 when v(phi2)=$&half rise=4
 meas tran phi2_off_4 when v(phi2)=$&half fall=4
 let phi2_end_4 = phi2_off_4 - 2e-9
 
-meas tran start_plate1p_3 find v(plate1p) at=$&phi2_on_3
-meas tran final_plate1p_3 find v(plate1p) at=$&phi2_end_3
+meas tran start_plate1p_3 find v(xnetwork1.platep) at=$&phi2_on_3
+meas tran final_plate1p_3 find v(xnetwork1.platep) at=$&phi2_end_3
 let target_plate1p_3 = start_plate1p_3 + 0.9 * (final_plate1p_3 - start_plate1p_3)
-meas tran reach_plate1p_3 when v(plate1p)=$&target_plate1p_3 td=$&phi2_on_3
+meas tran reach_plate1p_3 when v(xnetwork1.platep)=$&target_plate1p_3 td=$&phi2_on_3
 let edge_plate1p_3 = (reach_plate1p_3 - phi2_on_3) * 1e9
-meas tran start_plate1n_3 find v(plate1n) at=$&phi2_on_3
-meas tran final_plate1n_3 find v(plate1n) at=$&phi2_end_3
+meas tran start_plate1n_3 find v(xnetwork1.platen) at=$&phi2_on_3
+meas tran final_plate1n_3 find v(xnetwork1.platen) at=$&phi2_end_3
 let target_plate1n_3 = start_plate1n_3 + 0.9 * (final_plate1n_3 - start_plate1n_3)
-meas tran reach_plate1n_3 when v(plate1n)=$&target_plate1n_3 td=$&phi2_on_3
+meas tran reach_plate1n_3 when v(xnetwork1.platen)=$&target_plate1n_3 td=$&phi2_on_3
 let edge_plate1n_3 = (reach_plate1n_3 - phi2_on_3) * 1e9
-meas tran start_dac2p_3 find v(dac2p) at=$&phi2_on_3
-meas tran final_dac2p_3 find v(dac2p) at=$&phi2_end_3
+meas tran start_dac2p_3 find v(xnetwork2.dacp) at=$&phi2_on_3
+meas tran final_dac2p_3 find v(xnetwork2.dacp) at=$&phi2_end_3
 let target_dac2p_3 = start_dac2p_3 + 0.9 * (final_dac2p_3 - start_dac2p_3)
-meas tran reach_dac2p_3 when v(dac2p)=$&target_dac2p_3 td=$&phi2_on_3
+meas tran reach_dac2p_3 when v(xnetwork2.dacp)=$&target_dac2p_3 td=$&phi2_on_3
 let edge_dac2p_3 = (reach_dac2p_3 - phi2_on_3) * 1e9
-meas tran start_dac2n_3 find v(dac2n) at=$&phi2_on_3
-meas tran final_dac2n_3 find v(dac2n) at=$&phi2_end_3
+meas tran start_dac2n_3 find v(xnetwork2.dacn) at=$&phi2_on_3
+meas tran final_dac2n_3 find v(xnetwork2.dacn) at=$&phi2_end_3
 let target_dac2n_3 = start_dac2n_3 + 0.9 * (final_dac2n_3 - start_dac2n_3)
-meas tran reach_dac2n_3 when v(dac2n)=$&target_dac2n_3 td=$&phi2_on_3
+meas tran reach_dac2n_3 when v(xnetwork2.dacn)=$&target_dac2n_3 td=$&phi2_on_3
 let edge_dac2n_3 = (reach_dac2n_3 - phi2_on_3) * 1e9
 
-meas tran start_plate1p_4 find v(plate1p) at=$&phi2_on_4
-meas tran final_plate1p_4 find v(plate1p) at=$&phi2_end_4
+meas tran start_plate1p_4 find v(xnetwork1.platep) at=$&phi2_on_4
+meas tran final_plate1p_4 find v(xnetwork1.platep) at=$&phi2_end_4
 let target_plate1p_4 = start_plate1p_4 + 0.9 * (final_plate1p_4 - start_plate1p_4)
-meas tran reach_plate1p_4 when v(plate1p)=$&target_plate1p_4 td=$&phi2_on_4
+meas tran reach_plate1p_4 when v(xnetwork1.platep)=$&target_plate1p_4 td=$&phi2_on_4
 let edge_plate1p_4 = (reach_plate1p_4 - phi2_on_4) * 1e9
-meas tran start_plate1n_4 find v(plate1n) at=$&phi2_on_4
-meas tran final_plate1n_4 find v(plate1n) at=$&phi2_end_4
+meas tran start_plate1n_4 find v(xnetwork1.platen) at=$&phi2_on_4
+meas tran final_plate1n_4 find v(xnetwork1.platen) at=$&phi2_end_4
 let target_plate1n_4 = start_plate1n_4 + 0.9 * (final_plate1n_4 - start_plate1n_4)
-meas tran reach_plate1n_4 when v(plate1n)=$&target_plate1n_4 td=$&phi2_on_4
+meas tran reach_plate1n_4 when v(xnetwork1.platen)=$&target_plate1n_4 td=$&phi2_on_4
 let edge_plate1n_4 = (reach_plate1n_4 - phi2_on_4) * 1e9
-meas tran start_dac2p_4 find v(dac2p) at=$&phi2_on_4
-meas tran final_dac2p_4 find v(dac2p) at=$&phi2_end_4
+meas tran start_dac2p_4 find v(xnetwork2.dacp) at=$&phi2_on_4
+meas tran final_dac2p_4 find v(xnetwork2.dacp) at=$&phi2_end_4
 let target_dac2p_4 = start_dac2p_4 + 0.9 * (final_dac2p_4 - start_dac2p_4)
-meas tran reach_dac2p_4 when v(dac2p)=$&target_dac2p_4 td=$&phi2_on_4
+meas tran reach_dac2p_4 when v(xnetwork2.dacp)=$&target_dac2p_4 td=$&phi2_on_4
 let edge_dac2p_4 = (reach_dac2p_4 - phi2_on_4) * 1e9
-meas tran start_dac2n_4 find v(dac2n) at=$&phi2_on_4
-meas tran final_dac2n_4 find v(dac2n) at=$&phi2_end_4
+meas tran start_dac2n_4 find v(xnetwork2.dacn) at=$&phi2_on_4
+meas tran final_dac2n_4 find v(xnetwork2.dacn) at=$&phi2_end_4
 let target_dac2n_4 = start_dac2n_4 + 0.9 * (final_dac2n_4 - start_dac2n_4)
-meas tran reach_dac2n_4 when v(dac2n)=$&target_dac2n_4 td=$&phi2_on_4
+meas tran reach_dac2n_4 when v(xnetwork2.dacn)=$&target_dac2n_4 td=$&phi2_on_4
 let edge_dac2n_4 = (reach_dac2n_4 - phi2_on_4) * 1e9
 
 compose edges values $&edge_plate1p_3 $&edge_plate1n_3 $&edge_dac2p_3 $&edge_dac2n_3 $&edge_plate1p_4 $&edge_plate1n_4 $&edge_dac2p_4 $&edge_dac2n_4

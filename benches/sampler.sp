@@ -36,11 +36,16 @@ Vtone065n tone065n 0 sin(0.65 -0.15 4.25meg 0 0 10)
 Rin065p tone065p in065p 1k
 Rin065n tone065n in065n 1k
 
-* sampling networks
-Xsampler055 in055p in055n plate055p plate055n sum055p sum055n refp refn bit bitb
-+ phi1 phi1b phi1a phi2 phi2b phi2a rst rstb pdb vdd 0 sisbam_sampler
-Xsampler065 in065p in065n plate065p plate065n sum065p sum065n refp refn bit bitb
-+ phi1 phi1b phi1a phi2 phi2b phi2a rst rstb pdb vdd 0 sisbam_sampler
+* storage switches open, outputs held at mid-reference
+Vopen open 0 0
+Vopenb openb 0 {vdd}
+Vout out 0 {(vrefp + vrefn) / 2}
+
+* first resonator's networks, whose sampler is under test
+Xnetwork055 in055p in055n out out sum055p sum055n refp refn bit bitb phi1 phi1b phi1a phi2 phi2b phi2a
++ open openb open openb open openb open openb rst rstb pdb vdd 0 sisbam_res1_network
+Xnetwork065 in065p in065n out out sum065p sum065n refp refn bit bitb phi1 phi1b phi1a phi2 phi2b phi2a
++ open openb open openb open openb open openb rst rstb pdb vdd 0 sisbam_res1_network
 
 * hold the summing nodes on VREFN
 Vground055p sum055p 0 {vrefn}
