@@ -1,0 +1,598 @@
+"""Sisbam op-amp layout"""
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing, devices, shapes, snap  # noqa: E402
+
+OUT = "build/layout"
+CELL = "sisbam_opamp"
+
+# kit devices, one PCell each
+SPECS = {
+    "pair": ("pmos", {"w": "90u", "l": "0.5u", "ng": "12"}),
+    "pair_dummy": ("pmos", {"w": "7.5u", "l": "0.5u", "ng": "1"}),
+    "tail": ("pmos", {"w": "42u", "l": "0.5u", "ng": "7"}),
+    "load": ("nmos", {"w": "7.5u", "l": "1u", "ng": "1"}),
+    "average": ("nmos", {"w": "0.15u", "l": "10u", "ng": "1"}),
+    "drive": ("nmos", {"w": "51u", "l": "0.5u", "ng": "30"}),
+    "foot": ("nmos", {"w": "60u", "l": "0.13u", "ng": "30"}),
+    "source": ("pmos", {"w": "202.5u", "l": "0.5u", "ng": "30"}),
+    "replica": ("nmos", {"w": "1.7u", "l": "0.5u", "ng": "1"}),
+    "foot_replica": ("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
+    "diode": ("pmos", {"w": "6.75u", "l": "0.5u", "ng": "1"}),
+    "switch_n": ("nmos", {"w": "4u", "l": "0.3u", "ng": "2"}),
+    "switch_p": ("pmos", {"w": "8u", "l": "0.3u", "ng": "2"}),
+    "dummy_n": ("nmos", {"w": "2u", "l": "0.3u", "ng": "1"}),
+    "dummy_p": ("pmos", {"w": "4u", "l": "0.3u", "ng": "1"}),
+    "idle": ("nmos", {"w": "2u", "l": "0.5u", "ng": "1"}),
+    "park": ("pmos", {"w": "0.5u", "l": "0.3u", "ng": "1"}),
+    "rz": ("rppd", {"w": "1u", "l": "3u"}),
+    "miller": ("cmim", {"w": "23.1u", "l": "23.1u"}),
+    "sense": ("cmim", {"w": "10u", "l": "10u"}),
+    "averaging": ("cmim", {"w": "6.3u", "l": "6.3u"}),
+    "ntap_tail_left": ("ntap1", {"w": "1u", "l": "6u"}),
+    "ntap_tail_right": ("ntap1", {"w": "1u", "l": "6u"}),
+    "ntap_pair": ("ntap1", {"w": "1u", "l": "7.5u"}),
+    "ptap_row": ("ptap1", {"w": "42.2u", "l": "0.6u"}),
+    "ntap_row": ("ntap1", {"w": "32.2u", "l": "1u"}),
+    "ptap_column": ("ptap1", {"w": "1u", "l": "25.6u"}),
+    "ntap_switch": ("ntap1", {"w": "12u", "l": "1u"}),
+    "ptap_switch": ("ptap1", {"w": "12u", "l": "0.6u"}),
+}
+CELLS = {}
+
+
+class Frame:
+    """Drawing coordinates of one half: y runs away from the axis."""
+
+    def __init__(self, d, sign):
+        self.d, self.s = d, sign
+
+    def y(self, v):
+        return self.s * v
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.d.rect(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def via(self, x, y, lower, upper):
+        self.d.via(x, self.y(y), lower, upper)
+
+    def place(self, cell, x, y):
+        self.d.place(cell, x, self.y(y), x_reflection=self.s < 0)
+
+
+class Mos:
+    """A MOS device placed in a frame, with its Metal1 strips and gate fingers."""
+
+    def __init__(self, f, cell, x, y):
+        self.f, self.cell, self.x, self.y = f, cell, x, y
+        f.place(cell, x, y)
+        act = max(shapes(cell, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+        self.x0, self.x1 = x + act[0][0], x + act[1][0]
+        self.y0, self.y1 = y + act[0][1], y + act[1][1]
+        tall = [b for b in shapes(cell, "m1") if b[1][1] - b[0][1] > 0.3 * (act[1][1] - act[0][1])]
+        self.strips = sorted({round(x + (b[0][0] + b[1][0]) / 2, 4) for b in tall})
+        self.gates = sorted({(round(x + b[0][0], 4), round(x + b[1][0], 4))
+                             for b in shapes(cell, "gatpoly")})
+        polys = shapes(cell, "gatpoly")
+        self.g0 = y + min(b[0][1] for b in polys)
+        self.g1 = y + max(b[1][1] for b in polys)
+
+    def bus(self, strips, y0, y1, layer="m2", extend=(0, 0)):
+        """Join strips (indices) with a metal band from y0 to y1 and Via1s."""
+        f = self.f
+        xs = [self.strips[k] for k in strips]
+        f.rect(layer, min(xs) - 0.195 - extend[0], y0, max(xs) + 0.195 + extend[1], y1)
+        n = max(1, int((y1 - y0 - 0.31) // 0.5) + 1)
+        n = min(n, 3)
+        for x in xs:
+            for k in range(n):
+                yc = (y0 + y1) / 2 + (k - (n - 1) / 2) * 0.5
+                f.via(x, yc, "m1", "m2")
+        return min(xs) - 0.195, max(xs) + 0.195
+
+    def gate(self, side, fingers=None, gap=0.3, left=0.0, right=0.0):
+        """Join gate fingers with a poly bar and contacts; returns the Metal1 strip."""
+        f = self.f
+        sel = self.gates if fingers is None else [self.gates[k] for k in fingers]
+        gx0, gx1 = sel[0][0], sel[-1][1]
+        if side == "top":
+            yend = self.g1
+            b0, b1 = yend + gap - 0.15, yend + gap + 0.15
+            for a, b in sel:
+                f.rect("gatpoly", a, yend - 0.01, b, b1)
+        else:
+            yend = self.g0
+            b0, b1 = yend - gap - 0.15, yend - gap + 0.15
+            for a, b in sel:
+                f.rect("gatpoly", a, b0, b, yend + 0.01)
+        if gx1 - gx0 < 0.46:
+            mid = (gx0 + gx1) / 2
+            gx0, gx1 = mid - 0.23, mid + 0.23
+        f.rect("gatpoly", gx0, b0, gx1, b1)
+        n = max(1, int((gx1 - gx0 - 0.14 + 0.20) // 0.36))
+        span = n * 0.36 - 0.20
+        c0 = (gx0 + gx1) / 2 - span / 2
+        cy = (b0 + b1) / 2
+        for k in range(n):
+            cx = c0 + k * 0.36
+            f.rect("cont", cx, cy - 0.08, cx + 0.16, cy + 0.08)
+        m = (min(gx0, c0 - 0.05) - left, cy - 0.13, max(gx1, c0 + span + 0.05) + right, cy + 0.13)
+        f.rect("m1", *m)
+        return m
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    lib = gdstk.Library("sisbam", unit=1e-6, precision=1e-9)
+    cells = devices(lib, SPECS, os.path.join(OUT, f"{CELL}_devices.gds"))
+    d = Drawing(lib, CELL)
+    print("sisbam_opamp: placing devices")
+    draw(d, cells)
+    top = d.cell
+    box = top.bounding_box()
+    shift = -box[0][1]
+    for p in top.polygons:
+        p.translate(0, shift)
+    for r in top.references:
+        r.origin = (r.origin[0], snap(r.origin[1] + shift))
+    for lab in top.labels:
+        lab.origin = (lab.origin[0], snap(lab.origin[1] + shift))
+    box = top.bounding_box()
+    print(f"sisbam_opamp: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")
+    out = os.path.join(OUT, f"{CELL}.gds")
+    lib.remove(*[c for c in lib.cells if c is not top and c not in top.dependencies(True)])
+    lib.write_gds(out)
+    print(f"sisbam_opamp: wrote {out}")
+
+
+# placement constants (um); y is measured from the axis in each half
+XN = 7.0          # left end of the output-stage rows
+PIN = 1.0         # length of a pin stub from the left edge
+CORRIDOR = {"cmgate": 1.7, "pdb": 2.5, "vss": 3.3, "vdd": 4.1}
+TOP = 30.6        # half height of the cell
+BLOCK = 50.0      # left end of the CMFB switch block
+
+
+def draw(d, cells):
+    CELLS.update(cells)
+    centre = Frame(d, 1)
+    draw_centre(d, centre, cells)
+    for half, sign in (("p", 1), ("n", -1)):
+        f = Frame(d, sign)
+        draw_output_stage(d, f, cells, half)
+        draw_switches(d, f, cells, half)
+        draw_caps(d, f, cells, half)
+    draw_corridors(d)
+
+
+def draw_centre(d, c, cells):
+    # tail halves and input pair in a row across the axis
+    tap_left = 5.0
+    c.place(cells["ntap_tail_left"], tap_left, -3.0)
+    tail_left = Mos(c, cells["tail"], 6.6, -3.0)
+    c.place(cells["ntap_pair"], 15.46, -3.75)
+    dummy_left = Mos(c, cells["pair_dummy"], 17.06, -3.75)
+    pair = Mos(c, cells["pair"], 18.45, -3.75)
+    dummy_right = Mos(c, cells["pair_dummy"], 29.52, -3.75)
+    c.place(cells["ntap_pair"], 31.30, -3.75)
+    tail_right = Mos(c, cells["tail"], 34.7, -3.0)
+    c.place(cells["ntap_tail_right"], 41.76, -3.0)
+
+    # wells: the tail's on vdd, the pair's on its own tail node
+    c.rect("nwell", tap_left - 0.24, -3.31, tail_left.x1 + 0.31, 3.31)
+    c.rect("nwell", 15.22, -4.06, 32.54, 4.06)
+    c.rect("nwell", tail_right.x0 - 0.31, -3.31, 43.0, 3.31)
+
+    # tail node: pair sources, tail drains, dummies and the pair's well taps
+    c.rect("m2", tail_left.strips[1] - 0.195, -0.6, tail_right.strips[6] + 0.195, 0.6)
+    tail_left.bus([1, 3, 5, 7], -0.6, 0.6)
+    tail_right.bus([0, 2, 4, 6], -0.6, 0.6)
+    pair.bus(list(range(1, 13, 2)), -0.6, 0.6)
+    for dummy in (dummy_left, dummy_right):
+        dummy.bus([0, 1], -0.6, 0.6)
+        gate = dummy.gate("top", left=0.27)
+        c.rect("m1", dummy.strips[0] - 0.08, dummy.y1 - 0.1, dummy.strips[0] + 0.08, gate[3])
+    for x in (15.96, 31.80):
+        c.via(x, 0.0, "m1", "m2")
+
+    # tail sources to vdd and their taps
+    for sign in (1, -1):
+        y0, y1 = sorted((sign * 1.3, sign * 2.8))
+        tail_left.bus([0, 2, 4, 6], y0, y1, extend=(tail_left.strips[0] - CORRIDOR["vdd"], 0))
+        tail_right.bus([1, 3, 5, 7], y0, y1, extend=(0, 42.26 - tail_right.strips[7]))
+        c.via(tap_left + 0.5, sign * 2.05, "m1", "m2")
+        c.via(42.26, sign * 2.05, "m1", "m2")
+        c.via(CORRIDOR["vdd"], sign * 2.05, "m2", "m3")
+
+    # tail gates on pbias, brought to the left edge
+    for tail in (tail_left, tail_right):
+        strap = tail.gate("top")
+        for x in (strap[0] + 0.3, strap[2] - 0.3):
+            c.via(x, 3.48, "m1", "m2")
+    c.rect("m2", 0, 3.3, tail_right.gates[-1][1], 3.66)
+    c.via(0.5, 3.48, "m2", "m3")
+    d.pin("pbias", "m3", 0, 3.23, PIN, 3.73)
+
+    # pair drains, inputs and first-stage nodes, mirrored about the axis
+    a_fingers, b_fingers = [0, 3, 4, 7, 8, 11], [1, 2, 5, 6, 9, 10]
+    for half, sign, fingers, drains in (("p", 1, a_fingers, [0, 4, 8, 12]),
+                                        ("n", -1, b_fingers, [2, 6, 10])):
+        f = Frame(d, sign)
+        mirror = Mos.__new__(Mos)
+        mirror.__dict__.update(pair.__dict__)
+        mirror.f = f
+        mirror.bus(drains, 1.5, 3.0)
+        side = "top" if sign > 0 else "bottom"
+        strap = pair.gate(side, fingers, gap=0.4)
+        c.via(strap[0] + 0.2, sign * 4.33, "m1", "m2")
+        f.rect("m2", 0, 4.15, strap[0] + 0.4, 4.51)
+        f.via(0.5, 4.33, "m2", "m3")
+        net = "inp" if half == "p" else "inn"
+        d.pin(net, "m3", 0, min(sign * 4.08, sign * 4.58), PIN, max(sign * 4.08, sign * 4.58))
+        for k in (1, 5, 7, 11):
+            x = pair.strips[k]
+            f.via(x, 2.25, "m2", "m3")
+            f.rect("m3", x - 0.195, 2.05, x + 0.195, 5.72)
+            f.via(x, 5.52, "m2", "m3")
+
+
+def draw_output_stage(d, f, cells, half):
+    p = half == "p"
+    out = "out" + half
+
+    # drivers, feet and their replicas in the NMOS rows
+    drive = Mos(f, cells["drive"], XN, 6.0)
+    foot = Mos(f, cells["foot"], XN, 9.1)
+    strap = drive.gate("bottom")
+    f.rect("m2", strap[0], 5.3, 47.2, 5.74)
+    for k in range(0, 30, 3):
+        f.via((drive.gates[k][0] + drive.gates[k][1]) / 2, 5.52, "m1", "m2")
+    drive.bus(list(range(0, 31, 2)), 6.0, 6.6)
+    drive.bus(list(range(1, 31, 2)), 7.1, 7.7)
+    foot.bus(list(range(0, 31, 2)), 9.1, 9.7)
+    f.rect("m2", foot.strips[0] - 0.195, 7.1, foot.strips[30] + 0.195, 9.7)
+    foot.bus(list(range(1, 31, 2)), 10.5, 11.1)
+    f.rect("m2", CORRIDOR["vss"] - 0.2, 10.5, foot.strips[29] + 0.195, 12.8)
+    pdb = foot.gate("top", right=12.6, left=foot.gates[0][0] - CORRIDOR["pdb"] + 0.2)
+    f.via(CORRIDOR["pdb"], 11.58, "m1", "m3")
+
+    if p:
+        replica = Mos(f, cells["replica"], 34.31, 6.0)
+        foot_replica = Mos(f, cells["foot_replica"], 34.495, 9.1)
+        replica.bus([0], 6.0, 6.6)
+        replica.bus([1], 7.1, 7.7)
+        foot_replica.bus([0], 9.1, 9.7)
+        f.rect("m2", replica.strips[0] - 0.01, 7.1, replica.strips[1] + 0.195, 9.7)
+        foot_replica.bus([1], 10.5, 11.1)
+        f.rect("m2", foot_replica.strips[1] - 0.195, 10.5, foot_replica.strips[1] + 0.195, 12.8)
+        f.via(foot_replica.strips[1], 12.5, "m1", "m2")
+        foot_replica.gate("top")
+        firstcm = replica.gate("top", right=36.4 - 35.15)
+
+    # averaging resistor of the first-stage common mode
+    average = Mos(f, cells["average"], 23.2, 9.8)
+    gate = average.gate("top")
+    f.via(30.5, 10.505, "m1", "m3")
+    f.rect("m3", 30.305, 10.5, 30.695, 21.5)
+    f.via(30.5, 21.3, "m2", "m3")
+    f.via(average.strips[0], 9.95, "m1", "m3")
+    f.rect("m3", average.strips[0] - 0.195, 5.32, average.strips[0] + 0.195, 10.1)
+    if p:
+        x = average.strips[1]
+        f.rect("m1", x - 0.08, firstcm[1], x + 0.08, 10.08)
+        f.rect("m1", x - 0.08, firstcm[1], firstcm[0] + 0.1, firstcm[3])
+    else:
+        # no replica on this side: the averaging node goes straight to the loads
+        x = average.strips[1]
+        f.rect("m1", x - 0.08, 8.05, x + 0.08, 10.08)
+        f.rect("m1", x - 0.08, 8.05, 36.4, 8.31)
+    f.via(36.2, 8.18, "m1", "m3")
+    f.rect("m3", 36.005, 0, 36.395, 8.38)
+    f.via(36.2, 0.0, "m3", "m4")
+
+    # substrate ties above the feet
+    f.place(cells["ptap_row"], 3.0, 12.2)
+    for k in range(0, 30, 2):
+        f.via(foot.strips[k + 1], 12.5, "m1", "m2")
+    f.via(CORRIDOR["vss"], 12.5, "m1", "m3")
+    f.rect("m1", 45.0, 12.36, 45.9, 12.64)
+
+    # output sources and the replica diode
+    source = Mos(f, cells["source"], XN, 14.2)
+    f.rect("nwell", 3.56, 13.89, 36.24, 22.84)
+    cmgate = source.gate("bottom", left=source.gates[0][0] - CORRIDOR["cmgate"] + 0.2)
+    f.via(CORRIDOR["cmgate"], 13.72, "m1", "m3")
+    source.bus(list(range(0, 31, 2)), 14.2, 15.2)
+    source.bus(list(range(1, 31, 2)), 19.95, 20.95, extend=(0, 35.535 - source.strips[29] - 0.195))
+    f.place(cells["ntap_row"], 3.8, 21.6)
+    f.rect("m2", 3.8, 19.95, 35.535, 22.6)
+    for k in range(0, 30, 2):
+        f.via(source.strips[k + 1], 22.1, "m1", "m2")
+    f.via(CORRIDOR["vdd"], 21.3, "m2", "m3")
+    if p:
+        diode = Mos(f, cells["diode"], 34.31, 14.2)
+        f.rect("psd", source.x1, source.y0 - 0.3, diode.x0, source.y1 + 0.3)
+        g = diode.gate("bottom", left=0.27)
+        f.rect("m1", diode.strips[0] - 0.08, g[1], diode.strips[0] + 0.08, 14.3)
+        diode.bus([0], 14.2, 15.2)
+        diode.bus([1], 19.95, 20.95)
+        # replica drain to the diode and on to the switches
+        x = replica.strips[0]
+        f.rect("m3", x - 0.195, 6.1, x + 0.195, 14.9)
+        f.via(x, 6.3, "m2", "m3")
+        f.via(x, 14.7, "m2", "m3")
+        f.via(x, 11.2, "m3", "m4")
+        f.rect("m4", x - 0.195, 11.0, RIGHT["cmref"] + 0.195, 11.4)
+        f.via(RIGHT["cmref"], 11.2, "m3", "m4")
+
+    # output node: drains of drivers and sources, trunk to the pin and the switches
+    for k in (2, 6, 10, 14, 21, 25, 29):
+        x = drive.strips[k]
+        f.rect("m3", x - 0.195, 6.1, x + 0.195, 14.9)
+        f.via(x, 6.3, "m2", "m3")
+        f.via(x, 14.7, "m2", "m3")
+        f.via(x, 12.5, "m3", "m4")
+    f.rect("m4", 0, 12.2, BLOCK - 0.605, 12.8)
+    f.via(0.5, 12.5, "m3", "m4")
+    d.pin(out, "m3", 0, f.y(12.3), PIN, f.y(12.7))
+
+    # Miller capacitor over the output stage, bottom plate on the output
+    f.place(cells["miller"], 7.6, 6.1)
+    for x in (7.3, 31.0):
+        f.via(x, 12.5, "m4", "m5")
+    top_tab(f, 30.74, 9.82, 32.8, "right")
+    f.via(33.6, 9.82, "m4", "m5")
+
+    # zero-nulling resistor between the first-stage node and the Miller cap
+    f.place(cells["rz"], 37.5, 6.8)
+    f.rect("m2", 37.8, 5.3, 38.2, 6.72)
+    f.via(38.0, 6.52, "m1", "m2")
+    f.via(38.0, 10.08, "m1", "m4")
+    f.rect("m4", 33.405, 9.62, 38.195, 10.28)
+
+    # tail and switch-block wells to the vdd plate
+    f.rect("m3", 42.065, 1.855, 42.455, PROW + 5.695)
+    f.via(42.26, 2.05, "m2", "m3")
+    f.rect("m2", 35.5, 19.95, 42.455, 22.6)
+    f.via(42.26, 21.3, "m2", "m3")
+    f.via(42.26, PROW + 5.5, "m3", "m4")
+
+    # loads under the averaging capacitor, gates joined across the axis
+    load = Mos(f, cells["load"], 43.4, 0.48)
+    load.gate("bottom")
+    f.via(load.strips[0], 5.52, "m1", "m2")
+    for y in (2.0, 4.0, 6.0):
+        f.rect("m1", load.strips[1] - 0.08, y - 0.15, 45.9, y + 0.15)
+    f.rect("m4", 36.0, -0.195, 44.24, 0.195)
+    f.via(44.24, 0.0, "m1", "m4")
+    f.place(cells["averaging"], 37.5, 1.0)
+    f.rect("m5", 39.0, 0.0, 40.0, 1.0)
+    f.via(39.5, 0.0, "m4", "m5")
+    top_tab(f, 43.84, 5.52, 46.2, "right")
+    f.via(47.0, 5.52, "m2", "m5")
+
+
+def top_tab(f, edge, y, x, side):
+    """Bring a MIM top plate out on TopMetal1 to a Metal5 island with a TopVia1 at (x, y)."""
+    if side == "right":
+        f.rect("tm1", edge - 1.0, y - 0.82, x + 0.63, y + 0.82)
+        f.rect("m5", x - 0.5, y - 0.41, x + 1.1, y + 0.41)
+    else:
+        f.rect("tm1", x - 0.63, y - 0.82, edge + 1.0, y + 0.82)
+        f.rect("m5", x - 1.1, y - 0.41, x + 0.5, y + 0.41)
+    f.rect("tv1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+
+
+# CMFB switches of each half: (device, nets of its strips from the left, gate)
+SWITCHES = {
+    "p": {
+        "n": [("switch_n", ["cmref", "bottomp", "cmref"], "phi1"),
+              ("switch_n", ["cmfb", "bottomp", "cmfb"], "phi2"),
+              ("switch_n", ["outp", "topp", "outp"], "phi2"),
+              ("dummy_n", ["cmfb", "cmfb"], "phi2b"),
+              ("idle", ["cmfb", "idlerst"], "rst"),
+              ("idle", ["idlerst", "idle"], "phi1b"),
+              ("idle", ["idle", "cmref"], "phi2b")],
+        "p": [("switch_p", ["refp", "topp", "refp"], "phi1b"),
+              ("switch_p", ["cmref", "bottomp", "cmref"], "phi1b"),
+              ("switch_p", ["cmfb", "bottomp", "cmfb"], "phi2b"),
+              ("switch_p", ["outp", "topp", "outp"], "phi2b"),
+              ("dummy_p", ["cmfb", "cmfb"], "phi2")],
+    },
+    "n": {
+        "n": [("switch_n", ["refn", "topn", "refn"], "phi1"),
+              ("switch_n", ["cmref", "bottomn", "cmref"], "phi1"),
+              ("switch_n", ["cmfb", "bottomn", "cmfb"], "phi2"),
+              ("switch_n", ["outn", "topn", "outn"], "phi2"),
+              ("dummy_n", ["cmfb", "cmfb"], "phi2b")],
+        "p": [("switch_p", ["cmref", "bottomn", "cmref"], "phi1b"),
+              ("switch_p", ["cmfb", "bottomn", "cmfb"], "phi2b"),
+              ("switch_p", ["outn", "topn", "outn"], "phi2b"),
+              ("dummy_p", ["cmfb", "cmfb"], "phi2"),
+              ("park", ["cmfb", "vdd"], "pdb")],
+    },
+}
+TRACKS = ["phi1", "phi1b", "rst", "ref", "top", "out", "idlerst", "idle", "bottom",
+          "cmref", "cmfb", "phi2", "phi2b", "vdd", "pdb"]
+# global verticals right of the switch block
+RIGHT = {"cmfb": 77.5, "cmref": 78.3, "phi1": 79.1, "phi1b": 79.9, "phi2": 80.7,
+         "phi2b": 81.5, "rst": 82.3, "ref": 83.1}
+NROW, PROW = 6.4, 20.9    # bottoms of the switch rows' active areas
+
+
+def track_name(net, half):
+    for stem in ("ref", "top", "out", "bottom"):
+        if net == stem + half:
+            return stem
+    return net
+
+
+def row_wires(cells, half, row, x, ytrack):
+    """Vertical Metal1 and Metal3 spans of one switch row: [(layer, x, y0, y1, net)]."""
+    wires = []
+    for name, nets, gate in SWITCHES[half][row]:
+        cell = cells[name]
+        act = max(shapes(cell, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+        tall = [b for b in shapes(cell, "m1") if b[1][1] - b[0][1] > 0.3 * (act[1][1] - act[0][1])]
+        strips = sorted({round(x + (b[0][0] + b[1][0]) / 2, 4) for b in tall})
+        edge = NROW + 2.0 if row == "n" else PROW
+        for k, net in enumerate(nets):
+            yt = ytrack[track_name(net, half)]
+            wires.append(("m1", strips[k], min(edge, yt), max(edge, yt), net))
+        yg = NROW - 0.5 if row == "n" else PROW + 4.5
+        yt = ytrack[track_name(gate, half)]
+        wires.append(("m3", (strips[0] + strips[-1]) / 2, min(yg, yt), max(yg, yt), gate))
+        x += act[1][0] + 0.7
+    return wires
+
+
+def row_shift(cells, half, ytrack):
+    """Offset of the PMOS row that keeps its wires clear of the NMOS row's."""
+    lower = row_wires(cells, half, "n", BLOCK + 0.6, ytrack)
+    for step in range(60):
+        shift = 0.05 * step
+        upper = row_wires(cells, half, "p", BLOCK + 0.6 + shift, ytrack)
+        clash = False
+        for la, xa, a0, a1, na in lower:
+            for lb, xb, b0, b1, nb in upper:
+                if la == lb and na != nb and abs(xa - xb) < 0.75 and a1 > b0 - 0.6 and b1 > a0 - 0.6:
+                    clash = True
+        if not clash:
+            return shift
+    # no offset clears them, so the PMOS row goes beside the NMOS row instead
+    x = BLOCK + 0.6
+    for name, _, _ in SWITCHES[half]["n"]:
+        x += max(b[1][0] for b in shapes(cells[name], "activ")) + 0.7
+    return x - BLOCK - 0.6
+
+
+def draw_switches(d, f, cells, half):
+    used = {}
+    tracks = [t for t in TRACKS]
+    ytrack = {t: NROW + 2.0 + 0.7 + 0.7 * k for k, t in enumerate(tracks)}
+    x_end = BLOCK
+    shift = row_shift(cells, half, ytrack)
+    for row, y in (("n", NROW), ("p", PROW)):
+        x = BLOCK + 0.6 + (shift if row == "p" else 0.0)
+        for name, nets, gate in SWITCHES[half][row]:
+            cell = cells[name]
+            if row == "n":
+                mos = Mos(f, cell, x, y)
+            else:
+                height = max(b[1][1] for b in shapes(cell, "activ"))
+                mos = Mos(f, cell, x, PROW + 4.0 - height)
+            for k, net in enumerate(nets):
+                t = track_name(net, half)
+                used[t] = True
+                xs = mos.strips[k]
+                yt = ytrack[t]
+                if row == "n":
+                    f.rect("m1", xs - 0.08, mos.y1 - 0.1, xs + 0.08, yt + 0.155)
+                else:
+                    f.rect("m1", xs - 0.08, yt - 0.155, xs + 0.08, mos.y0 + 0.1)
+                f.via(xs, yt, "m1", "m2")
+            t = track_name(gate, half)
+            used[t] = True
+            strap = mos.gate("bottom" if row == "n" else "top")
+            xg = (strap[0] + strap[2]) / 2
+            yg = (strap[1] + strap[3]) / 2
+            f.via(xg, yg, "m1", "m3")
+            f.rect("m3", xg - 0.195, min(yg, ytrack[t]) - 0.195, xg + 0.195, max(yg, ytrack[t]) + 0.195)
+            f.via(xg, ytrack[t], "m2", "m3")
+            x = mos.x1 + 0.7
+            x_end = max(x_end, x)
+    # wells and ties of the rows
+    xp = BLOCK + 0.6 + shift
+    f.rect("nwell", xp - 0.31, PROW - 0.31, x_end, PROW + 6.4)
+    f.place(cells["ntap_switch"], xp, PROW + 5.0)
+    f.place(cells["ptap_switch"], BLOCK + 0.6, NROW - 1.7)
+
+    # tracks, each out to its vertical
+    for t in tracks:
+        if t not in used:
+            continue
+        x1 = RIGHT.get(t, x_end) + 0.195
+        f.rect("m2", BLOCK - 2.8, ytrack[t] - 0.195, x1, ytrack[t] + 0.195)
+        if t in RIGHT:
+            f.via(RIGHT[t], ytrack[t], "m2", "m3")
+    yt = ytrack
+    f.via(BLOCK - 0.8, 12.5, "m3", "m4")
+    f.rect("m3", BLOCK - 0.995, min(12.5, yt["out"]) - 0.195, BLOCK - 0.605, max(12.5, yt["out"]) + 0.195)
+    f.via(BLOCK - 0.8, yt["out"], "m2", "m3")
+    f.rect("m4", BLOCK - 1.0, 12.2, BLOCK - 0.605, 12.8)
+    if "vdd" in used:
+        f.via(BLOCK - 1.4, yt["vdd"], "m2", "m4")
+        f.rect("m4", 42.26 - 0.195, yt["vdd"] - 0.195, BLOCK - 1.205, yt["vdd"] + 0.195)
+        f.via(42.26, yt["vdd"], "m3", "m4")
+    if "pdb" in used:
+        f.rect("m2", BLOCK - 1.2, yt["pdb"] - 0.195, BLOCK + 0.2, yt["pdb"] + 0.195)
+    # switch-block ties to the supplies
+    f.via(xp + 0.4, PROW + 5.5, "m1", "m4")
+    f.rect("m4", 42.065, PROW + 5.305, xp + 0.595, PROW + 5.695)
+    f.rect("m1", 46.6, NROW - 1.53, BLOCK + 1.0, NROW - 1.27)
+
+
+def draw_caps(d, f, cells, half):
+    # sense capacitor: top plate on the output, bottom plate on the CMFB node
+    f.place(cells["sense"], BLOCK + 1.2, 6.0)
+    f.via(BLOCK + 11.5, 8.0, "m4", "m5")
+    f.rect("m4", BLOCK + 11.3, 7.805, RIGHT["cmfb"] + 0.195, 8.195)
+    f.via(RIGHT["cmfb"], 8.0, "m3", "m4")
+    top_tab(f, BLOCK + 1.16, 12.5, 48.3, "left")
+    f.via(47.5, 12.5, "m4", "m5")
+
+    # charge capacitor: top and bottom plates on the switch tracks
+    f.place(cells["sense"], BLOCK + 1.2, 18.0)
+    f.rect("m5", 49.3, 17.4, BLOCK + 1.0, 18.0)
+    f.via(49.6, 17.7, "m3", "m5")
+    yb = NROW + 2.7 + 0.7 * TRACKS.index("bottom")
+    f.rect("m3", 49.405, yb - 0.195, 49.795, 17.9)
+    f.via(49.6, yb, "m2", "m3")
+    top_tab(f, BLOCK + 1.16, 20.0, 48.3, "left")
+    f.via(47.5, 20.0, "m3", "m5")
+    yt = NROW + 2.7 + 0.7 * TRACKS.index("top")
+    f.rect("m3", 47.305, yt - 0.195, 47.695, 20.195)
+    f.via(47.5, yt, "m2", "m3")
+
+
+def draw_corridors(d):
+    c = Frame(d, 1)
+    for net in ("pdb", "vss", "vdd"):
+        x = CORRIDOR[net]
+        c.rect("m3", x - 0.195, -TOP, x + 0.195, TOP)
+        d.pin(net, "m3", x - 0.195, TOP - 1.0, x + 0.195, TOP)
+    x = CORRIDOR["cmgate"]
+    c.rect("m3", x - 0.195, -13.92, x + 0.195, 13.92)
+    d.pin("cmgate", "m3", 0, 13.52, x + 0.195, 13.92)
+    for net in ("cmfb", "cmref", "phi1", "phi1b", "phi2", "phi2b", "rst"):
+        x = RIGHT[net]
+        c.rect("m3", x - 0.195, -TOP, x + 0.195, TOP)
+        if net != "cmref":
+            d.pin(net, "m3", x - 0.195, TOP - 1.0, x + 0.195, TOP)
+    x = RIGHT["ref"]
+    yr = NROW + 2.7 + 0.7 * TRACKS.index("ref")
+    d.pin("refp", "m3", x - 0.195, yr - 0.195, x + 0.195, TOP)
+    d.pin("refn", "m3", x - 0.195, -TOP, x + 0.195, -yr + 0.195)
+    d.pin("nbias", "m3", 12.0, TOP - 1.0, 12.4, TOP)
+
+    # pdb across the top to the switch block's park device
+    xr = RIGHT["rst"] + 1.6
+    c.rect("m4", CORRIDOR["pdb"] - 0.195, TOP - 0.7, xr + 0.195, TOP - 0.3)
+    c.via(CORRIDOR["pdb"], TOP - 0.5, "m3", "m4")
+    c.via(xr, TOP - 0.5, "m3", "m4")
+    yp = NROW + 2.7 + 0.7 * TRACKS.index("pdb")
+    c.rect("m3", xr - 0.195, -yp - 0.195, xr + 0.195, TOP - 0.3)
+    n = Frame(d, -1)
+    n.rect("m2", BLOCK - 1.2, yp - 0.195, xr + 0.195, yp + 0.195)
+    n.via(xr, yp, "m2", "m3")
+
+    # substrate ties right of the loads
+    c.place(CELLS["ptap_column"], 45.7, -12.8)
+
+
+if __name__ == "__main__":
+    main()
