@@ -33,8 +33,7 @@ SPECS = {
     "miller": ("cmim", {"w": "23.1u", "l": "23.1u"}),
     "sense": ("cmim", {"w": "10u", "l": "10u"}),
     "averaging": ("cmim", {"w": "6.3u", "l": "6.3u"}),
-    "ntap_tail_left": ("ntap1", {"w": "1u", "l": "6u"}),
-    "ntap_tail_right": ("ntap1", {"w": "1u", "l": "6u"}),
+    "ntap_tail": ("ntap1", {"w": "1u", "l": "6u"}),
     "ntap_pair": ("ntap1", {"w": "1u", "l": "7.5u"}),
     "ptap_row": ("ptap1", {"w": "42.2u", "l": "0.6u"}),
     "ntap_row": ("ntap1", {"w": "32.2u", "l": "1u"}),
@@ -170,9 +169,9 @@ def draw(d, cells):
 
 
 def draw_centre(d, c, cells):
-    # tail halves and input pair in a row across the axis
+    # place the tail halves and the input pair across the axis
     tap_left = 5.0
-    c.place(cells["ntap_tail_left"], tap_left, -3.0)
+    c.place(cells["ntap_tail"], tap_left, -3.0)
     tail_left = Mos(c, cells["tail"], 6.6, -3.0)
     c.place(cells["ntap_pair"], 15.46, -3.75)
     dummy_left = Mos(c, cells["pair_dummy"], 17.06, -3.75)
@@ -180,14 +179,14 @@ def draw_centre(d, c, cells):
     dummy_right = Mos(c, cells["pair_dummy"], 29.52, -3.75)
     c.place(cells["ntap_pair"], 31.30, -3.75)
     tail_right = Mos(c, cells["tail"], 34.7, -3.0)
-    c.place(cells["ntap_tail_right"], 41.76, -3.0)
+    c.place(cells["ntap_tail"], 41.76, -3.0)
 
-    # wells: the tail's on vdd, the pair's on its own tail node
+    # draw the wells, the tail's on vdd and the pair's on its tail node
     c.rect("nwell", tap_left - 0.24, -3.31, tail_left.x1 + 0.31, 3.31)
     c.rect("nwell", 15.22, -4.06, 32.54, 4.06)
     c.rect("nwell", tail_right.x0 - 0.31, -3.31, 43.0, 3.31)
 
-    # tail node: pair sources, tail drains, dummies and the pair's well taps
+    # join the tail node
     c.rect("m2", tail_left.strips[1] - 0.195, -0.6, tail_right.strips[6] + 0.195, 0.6)
     tail_left.bus([1, 3, 5, 7], -0.6, 0.6)
     tail_right.bus([0, 2, 4, 6], -0.6, 0.6)
@@ -199,7 +198,7 @@ def draw_centre(d, c, cells):
     for x in (15.96, 31.80):
         c.via(x, 0.0, "m1", "m2")
 
-    # tail sources to vdd and their taps
+    # tie the tail sources and taps to vdd
     for sign in (1, -1):
         y0, y1 = sorted((sign * 1.3, sign * 2.8))
         tail_left.bus([0, 2, 4, 6], y0, y1, extend=(tail_left.strips[0] - CORRIDOR["vdd"], 0))
@@ -208,7 +207,7 @@ def draw_centre(d, c, cells):
         c.via(42.26, sign * 2.05, "m1", "m2")
         c.via(CORRIDOR["vdd"], sign * 2.05, "m2", "m3")
 
-    # tail gates on pbias, brought to the left edge
+    # bring pbias to the left edge
     for tail in (tail_left, tail_right):
         strap = tail.gate("top")
         for x in (strap[0] + 0.3, strap[2] - 0.3):
@@ -217,7 +216,7 @@ def draw_centre(d, c, cells):
     c.via(0.5, 3.48, "m2", "m3")
     d.pin("pbias", "m3", 0, 3.23, PIN, 3.73)
 
-    # pair drains, inputs and first-stage nodes, mirrored about the axis
+    # wire drains, inputs and first-stage nodes of each half
     a_fingers, b_fingers = [0, 3, 4, 7, 8, 11], [1, 2, 5, 6, 9, 10]
     for half, sign, fingers, drains in (("p", 1, a_fingers, [0, 4, 8, 12]),
                                         ("n", -1, b_fingers, [2, 6, 10])):
@@ -244,7 +243,7 @@ def draw_output_stage(d, f, cells, half):
     p = half == "p"
     out = "out" + half
 
-    # drivers, feet and their replicas in the NMOS rows
+    # place drivers, feet and their replicas
     drive = Mos(f, cells["drive"], XN, 6.0)
     foot = Mos(f, cells["foot"], XN, 9.1)
     strap = drive.gate("bottom")
@@ -257,7 +256,7 @@ def draw_output_stage(d, f, cells, half):
     f.rect("m2", foot.strips[0] - 0.195, 7.1, foot.strips[30] + 0.195, 9.7)
     foot.bus(list(range(1, 31, 2)), 10.5, 11.1)
     f.rect("m2", CORRIDOR["vss"] - 0.2, 10.5, foot.strips[29] + 0.195, 12.8)
-    pdb = foot.gate("top", right=12.6, left=foot.gates[0][0] - CORRIDOR["pdb"] + 0.2)
+    foot.gate("top", right=12.6, left=foot.gates[0][0] - CORRIDOR["pdb"] + 0.2)
     f.via(CORRIDOR["pdb"], 11.58, "m1", "m3")
 
     if p:
@@ -273,9 +272,9 @@ def draw_output_stage(d, f, cells, half):
         foot_replica.gate("top")
         firstcm = replica.gate("top", right=36.4 - 35.15)
 
-    # averaging resistor of the first-stage common mode
+    # wire the averaging device
     average = Mos(f, cells["average"], 23.2, 9.8)
-    gate = average.gate("top")
+    average.gate("top")
     f.via(30.5, 10.505, "m1", "m3")
     f.rect("m3", 30.305, 10.5, 30.695, 21.5)
     f.via(30.5, 21.3, "m2", "m3")
@@ -286,7 +285,7 @@ def draw_output_stage(d, f, cells, half):
         f.rect("m1", x - 0.08, firstcm[1], x + 0.08, 10.08)
         f.rect("m1", x - 0.08, firstcm[1], firstcm[0] + 0.1, firstcm[3])
     else:
-        # no replica on this side: the averaging node goes straight to the loads
+        # route the averaging node to the loads
         x = average.strips[1]
         f.rect("m1", x - 0.08, 8.05, x + 0.08, 10.08)
         f.rect("m1", x - 0.08, 8.05, 36.4, 8.31)
@@ -294,17 +293,17 @@ def draw_output_stage(d, f, cells, half):
     f.rect("m3", 36.005, 0, 36.395, 8.38)
     f.via(36.2, 0.0, "m3", "m4")
 
-    # substrate ties above the feet
+    # tie the substrate above the feet
     f.place(cells["ptap_row"], 3.0, 12.2)
     for k in range(0, 30, 2):
         f.via(foot.strips[k + 1], 12.5, "m1", "m2")
     f.via(CORRIDOR["vss"], 12.5, "m1", "m3")
     f.rect("m1", 45.0, 12.36, 45.9, 12.64)
 
-    # output sources and the replica diode
+    # place the output sources and the replica diode
     source = Mos(f, cells["source"], XN, 14.2)
     f.rect("nwell", 3.56, 13.89, 36.24, 22.84)
-    cmgate = source.gate("bottom", left=source.gates[0][0] - CORRIDOR["cmgate"] + 0.2)
+    source.gate("bottom", left=source.gates[0][0] - CORRIDOR["cmgate"] + 0.2)
     f.via(CORRIDOR["cmgate"], 13.72, "m1", "m3")
     source.bus(list(range(0, 31, 2)), 14.2, 15.2)
     source.bus(list(range(1, 31, 2)), 19.95, 20.95, extend=(0, 35.535 - source.strips[29] - 0.195))
@@ -320,7 +319,7 @@ def draw_output_stage(d, f, cells, half):
         f.rect("m1", diode.strips[0] - 0.08, g[1], diode.strips[0] + 0.08, 14.3)
         diode.bus([0], 14.2, 15.2)
         diode.bus([1], 19.95, 20.95)
-        # replica drain to the diode and on to the switches
+        # join cmref to the diode and the switches
         x = replica.strips[0]
         f.rect("m3", x - 0.195, 6.1, x + 0.195, 14.9)
         f.via(x, 6.3, "m2", "m3")
@@ -329,7 +328,7 @@ def draw_output_stage(d, f, cells, half):
         f.rect("m4", x - 0.195, 11.0, RIGHT["cmref"] + 0.195, 11.4)
         f.via(RIGHT["cmref"], 11.2, "m3", "m4")
 
-    # output node: drains of drivers and sources, trunk to the pin and the switches
+    # join the output drains and run the output trunk
     for k in (2, 6, 10, 14, 21, 25, 29):
         x = drive.strips[k]
         f.rect("m3", x - 0.195, 6.1, x + 0.195, 14.9)
@@ -340,28 +339,28 @@ def draw_output_stage(d, f, cells, half):
     f.via(0.5, 12.5, "m3", "m4")
     d.pin(out, "m3", 0, f.y(12.3), PIN, f.y(12.7))
 
-    # Miller capacitor over the output stage, bottom plate on the output
+    # place the Miller capacitor over the output stage
     f.place(cells["miller"], 7.6, 6.1)
     for x in (7.3, 31.0):
         f.via(x, 12.5, "m4", "m5")
     top_tab(f, 30.74, 9.82, 32.8, "right")
     f.via(33.6, 9.82, "m4", "m5")
 
-    # zero-nulling resistor between the first-stage node and the Miller cap
+    # wire the Miller resistor
     f.place(cells["rz"], 37.5, 6.8)
     f.rect("m2", 37.8, 5.3, 38.2, 6.72)
     f.via(38.0, 6.52, "m1", "m2")
     f.via(38.0, 10.08, "m1", "m4")
     f.rect("m4", 33.405, 9.62, 38.195, 10.28)
 
-    # tail and switch-block wells to the vdd plate
+    # tie the tail and switch wells to the vdd plate
     f.rect("m3", 42.065, 1.855, 42.455, PROW + 5.695)
     f.via(42.26, 2.05, "m2", "m3")
     f.rect("m2", 35.5, 19.95, 42.455, 22.6)
     f.via(42.26, 21.3, "m2", "m3")
     f.via(42.26, PROW + 5.5, "m3", "m4")
 
-    # loads under the averaging capacitor, gates joined across the axis
+    # place the loads and the averaging capacitor
     load = Mos(f, cells["load"], 43.4, 0.48)
     load.gate("bottom")
     f.via(load.strips[0], 5.52, "m1", "m2")
@@ -431,51 +430,20 @@ def track_name(net, half):
     return net
 
 
-def row_wires(cells, half, row, x, ytrack):
-    """Vertical Metal1 and Metal3 spans of one switch row: [(layer, x, y0, y1, net)]."""
-    wires = []
-    for name, nets, gate in SWITCHES[half][row]:
-        cell = cells[name]
-        act = max(shapes(cell, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
-        tall = [b for b in shapes(cell, "m1") if b[1][1] - b[0][1] > 0.3 * (act[1][1] - act[0][1])]
-        strips = sorted({round(x + (b[0][0] + b[1][0]) / 2, 4) for b in tall})
-        edge = NROW + 2.0 if row == "n" else PROW
-        for k, net in enumerate(nets):
-            yt = ytrack[track_name(net, half)]
-            wires.append(("m1", strips[k], min(edge, yt), max(edge, yt), net))
-        yg = NROW - 0.5 if row == "n" else PROW + 4.5
-        yt = ytrack[track_name(gate, half)]
-        wires.append(("m3", (strips[0] + strips[-1]) / 2, min(yg, yt), max(yg, yt), gate))
-        x += act[1][0] + 0.7
-    return wires
-
-
-def row_shift(cells, half, ytrack):
-    """Offset of the PMOS row that keeps its wires clear of the NMOS row's."""
-    lower = row_wires(cells, half, "n", BLOCK + 0.6, ytrack)
-    for step in range(60):
-        shift = 0.05 * step
-        upper = row_wires(cells, half, "p", BLOCK + 0.6 + shift, ytrack)
-        clash = False
-        for la, xa, a0, a1, na in lower:
-            for lb, xb, b0, b1, nb in upper:
-                if la == lb and na != nb and abs(xa - xb) < 0.75 and a1 > b0 - 0.6 and b1 > a0 - 0.6:
-                    clash = True
-        if not clash:
-            return shift
-    # no offset clears them, so the PMOS row goes beside the NMOS row instead
-    x = BLOCK + 0.6
-    for name, _, _ in SWITCHES[half]["n"]:
-        x += max(b[1][0] for b in shapes(cells[name], "activ")) + 0.7
-    return x - BLOCK - 0.6
+def row_width(cells, half, row):
+    """Width of one switch row, gaps included."""
+    return sum(max(b[1][0] for b in shapes(cells[name], "activ")) + 0.7
+               for name, _, _ in SWITCHES[half][row])
 
 
 def draw_switches(d, f, cells, half):
     used = {}
-    tracks = [t for t in TRACKS]
+    tracks = list(TRACKS)
     ytrack = {t: NROW + 2.0 + 0.7 + 0.7 * k for k, t in enumerate(tracks)}
     x_end = BLOCK
-    shift = row_shift(cells, half, ytrack)
+    # The PMOS row stands beside the NMOS row, not above it, because the
+    # Metal1 leads of two stacked rows cross on their way to the shared tracks.
+    shift = row_width(cells, half, "n")
     for row, y in (("n", NROW), ("p", PROW)):
         x = BLOCK + 0.6 + (shift if row == "p" else 0.0)
         for name, nets, gate in SWITCHES[half][row]:
@@ -505,13 +473,13 @@ def draw_switches(d, f, cells, half):
             f.via(xg, ytrack[t], "m2", "m3")
             x = mos.x1 + 0.7
             x_end = max(x_end, x)
-    # wells and ties of the rows
+    # add wells and taps
     xp = BLOCK + 0.6 + shift
     f.rect("nwell", xp - 0.31, PROW - 0.31, x_end, PROW + 6.4)
     f.place(cells["ntap_switch"], xp, PROW + 5.0)
     f.place(cells["ptap_switch"], BLOCK + 0.6, NROW - 1.7)
 
-    # tracks, each out to its vertical
+    # draw the tracks
     for t in tracks:
         if t not in used:
             continue
@@ -528,16 +496,14 @@ def draw_switches(d, f, cells, half):
         f.via(BLOCK - 1.4, yt["vdd"], "m2", "m4")
         f.rect("m4", 42.26 - 0.195, yt["vdd"] - 0.195, BLOCK - 1.205, yt["vdd"] + 0.195)
         f.via(42.26, yt["vdd"], "m3", "m4")
-    if "pdb" in used:
-        f.rect("m2", BLOCK - 1.2, yt["pdb"] - 0.195, BLOCK + 0.2, yt["pdb"] + 0.195)
-    # switch-block ties to the supplies
+    # tie the taps to the supplies
     f.via(xp + 0.4, PROW + 5.5, "m1", "m4")
     f.rect("m4", 42.065, PROW + 5.305, xp + 0.595, PROW + 5.695)
     f.rect("m1", 46.6, NROW - 1.53, BLOCK + 1.0, NROW - 1.27)
 
 
 def draw_caps(d, f, cells, half):
-    # sense capacitor: top plate on the output, bottom plate on the CMFB node
+    # wire the sense capacitor
     f.place(cells["sense"], BLOCK + 1.2, 6.0)
     f.via(BLOCK + 11.5, 8.0, "m4", "m5")
     f.rect("m4", BLOCK + 11.3, 7.805, RIGHT["cmfb"] + 0.195, 8.195)
@@ -545,7 +511,7 @@ def draw_caps(d, f, cells, half):
     top_tab(f, BLOCK + 1.16, 12.5, 48.3, "left")
     f.via(47.5, 12.5, "m4", "m5")
 
-    # charge capacitor: top and bottom plates on the switch tracks
+    # wire the charge capacitor
     f.place(cells["sense"], BLOCK + 1.2, 18.0)
     f.rect("m5", 49.3, 17.4, BLOCK + 1.0, 18.0)
     f.via(49.6, 17.7, "m3", "m5")
@@ -579,7 +545,7 @@ def draw_corridors(d):
     d.pin("refn", "m3", x - 0.195, -TOP, x + 0.195, -yr + 0.195)
     d.pin("nbias", "m3", 12.0, TOP - 1.0, 12.4, TOP)
 
-    # pdb across the top to the switch block's park device
+    # run pdb across the top to the park device
     xr = RIGHT["rst"] + 1.6
     c.rect("m4", CORRIDOR["pdb"] - 0.195, TOP - 0.7, xr + 0.195, TOP - 0.3)
     c.via(CORRIDOR["pdb"], TOP - 0.5, "m3", "m4")
@@ -590,7 +556,7 @@ def draw_corridors(d):
     n.rect("m2", BLOCK - 1.2, yp - 0.195, xr + 0.195, yp + 0.195)
     n.via(xr, yp, "m2", "m3")
 
-    # substrate ties right of the loads
+    # tie the substrate beside the loads
     c.place(CELLS["ptap_column"], 45.7, -12.8)
 
 
