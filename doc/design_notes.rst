@@ -1275,3 +1275,43 @@ The replay's swing grew by the common-mode offset
    18 mV below the midpoint (``cmfb_phase_offset`` in ``signoff/pending``)
    takes that much of the room on the low side, so the row keeps 2.8 % of
    margin at slow_cold.
+
+Op-amp layout
+-------------
+
+The notes below come from the DRC and LVS checks of ``layout/sisbam_opamp.py``
+(``signoff run`` on a scratch analog configuration, 2026-12-22, before commit
+9246850, which passes both).
+
+The MIM top plate has no fixed offset
+   The cmim PCell draws its TopMetal1 plate 0.04 um outside the MIM at
+   10 um, flush with it at 6.3 um and 0.21 um inside it at 23.1 um. A
+   top-plate tab that started 0.1 um inside the expected edge therefore
+   left a 0.15 um notch beside each Miller capacitor (TM1.b, 1.64 um).
+   Every tab now overlaps its plate by 1 um.
+
+Overlapping tap PCells make contact bars
+   The ptap1 row above the power-down feet and the ptap1 column beside the
+   loads overlapped, and their contact arrays merged into bars that broke
+   CntB.a, CntB.b, CntB.b2 and M1.c1. The row now stops 0.5 um short of the
+   column, and Metal1 joins the two.
+
+The pSD of the sources and the replica diode left a notch
+   Each PMOS PCell draws pSD 0.18 um beyond its active area, so the output
+   sources and the replica diode beside them left 0.25 um of gap (pSD.b,
+   0.31 um). The gap is filled with pSD.
+
+Stacked switch rows shorted their leads
+   With the PMOS switch row drawn above the NMOS row and both reaching the
+   shared Metal2 tracks between them, the vertical Metal1 leads of the two
+   rows crossed. LVS found outp shorted to outn, cmfb and refp, and phi1b
+   to phi2. No shift of the PMOS row, in 0.05 um steps up to 3 um, kept
+   every lead clear, so the PMOS row is placed beside the NMOS row. This
+   costs about 11 um of cell width.
+
+The pair's dummies are tied to its tail node
+   The input pair sits in a well of its own on the tail node, which is one
+   source-gate voltage above the input common mode and below vdd. A dummy
+   with its source and drain on vdd would forward-bias those junctions into
+   the well, so each dummy has its gate, source and drain on the tail node.
+   LVS drops it as a shorted device.
