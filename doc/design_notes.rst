@@ -1275,3 +1275,15 @@ The replay's swing grew by the common-mode offset
    18 mV below the midpoint (``cmfb_phase_offset`` in ``signoff/pending``)
    takes that much of the room on the low side, so the row keeps 2.8 % of
    margin at slow_cold.
+
+Sampler layout
+--------------
+
+An n-tap left a sliver of buried layer
+   The first DRC of ``layout/sisbam_sampler.py`` (``signoff run`` on a
+   configuration of the sampler alone, 2026-12-22) failed NBL.a at every
+   n-tap of the PMOS rows. The rule deck generates an nBuLay from every NWell
+   wider than 3 um and merges it with the nBuLay that the ntap1 PCell draws.
+   A 1 x 1 um tap at the foot of a 4 um well left 0.93 um of its own nBuLay
+   below the generated one. Each n-tap is now drawn 1 um wide and 4 um tall,
+   as tall as the fingers beside it, so that the two merge into one shape.
