@@ -1287,3 +1287,35 @@ An n-tap left a sliver of buried layer
    A 1 x 1 um tap at the foot of a 4 um well left 0.93 um of its own nBuLay
    below the generated one. Each n-tap is now drawn 1 um wide and 4 um tall,
    as tall as the fingers beside it, so that the two merge into one shape.
+
+Network layout
+--------------
+
+Storage plates coupled across the pair
+   In the first extraction of ``layout/sisbam_res1_network.py`` (``signoff
+   run`` with drc, lvs and pex on the network without its sampler,
+   2026-12-22), each row's channel held its five Metal4 tracks side by side
+   over the array's width (vss, top_a1, top_a2, bottom_a1, bottom_a2).
+   bottom_a1 coupled 80 fF into top_a2 and only 4 fF into top_a1, and top_a1
+   and top_a2 coupled 111 fF into each other. A charge on a storage plate's
+   top that follows another capacitor's bottom plate scales -y[k-2], so the
+   channel now takes the a1 and b1 plates from the row above and the a2 and
+   b2 plates from the row below, with vss between them. Every top plate's
+   track lies beside its own bottom plate's and vss only. The cross coupling
+   from a bottom plate into another top plate fell to 3.4 fF or less, and
+   a top plate couples 130 to 137 fF into its own bottom plate.
+
+Top-row dummies met the units below
+   The same change first failed M5.b at the top row, where the dummies'
+   Metal5 strips reached down to the vss track past the strips that the
+   row below brings up. The top row's dummies now take their own channel
+   above the array.
+
+Summing nodes unequal once the sampler was placed
+   With the sampler above the array (``signoff run`` of the network with the
+   sampler, 2026-12-22), sumn carried 218 fF of wiring against 153 fF on
+   sump, 74 fF of it to refn, because the wires from the sampler's summing
+   pins down to the switch rows ran beside the refn port for about 250 um.
+   Both now run over their own switch-row tracks between vss shields, and
+   their rows above the sampler lie on either side of the vss row. sump and
+   sumn read 143.2 and 144.4 fF.

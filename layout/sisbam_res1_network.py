@@ -5,7 +5,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import LAYERS, Drawing, devices, gate_strap, shapes, snap  # noqa: E402
+from draw import LAYERS, Drawing, devices, gate_strap, shapes  # noqa: E402
 
 OUT = "build/layout"
 CELL = "sisbam_res1_network"
@@ -20,7 +20,6 @@ OPAMP_PIN_OF = {"sump": "inn", "sumn": "inp", "outp": "outp", "outn": "outn"}
 UNIT = 12.86
 PITCH_X = 14.7
 PITCH_Y = UNIT + 8.0
-TRACK_PITCH = 0.7
 WIRE = 0.39
 
 # capacitor of each inner unit, mirrored about the array centre
@@ -123,7 +122,7 @@ def draw_array(d, cap, x0, y0, trunk_x):
             c = array_cap(row, col)
             tx, bx = xmim + 2.0, xmim + 10.3
             if c in ("a2", "b2") or row == 9:
-                # plates up to the channel above
+                # take the plates up to the channel above
                 channel = row + 1
                 yt = ytop + 8.0 - (offsets["top_up"] if c else offsets["vss"])
                 yb = ytop + 8.0 - (offsets["bottom_up"] if c else offsets["vss"])
@@ -132,7 +131,7 @@ def draw_array(d, cap, x0, y0, trunk_x):
                 d.rect("m5", tx - 0.31, ytop + 1.25, tx + 0.31, yt + 0.31)
                 d.rect("m5", bx - 0.31, ytop + 0.5, bx + 0.31, yb + 0.31)
             else:
-                # plates down to the channel below
+                # take the plates down to the channel below
                 channel = row
                 yt = ymim - (offsets["top_down"] if c else offsets["vss"])
                 yb = ymim - (offsets["bottom_down"] if c else offsets["vss"])
@@ -145,7 +144,7 @@ def draw_array(d, cap, x0, y0, trunk_x):
             tracks[(channel, f"top_{c}" if c else "vss")] = yt
             tracks[(channel, f"bottom_{c}" if c else "vss")] = yb
 
-    # every track runs from the array's left edge to its trunk
+    # run every track from the array's left edge to its trunk
     for (channel, net), y in tracks.items():
         xt = trunk_x[net]
         hline(d, "m4", y, x_left, xt + 0.2)
@@ -155,10 +154,12 @@ def draw_array(d, cap, x0, y0, trunk_x):
 
 # ---------------------------------------------------------------- switches
 
-# columns of the switch rows: x offset of the column and its device kind
+# x offsets of the switch rows' columns
 COLUMN_X = [0.0, 5.4, 10.8, 16.2, 22.6, 34.8]
-# Metal3 track offsets inside a column
-TRACK = {"sig1": 0.2, "sig2": 0.8, "stack": 1.4, "ga": 2.0, "gb": 2.6, "gr": 3.2}
+# Metal3 track offsets inside a column. Pair A's phases run beside sig1 and
+# pair B's beside sig2, so that sump and sumn see about the same coupling to
+# the storage phases.
+TRACK = {"gr": 0.2, "ga": 1.0, "sig1": 1.8, "stack": 2.6, "sig2": 3.4, "gb": 4.2}
 ROW_PITCH = 9.0
 
 
@@ -191,13 +192,15 @@ SIG_NETS = {0: ("sump", "sumn"), 1: ("sump", "sumn"), 2: ("outp", "outn"),
 
 
 def draw_switches(d, dev, x0, y_bottom):
-    """Switch rows above y_bottom; returns Metal3 track tops, band lines and taps."""
+    """Switch rows above y_bottom.
+
+    Returns the (x, net) of every Metal3 track that must reach the channel,
+    each track's lowest point, the storage nets' Metal4 lines (net, y, x_end),
+    each row's height and the top of the rows."""
     rows = switch_rows()
     n = len(rows)
-    tops = {}          # (x, net) of every Metal3 track that must reach the channel
-    band_lines = []    # (net, y, x_end) Metal4 lines from the trunks
-    low = {}           # lowest point of each Metal3 track
-    row_y = {}
+    tops, low, row_y = {}, {}, {}
+    band_lines = []
     for k, (name, parts) in enumerate(rows):
         y = y_bottom + 1.6 + (n - 1 - k) * ROW_PITCH
         row_y[name] = y
@@ -213,15 +216,15 @@ def draw_switches(d, dev, x0, y_bottom):
             strap = gate_strap(d, device, x, y, "top")
             yg = (strap[1] + strap[3]) / 2
 
-            # gate up to its track
+            # take the gate up to its track
             xg = x + TRACK[gt]
-            if xg + 0.2 > strap[2]:
-                d.rect("m1", strap[2] - 0.1, strap[1], xg + 0.2, strap[3])
+            if xg + 0.2 > strap[2] or xg - 0.2 < strap[0]:
+                d.rect("m1", min(strap[0], xg - 0.2), strap[1], max(strap[2], xg + 0.2), strap[3])
             d.via(xg, yg, "m1", "m3")
             tops[(xg, gate)] = True
             low[xg] = min(low.get(xg, yg), yg)
 
-            # terminals a and b onto their tracks
+            # drop terminals a and b onto their tracks
             for term, yt in ((a, ya), (b, yb)):
                 xt = x + TRACK[term]
                 if term == "stack":
@@ -233,7 +236,7 @@ def draw_switches(d, dev, x0, y_bottom):
                     tops[(xt, net)] = True
                     low[xt] = min(low.get(xt, yt), yt)
 
-        # storage plates, or VREFN in the reset row, along Metal4
+        # join the storage plates, or VREFN in the reset row, along Metal4
         if name == "reset":
             refn = [s for s in stack_ends if s[2] in (0, 1)]
             hline(d, "m4", refn[0][1], refn[0][0], refn[1][0])
@@ -263,10 +266,22 @@ def draw_switch_taps(d, dev, x0, row_y, x_vss, x_vdd, ntap_len):
 # ---------------------------------------------------------------- delay inverters
 
 CHAINS = ["sad", "sadb", "sac", "sacb", "sbd", "sbdb", "sbc", "sbcb"]
+# chain inputs that also drive a summing-node switch
+THROUGH = ["sad", "sac", "sbd", "sbc"]
 INV_PITCH = 2.0
 CHAIN_PITCH = 4.2
 P_ROW = 3.9      # PMOS bottom above the NMOS bottom
 PAD_Y = 3.3      # gate contact height
+
+
+def chain_pins(x0):
+    """Input and output columns of the delay chains starting at x0."""
+    inputs = {chain: x0 + k * CHAIN_PITCH - 0.4 for k, chain in enumerate(CHAINS)}
+    outputs = {}
+    for k, chain in enumerate(CHAINS):
+        name = f"{chain}_tgp" if chain.endswith("b") else f"{chain}_tgn"
+        outputs[name] = x0 + k * CHAIN_PITCH + INV_PITCH + 0.745
+    return inputs, outputs
 
 
 def inverter(d, dev, kind, x, y):
@@ -280,16 +295,16 @@ def inverter(d, dev, kind, x, y):
     d.place(n, x, y)
     d.place(p, x, yp)
 
-    # gate: NMOS poly up to the PMOS poly, with a contact on the left
+    # join the gates, with a contact on the left
     d.rect("gatpoly", x + 0.34, y + wn + 0.1, x + 0.47, yp - 0.1)
     d.rect("gatpoly", x - 0.55, y + PAD_Y - 0.15, x + 0.47, y + PAD_Y + 0.15)
     d.rect("cont", x - 0.48, y + PAD_Y - 0.08, x - 0.32, y + PAD_Y + 0.08)
     d.rect("m1", x - 0.555, y + PAD_Y - 0.155, x - 0.245, y + PAD_Y + 0.155)
 
-    # drains joined across the gap
+    # join the drains across the gap
     d.rect("m1", x + 0.58, y + wn - 0.1, x + 0.91, yp + 0.1)
 
-    # sources to the rails
+    # run the sources to the rails
     d.rect("m1", x + 0.07, y - 1.0, x + 0.23, y + 0.2)
     d.rect("m1", x + 0.07, yp + wp - 0.2, x + 0.23, y + 12.9)
     return x + 0.745
@@ -304,30 +319,29 @@ def draw_inverters(d, dev, x0, y):
         out_mid = inverter(d, dev, "mid", x, y)
         out = inverter(d, dev, kind, x + INV_PITCH, y)
 
-        # mid output to the second gate
+        # drive the second gate
         d.rect("m1", out_mid, y + PAD_Y - 0.155, x + INV_PITCH - 0.3, y + PAD_Y + 0.155)
 
-        # chain input and output up to Metal3
+        # bring the chain's input and output up to Metal3
         xin = x - 0.4
         d.via(xin, y + PAD_Y, "m1", "m3")
         inputs[chain] = xin
         d.via(out, y + PAD_Y, "m1", "m3")
         outputs[f"{chain}_tgp" if kind == "tgp" else f"{chain}_tgn"] = out
 
+    # cover the PMOS row and its tap rail with n-well
     x1 = x0 + len(CHAINS) * CHAIN_PITCH
-    # n-well over the PMOS row and both tap rails
     d.rect("nwell", x0 - 1.2, y + P_ROW - 0.31, x1 + 0.2, y + 13.9)
     return inputs, outputs, x1
 
 
 # ---------------------------------------------------------------- channel
 
-def route_channel(d, nets, y_top, y_bottom, exits):
-    """Join each net's Metal3 ends above (top) and below (bottom) with one Metal4 row.
+def channel_order(nets, clear=0.59):
+    """Rows of the channel from the top, or None where the constraints form a cycle.
 
-    nets: {net: {"top": [x], "bottom": [x]}}; exits: {net: x} of the Metal2
-    columns to the right. Returns {net: row y}."""
-    clear = 0.59
+    A net that comes down at some place must lie above every net that
+    leaves below within `clear` of it."""
     above = {n: set() for n in nets}
     for n, a in nets.items():
         for m, b in nets.items():
@@ -339,17 +353,25 @@ def route_channel(d, nets, y_top, y_bottom, exits):
                 raise SystemExit(f"channel: {n} and {m} both come from above at one place")
             if n < m and any(abs(p - q) < clear for p in a["bottom"] for q in b["bottom"]):
                 raise SystemExit(f"channel: {n} and {m} both leave below at one place")
-
-    # order the rows so that a net reaching down sits above a net reaching up at its place
     order, placed = [], set()
     for _ in range(len(nets)):
         ready = [n for n in nets if n not in placed
                  and not any(n in above[m] for m in nets if m not in placed)]
         if not ready:
-            raise SystemExit("channel: cyclic constraint")
-        n = sorted(ready)[0]
-        order.append(n)
-        placed.add(n)
+            return None
+        order.append(sorted(ready)[0])
+        placed.add(order[-1])
+    return order
+
+
+def route_channel(d, nets, y_top, y_bottom, exits, clear=0.59):
+    """Join each net's Metal3 ends above (top) and below (bottom) with one Metal4 row.
+
+    nets: {net: {"top": [x], "bottom": [x]}}; exits: {net: x} of the Metal2
+    columns to the right. Returns {net: row y}."""
+    order = channel_order(nets, clear)
+    if order is None:
+        raise SystemExit("channel: cyclic constraint")
 
     rows = {}
     for k, n in enumerate(order):
@@ -358,7 +380,12 @@ def route_channel(d, nets, y_top, y_bottom, exits):
         xs = nets[n]["top"] + nets[n]["bottom"] + ([exits[n]] if n in exits else [])
         hline(d, "m4", y, min(xs) - 0.2, max(xs) + 0.2)
         for x in nets[n]["top"]:
-            d.via(x, y, "m3", "m4")
+            near = [b for b in nets[n]["bottom"] if abs(b - x) < clear]
+            if near:
+                # a short Metal3 jog onto the via below, since two vias would touch
+                hline(d, "m3", y, min(x, near[0]) - 0.195, max(x, near[0]) + 0.195)
+            else:
+                d.via(x, y, "m3", "m4")
             vline(d, "m3", x, y, y_top)
         for x in nets[n]["bottom"]:
             d.via(x, y, "m3", "m4")
@@ -371,6 +398,31 @@ def route_channel(d, nets, y_top, y_bottom, exits):
 
 
 # ---------------------------------------------------------------- cell
+
+def read_sampler(lib):
+    """The sampler block's cells, added to lib, and its pins {net: (x, y)}."""
+    path = os.path.join(OUT, "sisbam_sampler.gds")
+    if not os.path.exists(path):
+        raise SystemExit(f"{path} not found (make {path})")
+    sampler_lib = gdstk.read_gds(path)
+    names = {c.name for c in lib.cells}
+    for c in sampler_lib.cells:
+        if c.name in names:
+            raise SystemExit(f"the sampler's cell {c.name} clashes with one of this cell")
+        lib.add(c)
+    top = [c for c in sampler_lib.top_level() if c.name == "sisbam_sampler"]
+    if not top:
+        raise SystemExit(f"{path} has no top cell sisbam_sampler")
+    m3 = LAYERS["m3"][0]
+    pins = {label.text: label.origin for label in top[0].labels
+            if label.layer == m3 and label.texttype == 25}
+    expected = ("inp inn platep platen sump sumn refp refn bit bitb phi1 phi1b phi1a phi2 "
+                "phi2b phi2a rst rstb pdb vdd vss").split()
+    missing = set(expected) - set(pins)
+    if missing:
+        raise SystemExit(f"{path} has no Metal3 pin for {sorted(missing)}")
+    return top[0], pins
+
 
 def main():
     os.makedirs(OUT, exist_ok=True)
@@ -392,7 +444,7 @@ def main():
     d = Drawing(lib, CELL)
     pins = opamp_pins()
 
-    # storage array
+    # place the storage array
     print("drawing the storage array")
     ax, ay = 1.0, 5.0
     trunk_names = ["bottom_a1", "top_a1", "vss", "top_a2", "bottom_a2",
@@ -404,7 +456,7 @@ def main():
     x_vss = x_convert + 1.0
     xs0 = x_vss + 1.6
 
-    # switch rows
+    # place the switch rows
     print("drawing the switches")
     tops, low, band_lines, row_y, y_sw_top = draw_switches(d, dev, xs0, 0.4)
     x_vdd = xs0 + COLUMN_X[5] + 11.2 + 1.0
@@ -412,7 +464,7 @@ def main():
     nw_x0 = xs0 + COLUMN_X[4] - 1.0
     d.rect("nwell", nw_x0, 0.0, x_vdd + 0.6, y_sw_top - 0.4)
 
-    # storage nets from the trunks to the rows
+    # bring the storage nets from the trunks to the rows
     for net, y, x_end in band_lines:
         xt = trunk_x[net]
         d.via(xt, y, "m2", "m3")
@@ -429,11 +481,38 @@ def main():
         ys = [y for n, y in tracks if n == net]
         vline(d, "m3", x, min(ys) - 0.2, max(ys) + 0.2)
 
-    # delay inverters above the channel
+    # run sump and sumn up to the sampler between vss shields, above their own tracks
+    port_x = {"sump": xs0 + TRACK["sig1"], "sumn": xs0 + TRACK["sig2"],
+              "rst": xs0 + 5.0, "refn": xs0 + 5.8, "rstb": xs0 + 6.6}
+    shield_x = [xs0 + TRACK["ga"], xs0 + TRACK["stack"], xs0 + TRACK["gb"]]
+
+    # collect the channel's nets, switch-row tracks below and inverters and ports above
+    def channel_nets(x_inv0):
+        inputs, outputs = chain_pins(x_inv0)
+        nets = {}
+        for (x, net) in tops:
+            nets.setdefault(net, {"top": [], "bottom": []})["bottom"].append(x)
+        for net in nets:
+            nets[net]["bottom"] = sorted(set(nets[net]["bottom"]))
+        for chain in THROUGH:
+            nets[chain]["top"].append(inputs[chain])
+        for net, x in outputs.items():
+            nets[net]["top"].append(x)
+        for net, x in port_x.items():
+            nets[net]["top"].append(x)
+        return nets
+
+    # shift the inverters until the channel's rows can be ordered
     print("drawing the delay inverters")
-    x_ports = xs0 + 0.6
-    x_inv0 = xs0 + 4.2
+    for step in range(40):
+        x_inv0 = xs0 + 8.0 + 0.1 * step
+        if channel_order(channel_nets(x_inv0)) is not None:
+            break
+    else:
+        raise SystemExit("channel: no inverter position gives an order of its rows")
     inputs, outputs, x_inv1 = draw_inverters(d, dev, x_inv0, y_inv)
+    if (inputs, outputs) != chain_pins(x_inv0):
+        raise SystemExit("inverters: drawn pins differ from chain_pins")
     d.place(dev["ptap_rail"], x_inv0 - 1.2, y_inv - 1.6)
     d.rect("m1", x_vss - 0.3, y_inv - 1.5, x_inv0, y_inv - 0.7)
     d.place(dev["ntap_rail"], x_inv0 - 1.2, y_inv + 12.4)
@@ -442,46 +521,73 @@ def main():
     if x_inv1 + 1.0 > x_vdd:
         raise SystemExit("inverters run past the supply column")
 
-    # Metal1 columns of the supplies
+    # draw the supply columns
     d.rect("m1", x_vss - 0.3, 0.4, x_vss + 0.3, y_inv - 0.7)
     vline(d, "m2", x_vdd, 0.0, y_inv + 13.3, 0.6)
 
-    # channel between the switch rows and the inverters
-    print("routing the channel")
-    nets = {}
-    for (x, net) in tops:
-        nets.setdefault(net, {"top": [], "bottom": []})["bottom"].append(x)
-    for net in nets:
-        nets[net]["bottom"] = sorted(set(nets[net]["bottom"]))
-    through = {"sad", "sac", "sbd", "sbc"}
-    for chain in through:
-        nets[chain]["top"].append(inputs[chain])
-    for net, x in outputs.items():
-        nets[net]["top"].append(x)
-    port_x = {"rst": x_ports, "rstb": x_ports + 0.8, "refn": x_ports + 1.6}
-    for net, x in port_x.items():
-        nets[net]["top"].append(x)
+    # route the channel between the switch rows and the inverters
+    print(f"routing the channel, inverters from x = {x_inv0:.2f}")
     x_exit0 = x_vdd + 1.2
     exits = {n: x_exit0 + k * 0.8 for k, n in enumerate(["sump", "sumn", "outp", "outn"])}
-    rows = route_channel(d, nets, y_channel1, y_channel0, exits)
+    rows = route_channel(d, channel_nets(x_inv0), y_channel1, y_channel0, exits)
 
-    # switch-row tracks up to the channel
+    # extend the switch-row tracks up to the channel
     for (x, net) in tops:
         vline(d, "m3", x, low[x] - 0.2, y_channel0 + 0.1)
 
-    # inverter outputs and the gate inputs that pass them down to the channel
+    # take the inverter outputs and the through inputs down to the channel
     for net, x in outputs.items():
         vline(d, "m3", x, y_channel1 - 0.1, y_inv + PAD_Y)
-    for chain in through:
+    for chain in THROUGH:
         vline(d, "m3", inputs[chain], y_channel1 - 0.1, y_inv + PAD_Y)
 
-    # cell outline
-    y_top = max(ay + 10 * PITCH_Y - 3.0, y_inv + 16.0)
+    # place the sampler above the array
+    print("placing the sampler")
+    sampler, sampler_pins = read_sampler(lib)
+    sx, sy = 0.0, ay + 10 * PITCH_Y - 3.0
+    sampler_top = sy + sampler.bounding_box()[1][1]
+    if sampler.bounding_box()[1][0] > trunk_x["bottom_a1"] - 1.0:
+        raise SystemExit("the sampler is wider than the storage array")
+    d.place(sampler, sx, sy)
+
+    # join the nets shared with the sampler on Metal4 rows above it, with
+    # sump and sumn on either side of vss and a quiet net beyond each
+    shared = ["refn", "rstb", "rst", "sump", "vss", "sumn", "vdd"]
+    reach = dict(port_x)
+    reach["vss"] = max(shield_x)
+    reach["vdd"] = x_vdd
+    y_row = {n: sampler_top + 1.2 + k * 0.8 for k, n in enumerate(shared)}
+    y_top = y_row[shared[-1]] + 1.6
+    for net in shared:
+        xp, yp = sampler_pins[net]
+        y = y_row[net]
+        vline(d, "m3", sx + xp, sy + yp, y)
+        d.via(sx + xp, y, "m3", "m4")
+        hline(d, "m4", y, sx + xp - 0.2, reach[net] + 0.2)
+        if net != "vss":
+            d.via(reach[net], y, "m2" if net == "vdd" else "m3", "m4")
+    d.via(trunk_x["vss"], y_row["vss"], "m3", "m4")
+    for net in ("sump", "sumn"):
+        vline(d, "m3", port_x[net], y_channel1 - 0.1, y_row[net])
+    for x in shield_x:
+        vline(d, "m3", x, y_channel1 + 0.2, y_row["vss"])
+        d.via(x, y_row["vss"], "m3", "m4")
+
+    # label the sampler's own ports on the top edge, inp and inn on the left edge
+    for net, (xp, yp) in sampler_pins.items():
+        if net in shared or net in ("platep", "platen"):
+            continue
+        if net in ("inp", "inn"):
+            d.pin(net, "m3", sx, sy + yp - 0.14, sx + 1.0, sy + yp + 0.14)
+            continue
+        vline(d, "m3", sx + xp, sy + yp, y_top)
+        d.pin(net, "m3", sx + xp - 0.19, y_top - 1.0, sx + xp + 0.19, y_top)
+
     x_right = exits["outn"] + 1.5
 
-    # ports along the top edge
+    # label the ports along the top edge
     print("drawing the ports")
-    port_cols = dict(port_x)
+    port_cols = {n: port_x[n] for n in ("refn", "rstb", "rst")}
     for chain in CHAINS:
         port_cols[chain] = inputs[chain]
     for net, x in port_cols.items():
@@ -489,7 +595,7 @@ def main():
         vline(d, "m3", x, y0, y_top)
         d.pin(net, "m3", x - 0.19, y_top - 1.0, x + 0.19, y_top)
 
-    # supplies to the top edge
+    # bring the supplies to the top edge
     vline(d, "m3", trunk_x["vss"], ay, y_top)
     d.via(x_vss, y_inv - 1.1, "m1", "m2")
     hline(d, "m2", y_inv - 1.1, trunk_x["vss"] - 0.2, x_vss + 0.2)
@@ -500,8 +606,8 @@ def main():
     d.via(x_vdd, y_top - 0.5, "m2", "m3")
     d.pin("vdd", "m3", x_vdd - 0.3, y_top - 1.0, x_vdd + 0.3, y_top)
 
-    # summing nodes and outputs to the op-amp's pins on the right edge
-    # A stub on Metal3 must pass clear of the other nets' pads at their rows.
+    # Run the summing nodes and outputs to the op-amp's pins on the right
+    # edge. A stub on Metal3 must pass clear of the other nets' pads.
     for net, x in exits.items():
         yp = pins[OPAMP_PIN_OF[net]]
         for other, xo in exits.items():
