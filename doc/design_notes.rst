@@ -1317,5 +1317,6 @@ Summing nodes unequal once the sampler was placed
    sump, 74 fF of it to refn, because the wires from the sampler's summing
    pins down to the switch rows ran beside the refn port for about 250 um.
    Both now run over their own switch-row tracks between vss shields, and
-   their rows above the sampler lie on either side of the vss row. sump and
-   sumn read 143.2 and 144.4 fF.
+   their rows above the sampler lie on either side of the vss row. With the
+   op-amp's pins read from its layout (same check, 2026-12-22), sump and
+   sumn carry 142.8 and 143.5 fF.

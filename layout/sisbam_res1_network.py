@@ -10,10 +10,6 @@ from draw import LAYERS, Drawing, devices, gate_strap, shapes  # noqa: E402
 OUT = "build/layout"
 CELL = "sisbam_res1_network"
 
-# Op-amp pin heights (centre of the Metal3 pin on its left edge) used while
-# build/layout/sisbam_opamp.gds does not exist yet.
-ASSUMED_OPAMP_PINS = {"inp": 30.0, "inn": 26.0, "outp": 40.0, "outn": 44.0}
-
 # sump drives the op-amp's inn and sumn its inp
 OPAMP_PIN_OF = {"sump": "inn", "sumn": "inp", "outp": "outp", "outn": "outn"}
 
@@ -52,11 +48,10 @@ def hline(d, layer, y, x0, x1, width=WIRE):
 
 
 def opamp_pins():
-    """Heights of the op-amp's inp, inn, outp and outn pins."""
+    """Heights of the op-amp's inp, inn, outp and outn pins on its left edge."""
     path = os.path.join(OUT, "sisbam_opamp.gds")
     if not os.path.exists(path):
-        print(f"{path} not found, using the assumed pin heights")
-        return dict(ASSUMED_OPAMP_PINS)
+        raise SystemExit(f"{path} not found (make {path})")
     lib = gdstk.read_gds(path)
     top = [c for c in lib.top_level() if c.name == "sisbam_opamp"]
     if not top:
@@ -64,9 +59,9 @@ def opamp_pins():
     m3 = LAYERS["m3"][0]
     pins = {}
     for label in top[0].labels:
-        if label.layer == m3 and label.text in ASSUMED_OPAMP_PINS:
+        if label.layer == m3 and label.texttype == 25 and label.text in OPAMP_PIN_OF.values():
             pins[label.text] = label.origin[1]
-    missing = set(ASSUMED_OPAMP_PINS) - set(pins)
+    missing = set(OPAMP_PIN_OF.values()) - set(pins)
     if missing:
         raise SystemExit(f"{path} has no Metal3 label for {sorted(missing)}")
     return pins
