@@ -1291,6 +1291,13 @@ An n-tap left a sliver of buried layer
 Network layout
 --------------
 
+Via pads stepped out of the trunks
+   The first DRC of the network (2026-12-22) failed M3.b where an array
+   track's via and a switch row's via landed close together on one Metal3
+   trunk. The 0.38 um wires left a 5 nm step at each 0.39 um pad, and two
+   steps facing each other formed a notch. Every wire is now as wide as the
+   pads.
+
 Storage plates coupled across the pair
    In the first extraction of ``layout/sisbam_res1_network.py`` (``signoff
    run`` with drc, lvs and pex on the network without its sampler,
