@@ -395,6 +395,10 @@ def build():
     # in one piece with the tap's own (NBL.a).
     pcells["ntap"] = ("ntap1", {"w": "1u", "l": "4u"})
     cells = devices(lib, pcells, PARTS)
+
+    # prefix the device cells, which merge with those of the network and the op-amp
+    for name, cell in cells.items():
+        cell.name = f"sisbam_sampler_{name}"
     d = Drawing(lib, "sisbam_sampler")
 
     # place the rows of the left column in x
