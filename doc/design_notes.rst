@@ -1287,3 +1287,15 @@ An n-tap left a sliver of buried layer
    A 1 x 1 um tap at the foot of a 4 um well left 0.93 um of its own nBuLay
    below the generated one. Each n-tap is now drawn 1 um wide and 4 um tall,
    as tall as the fingers beside it, so that the two merge into one shape.
+
+The two plates coupled in the array's centre gap
+   In the first drawn sampler (commit 0d3603b) the Metal4 lines of platep
+   and platen ran side by side down the sampling array's centre gap, and
+   their tracks lay next to each other above it. Magic put 26.8 fF between
+   the plates. With the extracted sampler in the dac bench at typical
+   (2026-12-22), the falling plate kicked the rising one, and the rising
+   plates reached 90 % of their step 1.78 and 1.79 ns after phi2, against
+   1.69 ns once the coupling was removed. The lines and tracks now run in
+   the order platep, innerp, innern, platen, so each plate lies beside the
+   inner plate of its own side, and 8.6 fF is left between the plates. The
+   top pins keep their places.

@@ -22,7 +22,12 @@ BOOST = 18.26        # boost capacitor
 PORTS = ["inp", "inn", "platep", "platen", "sump", "sumn", "refp", "refn", "bit", "bitb",
          "phi1", "phi1b", "phi1a", "phi2", "phi2b", "phi2a", "rst", "rstb", "pdb", "vdd", "vss"]
 LEFT_PORTS = ["inp", "inn"]
-SHIELDED = ["inp", "inn", "innerp", "platep", "platen", "innern", "vss"]
+# x of each top pin, fixed because the network draws its wires to them
+PIN_X = {"phi1b": 3.4, "pdb": 5.245, "bit": 8.27, "rst": 20.35, "phi1a": 22.26, "rstb": 27.38,
+         "phi1": 30.26, "phi2": 32.225, "phi2a": 34.12, "sump": 36.52, "sumn": 38.46,
+         "vdd": 47.455, "platep": 55.56, "platen": 57.38, "bitb": 59.135, "phi2b": 60.98,
+         "vss": 62.83, "refn": 64.74, "refp": 66.52}
+SHIELDED = ["inp", "inn", "platep", "innerp", "innern", "platen", "vss"]
 
 
 # netlist, one entry a device: kind, w, l, ng, (d, g, s, b)
@@ -257,8 +262,8 @@ def sample_array(d, x0, y0, cells):
     col_x.append(col_x[2] + pitch)
     row_y = [y0 + tab + r * pitch for r in range(6)]
     gap_left, gap_right = col_x[1] + plate, col_x[2]
-    line_x = {"innerp": gap_left + 1.5, "platep": gap_left + 2.5,
-              "platen": gap_left + 3.5, "innern": gap_left + 4.5}
+    line_x = {"platep": gap_left + 1.5, "innerp": gap_left + 2.5,
+              "innern": gap_left + 3.5, "platen": gap_left + 4.5}
     top = row_y[5] + plate + tab
     pin_y = top + 0.5
 
@@ -459,7 +464,7 @@ def build():
         for it in items:
             if it.kind == "cap":
                 keepout.append((i, it.x - 0.6, it.x + it.width + 0.6))
-    used = []
+    used = list(PIN_X.values())
     trunks = {}
     for net in sorted(where, key=lambda n: (-len(where[n]), n)):
         chans = where[net]
@@ -486,26 +491,10 @@ def build():
                 ch.add(net, x)
                 ch.taps.append((net, x))
 
-    # top pins on Metal3, spread along the top edge beside the trunks
-    pin_x = {}
-    taken = []
-    for net in sorted((n for n in PORTS if n not in LEFT_PORTS),
-                      key=lambda n: trunks[n][0] if n in trunks else top.spans.get(n, [1.0])[0]):
-        want = trunks[net][0] if net in trunks else top.spans.get(net, [1.0])[0]
-        for step in range(1000):
-            x = snap(want + (step // 2 + 1) * 0.3 * (1 if step % 2 else -1)) if step else snap(want)
-            if not 1.0 < x < width - 1.0:
-                continue
-            if any(abs(x - t) < 1.7 for t in taken):
-                continue
-            if any(abs(x - u) < 0.6 for u in used):
-                continue
-            break
-        else:
-            raise SystemExit(f"sisbam_sampler: no room for the pin of {net}")
-        taken.append(x)
-        pin_x[net] = x
+    # top pins on Metal3
+    for net, x in PIN_X.items():
         top.add(net, x)
+    pin_x = PIN_X
 
     # carrier inputs leave on the left edge
     left_pins = {}
