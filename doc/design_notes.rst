@@ -1293,9 +1293,10 @@ The two plates coupled in the array's centre gap
    and platen ran side by side down the sampling array's centre gap, and
    their tracks lay next to each other above it. Magic put 26.8 fF between
    the plates. With the extracted sampler in the dac bench at typical
-   (2026-12-22), the falling plate kicked the rising one, and the rising
-   plates reached 90 % of their step 1.78 and 1.79 ns after phi2, against
-   1.69 ns once the coupling was removed. The lines and tracks now run in
+   (``signoff sim`` with the sampler's layout added to the configuration,
+   2026-12-22), the falling plate kicked the rising one, and the rising
+   plates reached 90 % of their step 1.79 and 1.78 ns after phi2, against
+   1.70 and 1.69 ns once the coupling was removed. The lines and tracks now run in
    the order platep, innerp, innern, platen, so each plate lies beside the
    inner plate of its own side, and 8.6 fF is left between the plates. The
    top pins keep their places.

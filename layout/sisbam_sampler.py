@@ -111,8 +111,8 @@ def mirror_row(half):
     return out
 
 
-# rows of the left column, bottom first; an item is a device name, (device, mirrored),
-# ("ptap", net), ("ntap", net) or ("gap", width)
+# Rows of the left column, bottom first. An item is a device name, (device, mirrored),
+# ("ptap", net), ("ntap", net) or ("gap", width).
 def rows():
     nmos_boot = [("ptap", "vss"), "gate_low_p", "gate_cascode_p", "open_mid_n_p", "open_late_n_p",
                  "bottom_hold_p", ("ptap", "vss"), "bottom_low_p", "top_gate_start_p",
