@@ -8,7 +8,7 @@ BENCHES := carrier powerdown stability1 stability2 psrr replay phases comparator
 
 LAYOUT := build/layout
 
-.PHONY: all build layout rtl loop replay-search tables sizing stability-decks test signoff budget pending psrr-reference psrr-shunts crossings cmfb-probe leakage clean $(addprefix bench-,$(BENCHES))
+.PHONY: all build layout layout-plots rtl loop replay-search tables sizing stability-decks test signoff budget pending psrr-reference psrr-shunts crossings cmfb-probe leakage clean $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -31,8 +31,13 @@ $(LAYOUT)/sisbam_opamp.gds: layout/sisbam_opamp.py layout/draw.py layout/devices
 $(LAYOUT)/sisbam_sampler.gds: layout/sisbam_sampler.py layout/draw.py layout/devices.py
 	$(PYTHON) layout/sisbam_sampler.py
 
-$(LAYOUT)/sisbam_res1_network.gds: layout/sisbam_res1_network.py $(LAYOUT)/sisbam_sampler.gds $(LAYOUT)/sisbam_opamp.gds
+$(LAYOUT)/sisbam_res1_network.gds: layout/sisbam_res1_network.py layout/draw.py $(LAYOUT)/sisbam_sampler.gds $(LAYOUT)/sisbam_opamp.gds
 	$(PYTHON) layout/sisbam_res1_network.py
+
+# doc/layout_*.png from the built GDS
+layout-plots: layout
+	$(PYTHON) -m sisbam.layout_plot $(LAYOUT)/sisbam_res1.gds sisbam_res1 doc/layout_res1.png
+	$(PYTHON) -m sisbam.layout_plot $(LAYOUT)/sisbam_opamp.gds sisbam_opamp doc/layout_opamp.png
 
 $(LAYOUT)/sisbam_res1.gds: layout/sisbam_res1.py $(LAYOUT)/sisbam_res1_network.gds $(LAYOUT)/sisbam_opamp.gds
 	$(PYTHON) layout/sisbam_res1.py

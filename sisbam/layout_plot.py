@@ -48,7 +48,7 @@ def plot(gds, cell_name, out):
     ax.set_title(f"{cell_name}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
     ax.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
     fig.tight_layout()
-    fig.savefig(out, dpi=110)
+    fig.savefig(out, dpi=110, bbox_inches="tight")
     print(f"layout_plot: wrote {out}")
 
 
