@@ -22,8 +22,17 @@ build/rtl/sisbam_sequencer.spice: rtl/sisbam_sequencer.sv flow/synth.sh
 loop:
 	$(PYTHON) -m sisbam.loop
 
-# drawn cells of the first resonator, written to build/layout/CELL.gds
-layout: $(LAYOUT)/sisbam_res1.gds
+# drawn cells of the first resonator, written to build/layout/CELL.gds, and
+# their extracted netlists with each device's fingers merged
+EXTRACTED := $(LAYOUT)/sisbam_opamp.extracted.spice $(LAYOUT)/sisbam_res1_network.extracted.spice
+
+layout: $(LAYOUT)/sisbam_res1.gds $(EXTRACTED)
+
+# Magic writes each finger as a transistor of its own, which multiplies the
+# devices that every bench evaluates by up to seven
+$(LAYOUT)/%.extracted.spice: $(LAYOUT)/%.gds spice/%.spice spice/sisbam_sampler.spice spice/sisbam_dac.spice sisbam/fingers.py
+	signoff extract -D opamp_extracted= -D network_extracted= --out build/extract signoff/sisbam_res1.toml $*
+	$(PYTHON) -m sisbam.fingers build/extracted/$*.spice $@
 
 $(LAYOUT)/sisbam_opamp.gds: layout/sisbam_opamp.py layout/draw.py layout/devices.py
 	$(PYTHON) layout/sisbam_opamp.py
