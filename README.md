@@ -189,7 +189,8 @@ sets them.
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Yosys with read_slang,
-and the `signoff` command installed on the machine. `signoff` is the project's
+a Python with KLayout's `klayout` module named by `$PYTHON_EXE` (for the kit's
+PCells), and the `signoff` command installed on the machine. `signoff` is the project's
 sign-off tool: it runs the benches at the locked corners and judges every row of
 `signoff/sisbam.limits.toml`. Only a last line of SIGNOFF PASS is signed off. A
 SIGNOFF OPEN verdict means that everything that failed is listed in
@@ -211,6 +212,12 @@ same corner (at most 0.048, the plan's 2 CPU-minutes against a third of its
 carrier run (at most 1.44, the plan's 60 minutes against the same third).
 CI runs it after the sign-off and fails if it cannot read a run or a ratio is
 missed without a row in `signoff/pending`.
+`make layout` draws the first resonator's leaf cells into `build/layout/`
+(`doc/layout.rst`), has `signoff extract` extract them with Magic, and writes
+their netlists with each device's fingers merged into one instance
+(`build/layout/CELL.extracted.spice`), which every bench then simulates.
+`make build` includes it. `make layout-plots` redraws `doc/layout_res1.png`
+and `doc/layout_opamp.png` from the built GDS.
 `make bench-carrier` (or any bench name) runs one bench at the typical corner,
 and `CORNER=slow_cold` or `CORNER=fast_hot` picks another. `make loop` runs the
 behavioural loop, `make tables` builds the gm/ID tables, `make sizing` sizes
@@ -272,4 +279,5 @@ powerdown deck raises abstol and chgtol, and psrr raises trtol.
 pydsm serves as the field library for noise-transfer-function work. Its
 `simulateDSM` runs the ideal (1 + z^-2)^2 modulator beside the project's own
 phase-table run, so the two SQNR figures can be compared. It builds against
-OpenBLAS, which `.ci/run` installs. numpy and scipy carry the measurements.
+OpenBLAS, which `.ci/run` installs. numpy and scipy carry the measurements,
+and gdstk places and wires the layout.
