@@ -151,10 +151,11 @@ def draw_array(d, cap, x0, y0, trunk_x):
 
 # x offsets of the switch rows' columns
 COLUMN_X = [0.0, 5.4, 10.8, 16.2, 22.6, 34.8]
-# Metal3 track offsets inside a column. Pair A's phases run beside sig1 and
-# pair B's beside sig2, so that sump and sumn see about the same coupling to
-# the storage phases.
-TRACK = {"gr": 0.2, "ga": 1.0, "sig1": 1.8, "stack": 2.6, "sig2": 3.4, "gb": 4.2}
+# Metal3 track offsets inside a column. The gate tracks lie together on the
+# left, and each signal track has vss on its outer side and the plate vias
+# between the two, so that both signals of a column see the same neighbours.
+TRACK = {"gr": 0.2, "ga": 0.8, "gb": 1.4, "shield1": 2.0, "sig1": 2.6, "stack": 3.2,
+         "sig2": 3.8, "shield2": 4.4}
 ROW_PITCH = 9.0
 
 
@@ -180,6 +181,9 @@ def switch_rows():
         ]))
     return rows
 
+
+# Metal4 buses above the switch rows, bottom first
+BUS_ROWS = ["vss", "sump", "vss", "sumn", "vss", "outp", "vss", "outn", "vss"]
 
 # signal nets of the two signal tracks of each column
 SIG_NETS = {0: ("sump", "sumn"), 1: ("sump", "sumn"), 2: ("outp", "outn"),
@@ -231,12 +235,14 @@ def draw_switches(d, dev, x0, y_bottom):
                     tops[(xt, net)] = True
                     low[xt] = min(low.get(xt, yt), yt)
 
-        # join the storage plates, or VREFN in the reset row, along Metal4
+        # join the storage plates, or VREFN in the reset row, along Metal4,
+        # taking VREFN up from the second column to leave the first one's
+        # summing-node tracks alone
         if name == "reset":
             refn = [s for s in stack_ends if s[2] in (0, 1)]
             hline(d, "m4", refn[0][1], refn[0][0], refn[1][0])
-            tops[(refn[0][0], "refn")] = True
-            low[refn[0][0]] = refn[0][1]
+            tops[(refn[1][0], "refn")] = True
+            low[refn[1][0]] = refn[1][1]
         else:
             for net, cols in ((f"top_{name}", (0, 1)), (f"bottom_{name}", (2, 3, 4, 5))):
                 ends = [s for s in stack_ends if s[2] in cols]
@@ -467,25 +473,29 @@ def main():
         d.via(x_convert, y, "m2", "m4")
         hline(d, "m4", y, x_convert - 0.2, x_end + 0.2)
         tracks.append((net, y))
-    n_channel = 20
+    n_channel = 17
     y_channel0 = y_sw_top
-    y_channel1 = y_channel0 + 0.8 * (n_channel + 1) + 0.4
+    y_bus = {n: y_channel0 + 0.8 * (k + 1) for k, n in enumerate(BUS_ROWS)}
+    y_bus_top = max(y_bus.values()) + 0.4
+    y_channel1 = y_bus_top + 0.8 * (n_channel + 1) + 0.4
     y_inv = y_channel1 + 2.2
     tracks += [("vss_shield", min(y for n, y in tracks)), ("vss_shield", y_inv - 1.1)]
     for net, x in trunk_x.items():
         ys = [y for n, y in tracks if n == net]
         vline(d, "m3", x, min(ys) - 0.2, max(ys) + 0.2)
 
-    # run sump and sumn up to the sampler between vss shields, above their own tracks
+    # run sump and sumn up to the sampler on the first column's tracks, between vss shields
     port_x = {"sump": xs0 + TRACK["sig1"], "sumn": xs0 + TRACK["sig2"],
               "rst": xs0 + 5.0, "refn": xs0 + 5.8, "rstb": xs0 + 6.6}
-    shield_x = [xs0 + TRACK["ga"], xs0 + TRACK["stack"], xs0 + TRACK["gb"]]
+    shield_x = [xs0 + TRACK["shield1"], xs0 + TRACK["stack"], xs0 + TRACK["shield2"]]
 
     # collect the channel's nets, switch-row tracks below and inverters and ports above
     def channel_nets(x_inv0):
         inputs, outputs = chain_pins(x_inv0)
         nets = {}
         for (x, net) in tops:
+            if net in BUS_ROWS:
+                continue
             nets.setdefault(net, {"top": [], "bottom": []})["bottom"].append(x)
         for net in nets:
             nets[net]["bottom"] = sorted(set(nets[net]["bottom"]))
@@ -494,7 +504,8 @@ def main():
         for net, x in outputs.items():
             nets[net]["top"].append(x)
         for net, x in port_x.items():
-            nets[net]["top"].append(x)
+            if net not in BUS_ROWS:
+                nets[net]["top"].append(x)
         return nets
 
     # shift the inverters until the channel's rows can be ordered
@@ -522,13 +533,48 @@ def main():
 
     # route the channel between the switch rows and the inverters
     print(f"routing the channel, inverters from x = {x_inv0:.2f}")
-    x_exit0 = x_vdd + 1.2
-    exits = {n: x_exit0 + k * 0.8 for k, n in enumerate(["sump", "sumn", "outp", "outn"])}
-    rows = route_channel(d, channel_nets(x_inv0), y_channel1, y_channel0, exits)
+    rows = route_channel(d, channel_nets(x_inv0), y_channel1, y_bus_top, {})
 
-    # extend the switch-row tracks up to the channel
+    # extend the switch-row tracks up to the channel, and the signal tracks to their buses
     for (x, net) in tops:
-        vline(d, "m3", x, low[x] - 0.2, y_channel0 + 0.1)
+        if net not in BUS_ROWS:
+            vline(d, "m3", x, low[x] - 0.2, y_bus_top + 0.1)
+        elif x not in (port_x["sump"], port_x["sumn"]):
+            vline(d, "m3", x, low[x] - 0.2, y_bus[net])
+            d.via(x, y_bus[net], "m3", "m4")
+
+    # Run the summing nodes and outputs to the right edge on Metal4 buses
+    # with vss between them, and down to the op-amp's pins on Metal2 columns
+    # with vss between them. Every vss bus and column is tied at each crossing.
+    x_exit0 = x_vdd + 1.2
+    exit_x = [x_exit0 + k * 0.8 for k in range(len(BUS_ROWS))]
+    exits = {n: x for n, x in zip(BUS_ROWS, exit_x) if n != "vss"}
+    shield_cols = [xs0 + COLUMN_X[col] + TRACK[t] for col in range(len(COLUMN_X))
+                   for t in ("shield1", "shield2")]
+    y_pin_low = min(pins.values()) - 1.0
+    for k, net in enumerate(BUS_ROWS):
+        y = y_channel0 + 0.8 * (k + 1)
+        if net == "vss":
+            hline(d, "m4", y, shield_cols[0] - 0.2, exit_x[-1] + 0.2)
+            for x in shield_cols:
+                d.via(x, y, "m3", "m4")
+            for x, other in zip(exit_x, BUS_ROWS):
+                if other == "vss":
+                    d.via(x, y, "m2", "m4")
+        else:
+            xs = [x for (x, n) in tops if n == net]
+            hline(d, "m4", y, min(xs) - 0.2, exits[net] + 0.2)
+            d.via(exits[net], y, "m2", "m4")
+    for x, net in zip(exit_x, BUS_ROWS):
+        if net == "vss":
+            vline(d, "m2", x, y_pin_low, max(y_bus.values()) + 0.2)
+
+    # shield each column's signal tracks over their whole length
+    for col in range(len(COLUMN_X)):
+        x = xs0 + COLUMN_X[col]
+        y0 = min(low[x + TRACK["sig1"]], low[x + TRACK["sig2"]]) - 0.2
+        for t in ("shield1", "shield2"):
+            vline(d, "m3", x + TRACK[t], y0, max(y_bus.values()) + 0.2)
 
     # take the inverter outputs and the through inputs down to the channel
     for net, x in outputs.items():
@@ -545,28 +591,38 @@ def main():
         raise SystemExit("the sampler is wider than the storage array")
     d.place(sampler, sx, sy)
 
-    # join the nets shared with the sampler on Metal4 rows above it, with
-    # sump and sumn on either side of vss and a quiet net beyond each
-    shared = ["refn", "rstb", "rst", "sump", "vss", "sumn", "vdd"]
+    # Join the nets shared with the sampler on Metal4 rows above it. sump
+    # and sumn lie between vss rows, a gap away from the other shared nets.
+    shared = ["refn", "rstb", "rst", "vdd", None, "vss", "sump", "vss_mid", "sumn", "vss_top"]
     reach = dict(port_x)
-    reach["vss"] = max(shield_x)
+    for net in ("vss", "vss_mid", "vss_top"):
+        reach[net] = max(shield_x)
     reach["vdd"] = x_vdd
-    y_row = {n: sampler_top + 1.2 + k * 0.8 for k, n in enumerate(shared)}
-    y_top = y_row[shared[-1]] + 1.6
-    for net in shared:
+    y_row = {n: sampler_top + 1.2 + k * 0.8 for k, n in enumerate(shared) if n}
+    y_top = max(y_row.values()) + 1.6
+    x_shield0 = sx + min(sampler_pins["sump"][0], sampler_pins["sumn"][0]) - 1.0
+    for net, y in y_row.items():
+        if net in ("vss_mid", "vss_top"):
+            hline(d, "m4", y, x_shield0, reach[net] + 0.2)
+            continue
         xp, yp = sampler_pins[net]
-        y = y_row[net]
         vline(d, "m3", sx + xp, sy + yp, y)
         d.via(sx + xp, y, "m3", "m4")
-        hline(d, "m4", y, sx + xp - 0.2, reach[net] + 0.2)
-        if net != "vss":
-            d.via(reach[net], y, "m2" if net == "vdd" else "m3", "m4")
+        x0 = min(sx + xp - 0.2, x_shield0) if net == "vss" else sx + xp - 0.2
+        hline(d, "m4", y, x0, reach[net] + 0.2)
+        if net == "vdd":
+            d.via(reach[net], y, "m2", "m4")
+        elif net in port_x and net not in ("sump", "sumn"):
+            d.via(reach[net], y, "m3", "m4")
     d.via(trunk_x["vss"], y_row["vss"], "m3", "m4")
     for net in ("sump", "sumn"):
-        vline(d, "m3", port_x[net], y_channel1 - 0.1, y_row[net])
+        vline(d, "m3", port_x[net], low[port_x[net]] - 0.2, y_row[net])
+        d.via(port_x[net], y_row[net], "m3", "m4")
+        d.via(port_x[net], y_bus[net], "m3", "m4")
     for x in shield_x:
-        vline(d, "m3", x, y_channel1 + 0.2, y_row["vss"])
-        d.via(x, y_row["vss"], "m3", "m4")
+        vline(d, "m3", x, y_channel0 + 0.4, y_row["vss_top"])
+        for net in ("vss", "vss_mid", "vss_top"):
+            d.via(x, y_row[net], "m3", "m4")
 
     # label the sampler's own ports on the top edge, inp and inn on the left edge
     for net, (xp, yp) in sampler_pins.items():
@@ -578,7 +634,7 @@ def main():
         vline(d, "m3", sx + xp, sy + yp, y_top)
         d.pin(net, "m3", sx + xp - 0.19, y_top - 1.0, sx + xp + 0.19, y_top)
 
-    x_right = exits["outn"] + 1.5
+    x_right = exit_x[-1] + 1.5
 
     # label the ports along the top edge
     print("drawing the ports")
@@ -607,11 +663,11 @@ def main():
         yp = pins[OPAMP_PIN_OF[net]]
         for other, xo in exits.items():
             if other != net and (abs(pins[OPAMP_PIN_OF[other]] - yp) < 0.8
-                                 or (xo > x and abs(rows[other] - yp) < 0.8)):
+                                 or (xo > x and abs(y_bus[other] - yp) < 0.8)):
                 raise SystemExit(f"the {net} pin stub runs into {other}")
     for net, x in exits.items():
         yp = pins[OPAMP_PIN_OF[net]]
-        y = rows[net]
+        y = y_bus[net]
         vline(d, "m2", x, min(y, yp) - 0.2, max(y, yp) + 0.2)
         d.via(x, yp, "m2", "m3")
         hline(d, "m3", yp, x, x_right)
