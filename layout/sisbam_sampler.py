@@ -23,11 +23,14 @@ PORTS = ["inp", "inn", "platep", "platen", "sump", "sumn", "refp", "refn", "bit"
          "phi1", "phi1b", "phi1a", "phi2", "phi2b", "phi2a", "rst", "rstb", "pdb", "vdd", "vss"]
 LEFT_PORTS = ["inp", "inn"]
 # x of each top pin, fixed because the network draws its wires to them
-PIN_X = {"phi1b": 3.4, "pdb": 5.245, "bit": 8.27, "rst": 20.35, "phi1a": 22.26, "rstb": 27.38,
-         "phi1": 30.26, "phi2": 32.225, "phi2a": 34.12, "sump": 36.52, "sumn": 38.46,
+# sump and sumn sit over the middle strips of their switches, clear of every other pin
+PIN_X = {"phi1b": 3.4, "pdb": 5.245, "bit": 8.27, "rst": 20.35, "phi1a": 22.26, "phi2": 26.1,
+         "rstb": 27.38, "sump": 29.44, "sumn": 34.98, "phi1": 38.46, "phi2a": 40.4,
          "vdd": 47.455, "platep": 55.56, "platen": 57.38, "bitb": 59.135, "phi2b": 60.98,
          "vss": 62.83, "refn": 64.74, "refp": 66.52}
 SHIELDED = ["inp", "inn", "platep", "innerp", "innern", "platen", "vss"]
+# nets that share the top channel's highest track, between two vss tracks
+SUMMING = ["sump", "sumn"]
 
 
 # netlist, one entry a device: kind, w, l, ng, (d, g, s, b)
@@ -126,8 +129,8 @@ def rows():
     dac_p = [("ntap", "vdd"), "open_p1", "open_p2", "pp_p1", "pp_p2", "np_p1", "np_p2", "refp_p",
              ("ntap", "vdd"), "refp_n", "nn_p2", "nn_p1", "pn_p2", "pn_p1", ("ntap", "vdd")]
     inner = [("ptap", "vss"), "rrefp_p", "rrefn_p", "rrefn_n", "rrefp_n", ("gap", 0.5), ("ptap", "vss"),
-             "hold_p", "inner_refp", "run_p", "inner_sump", ("ptap", "vss"), "inner_sumn", "run_n",
-             "inner_refn", "hold_n", ("ptap", "vss")]
+             "hold_p", "inner_refp", "run_p", "inner_sump", ("ptap", "vss"), ("inner_sumn", True),
+             ("run_n", True), ("inner_refn", True), ("hold_n", True), ("ptap", "vss")]
     return [
         dac_p,
         dac_n,
@@ -213,6 +216,7 @@ class Channel:
         self.spans = {}       # net -> [x0, x1]
         self.taps = []        # (net, x) Metal4 trunk or stub meeting its track
         self.tracks = {}
+        self.shields = []     # track index of each vss shield track
         self.y0 = 0.0
 
     def add(self, net, x):
@@ -224,13 +228,14 @@ class Channel:
         mid = (x0 + x1) / 2
         return (x0 if x0 <= 0.0 else min(x0 - 0.15, mid - 0.4)), max(x1 + 0.15, mid + 0.4)
 
-    def pack(self, first=()):
+    def pack(self, first=(), last=()):
         ends = []
         for net in first:
             if net in self.spans:
                 self.tracks[net] = len(ends)
                 ends.append(math.inf)
-        order = sorted(((net, self.extent(net)) for net in self.spans if net not in self.tracks),
+        order = sorted(((net, self.extent(net)) for net in self.spans
+                        if net not in self.tracks and net not in last),
                        key=lambda kv: kv[1])
         for net, (x0, x1) in order:
             for k, end in enumerate(ends):
@@ -241,11 +246,25 @@ class Channel:
             else:
                 self.tracks[net] = len(ends)
                 ends.append(x1)
+
+        # put the last nets side by side on one track between vss shields
+        last = [net for net in last if net in self.spans]
+        if last:
+            spans = sorted(self.extent(net) for net in last)
+            if any(a[1] + 0.3 > b[0] for a, b in zip(spans, spans[1:])):
+                raise SystemExit(f"sisbam_sampler: {last} overlap on their shared track")
+            self.shields = [len(ends), len(ends) + 2]
+            for net in last:
+                self.tracks[net] = len(ends) + 1
+            ends += [math.inf] * 3
         self.count = len(ends)
         self.height = 0.8 + max(self.count - 1, 0) * TRACK
 
     def y(self, net):
         return self.y0 + 0.4 + self.tracks[net] * TRACK
+
+    def shield_y(self):
+        return [self.y0 + 0.4 + k * TRACK for k in self.shields]
 
 
 def sample_array(d, x0, y0, cells):
@@ -506,7 +525,7 @@ def build():
     # Give the plates, the inner plates and the carrier inputs the lowest tracks
     # of their channels, under a vss track, so that no clock track runs beside them.
     for ch in channels:
-        ch.pack(SHIELDED)
+        ch.pack(SHIELDED, SUMMING if ch is top else ())
 
     # stack the rows under the top channel, level with the array
     heights = []
@@ -568,6 +587,14 @@ def build():
             x0, x1 = ch.extent(net)
             ty = ch.y(net)
             d.rect("m3", x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)
+
+    # Shield the summing track from above and below with vss tracks that
+    # the vss port's trunk ties where it crosses them.
+    x0 = min(top.extent(net)[0] for net in SUMMING) - 0.6
+    x1 = pin_x["vss"] + 0.2
+    for ty in top.shield_y():
+        d.rect("m3", x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)
+        d.rect("v3", pin_x["vss"] - 0.095, ty - 0.095, pin_x["vss"] + 0.095, ty + 0.095)
 
     # trunks
     for net, (x, lo, hi) in trunks.items():
