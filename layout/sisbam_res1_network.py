@@ -185,6 +185,8 @@ def switch_rows():
 # Metal4 buses above the switch rows, bottom first
 BUS_ROWS = ["vss", "sump", "vss", "sumn", "vss", "outp", "vss", "outn", "vss"]
 
+PARTNER = {"sump": "sumn", "sumn": "sump", "outp": "outn", "outn": "outp"}
+
 # signal nets of the two signal tracks of each column
 SIG_NETS = {0: ("sump", "sumn"), 1: ("sump", "sumn"), 2: ("outp", "outn"),
             3: ("outp", "outn"), 4: ("outp", "outn"), 5: ("outp", "outn")}
@@ -262,6 +264,11 @@ def draw_switch_taps(d, dev, x0, row_y, x_vss, x_vdd, ntap_len):
         xe = x0 + COLUMN_X[4] + ntap_len
         d.rect("m1", xe - 1.0, yt + 0.1, x_vdd + 0.3, yt + 0.9)
         d.via(x_vdd, yt + 0.5, "m1", "m2")
+
+    # A vss strip between the summing-node switches and the output switches
+    # keeps each summing node's outer drain strips from facing one output only.
+    xm = x0 + (COLUMN_X[1] + dev["sum"].bounding_box()[1][0] + COLUMN_X[2]) / 2
+    d.rect("m1", xm - 0.1, min(row_y.values()) - 1.5, xm + 0.1, max(row_y.values()) + 6.2)
 
 
 # ---------------------------------------------------------------- delay inverters
@@ -535,12 +542,14 @@ def main():
     print(f"routing the channel, inverters from x = {x_inv0:.2f}")
     rows = route_channel(d, channel_nets(x_inv0), y_channel1, y_bus_top, {})
 
-    # extend the switch-row tracks up to the channel, and the signal tracks to their buses
+    # Extend the switch-row tracks up to the channel, and the signal tracks
+    # to their buses. Each signal track reaches as high as its partner's, so
+    # that a track between them sees both alike.
     for (x, net) in tops:
         if net not in BUS_ROWS:
             vline(d, "m3", x, low[x] - 0.2, y_bus_top + 0.1)
         elif x not in (port_x["sump"], port_x["sumn"]):
-            vline(d, "m3", x, low[x] - 0.2, y_bus[net])
+            vline(d, "m3", x, low[x] - 0.2, max(y_bus[net], y_bus[PARTNER[net]]))
             d.via(x, y_bus[net], "m3", "m4")
 
     # Run the summing nodes and outputs to the right edge on Metal4 buses
@@ -551,7 +560,9 @@ def main():
     exits = {n: x for n, x in zip(BUS_ROWS, exit_x) if n != "vss"}
     shield_cols = [xs0 + COLUMN_X[col] + TRACK[t] for col in range(len(COLUMN_X))
                    for t in ("shield1", "shield2")]
-    y_pin_low = min(pins.values()) - 1.0
+    drop = {n: max(y_bus[n] - pins[OPAMP_PIN_OF[n]], y_bus[PARTNER[n]] - pins[OPAMP_PIN_OF[PARTNER[n]]])
+            for n in PARTNER}
+    y_pin_low = min(y_bus[n] - drop[n] for n in drop) - 1.0
     for k, net in enumerate(BUS_ROWS):
         y = y_channel0 + 0.8 * (k + 1)
         if net == "vss":
@@ -668,7 +679,8 @@ def main():
     for net, x in exits.items():
         yp = pins[OPAMP_PIN_OF[net]]
         y = y_bus[net]
-        vline(d, "m2", x, min(y, yp) - 0.2, max(y, yp) + 0.2)
+        # run each column as far below its bus as its partner's, to match their loads
+        vline(d, "m2", x, y - drop[net] - 0.2, y + 0.2)
         d.via(x, yp, "m2", "m3")
         hline(d, "m3", yp, x, x_right)
         d.pin(net, "m3", x_right - 1.0, yp - 0.19, x_right, yp + 0.19)
