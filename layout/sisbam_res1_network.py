@@ -27,8 +27,8 @@ SPECS = {
     "tgn": ("nmos", {"w": "24u", "l": "0.5u", "ng": "4"}),
     "tgp": ("pmos", {"w": "72u", "l": "0.5u", "ng": "12"}),
     "reset": ("nmos", {"w": "8u", "l": "0.13u", "ng": "2"}),
-    "short_n": ("nmos", {"w": "8u", "l": "0.5u", "ng": "2"}),
-    "short_p": ("pmos", {"w": "24u", "l": "0.5u", "ng": "4"}),
+    "short_n": ("nmos", {"w": "4u", "l": "0.5u", "ng": "1"}),
+    "short_p": ("pmos", {"w": "12u", "l": "0.5u", "ng": "2"}),
     "inv_n_mid": ("nmos", {"w": "0.5u", "l": "0.13u"}),
     "inv_p_mid": ("pmos", {"w": "1u", "l": "0.3u"}),
     "inv_n_tgn": ("nmos", {"w": "2u", "l": "0.13u"}),
@@ -161,11 +161,16 @@ ROW_PITCH = 9.0
 
 def switch_rows():
     """Rows top to bottom: (row name, [(column, device, a net, b net, gate track, gate net)])."""
+    # Each output short switch is drawn as two halves with their terminals
+    # swapped, because the outer strips of one device would give outp more
+    # junction to vdd and vss than outn.
     rows = [("reset", [
         (0, "reset", "sig1", "stack", "gr", "rst"),
         (1, "reset", "sig2", "stack", "gr", "rst"),
         (2, "short_n", "sig1", "sig2", "gr", "rst"),
+        (3, "short_n", "sig2", "sig1", "gr", "rst"),
         (4, "short_p", "sig1", "sig2", "gr", "rstb"),
+        (5, "short_p", "sig2", "sig1", "gr", "rstb"),
     ])]
     for c in CAPS:
         pair, side = c[0], c[1]
