@@ -31,6 +31,11 @@ PIN_X = {"phi1b": 3.4, "pdb": 5.245, "bit": 8.27, "rst": 20.35, "phi1a": 22.26, 
 SHIELDED = ["inp", "inn", "platep", "innerp", "innern", "platen", "vss"]
 # nets that share the top channel's highest track, between two vss tracks
 SUMMING = ["sump", "sumn"]
+# Each inner plate's track runs as far as the other's. The inner plates
+# float into the summing nodes, and the longer track of the P half's
+# switches otherwise gives innerp 3 fF more than innern, which turns the
+# summing nodes' supply ripple into a differential charge.
+MATCHED = [("innerp", "innern")]
 
 
 # netlist, one entry a device: kind, w, l, ng, (d, g, s, b)
@@ -521,6 +526,13 @@ def build():
         index = min(i for i, ch in enumerate(channels) if net in ch.spans)
         channels[index].add(net, 0.0)
         left_pins[net] = index
+
+    # stretch each matched pair of tracks over both their spans
+    for ch in channels:
+        for a, b in MATCHED:
+            if a in ch.spans and b in ch.spans:
+                span = [min(ch.spans[a][0], ch.spans[b][0]), max(ch.spans[a][1], ch.spans[b][1])]
+                ch.spans[a], ch.spans[b] = list(span), list(span)
 
     # Give the plates, the inner plates and the carrier inputs the lowest tracks
     # of their channels, under a vss track, so that no clock track runs beside them.
