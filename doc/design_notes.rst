@@ -1380,3 +1380,113 @@ Summing nodes unequal once the sampler was placed
    their rows above the sampler lie on either side of the vss row. With the
    op-amp's pins read from its layout (same check, 2026-12-22), sump and
    sumn carry 142.8 and 143.5 fF.
+
+Summing-node balance of the first network
+-----------------------------------------
+
+The psrr bench fell from 63.1 dB on the schematic to 39.5 dB once both cells
+of the first resonator were simulated extracted (typical, no mismatch,
+commit 6fe8eee, 2026-12-22). A supply tone reaches the summing nodes through
+any capacitance that sump and sumn do not share equally, and the storage
+phases, the sampler's clocks, rst, rstb and pbias all sit on or swing to
+vdd. ``python3 -m sisbam.wiring build/layout/sisbam_res1_network.extracted.spice
+sump sumn`` prints each summing node's total, and the per-net figures below
+are the sums of the extracted capacitors between each net and sump or sumn.
+
+Supply and clock lines beside one summing node
+   In the extraction of commit 6fe8eee the rst row above the sampler lay
+   beside sump and the vdd row beside sumn for about 120 um, pair A's phase
+   tracks ran beside sump and pair B's beside sumn in the switch columns, the
+   sumn row of the channel lay next to the storage phases' transmission-gate
+   rows, and in the sampler's top channel the phi2a track lay along sump and
+   the rstb track along sumn. Every summing bus now has vss on its outer
+   side:
+
+   - In each switch column the gate tracks lie together on the left, and the
+     two signal tracks lie between vss tracks with the plate vias between
+     them. The first column's tracks run straight up to the sampler.
+   - sump, sumn, outp and outn leave the channel on Metal4 buses of their own
+     with vss between them, and reach the op-amp's pins on Metal2 columns
+     with vss between them. Each column runs as far below its bus as its
+     partner's, so that both carry the same length.
+   - Above the sampler sump and sumn lie between three vss rows, a gap away
+     from refn, rstb, rst and vdd.
+   - The sampler's inner switches are mirrored about their tap, and sump and
+     sumn share the top channel's highest track between two vss tracks, with
+     their pins over their own switches and the clock pins moved clear of
+     them.
+   - A vss strip on Metal1 runs between the summing-node switches and the
+     output switches, because the outer drain strips of the second column
+     faced outp in the a1 and b1 rows and outn in the a2 and b2 rows.
+
+   =====================  ==============  ==============
+   Net                    6fe8eee (fF)    13e99b5 (fF)
+   =====================  ==============  ==============
+   vdd                    1.67 / 14.03    0.07 / 0.06
+   rst                    15.42 / 0.71    0.39 / 0.39
+   rstb                   0.24 / 1.02     0.40 / 0.23
+   sad                    4.20 / 0.43     0.56 / 0.41
+   sac                    2.79 / 0.62     0.39 / 0.54
+   sbc                    0.66 / 4.33     0.48 / 0.57
+   sbd                    0.87 / 5.35     0.60 / 0.50
+   sbd_tgn                0.06 / 0.53     0.03 / 0.03
+   sbdb_tgp               0.06 / 0.69     0.03 / 0.03
+   phi2a                  2.57 / 1.21     1.49 / 1.50
+   phi1                   0.16 / 0.02     0.14 / 0.28
+   phi2                   0.17 / 0.01     0.11 / 0.06
+   outp                   0.21 / 1.56     0.19 / 0.26
+   outn                   0.76 / 0.54     0.24 / 0.20
+   refn                   3.42 / 3.30     2.87 / 2.87
+   vss                    73.8 / 73.2     199.51 / 199.48
+   =====================  ==============  ==============
+
+   Each entry gives the coupling to sump, then to sumn. Every net other than
+   the two transfer nodes (6.97 fF each, to its own side only) now differs by
+   at most 0.17 fF. The shields raise each summing node's wiring from 143 fF
+   to 236 fF, and the input gain of the psrr bench stays at 0.1268.
+   Between outp and outn every supply and clock line now differs by at most
+   0.24 fF, against 4.5 fF (sbc_tgn) before, and vss by 0.44 fF.
+
+Output shorts with unequal junctions
+   The reset row's output shorts were single devices of two and four
+   fingers, whose outer strips gave outp 1.8 um2 more junction to vdd and
+   1.2 um2 more to vss than outn. Each is now drawn as two halves with their
+   terminals swapped (commit 87b2c4e), and outp and outn carry the same
+   junction area. With the op-amp from its schematic, making the two
+   junctions equal by hand in the extracted netlist moved the psrr figure by
+   less than 0.1 dB (typical, no mismatch, 2026-12-22).
+
+Inner plates with unequal wiring
+   With the summing nodes balanced, the sampler's inner plates still carried
+   unequal loads, because the P half's switches lie further from the
+   sampling array than the N half's, so the innerp track ran 17 um further
+   beside platep. innerp and its transfer node carried 71.6 fF against 68.3
+   fF on the N side. The inner plates float into the summing nodes in phi2,
+   and the summing nodes' common mode carries part of the supply tone, so a
+   difference in their load turns it into a differential charge. With the
+   op-amp from its schematic, adding the missing 2.9 fF from innern to vss
+   in the extracted netlist of commit 87b2c4e raised the psrr figure from
+   49.6 to 53.4 dB (typical, no mismatch, 2026-12-22). The two inner-plate
+   tracks now run over the same span (commit 13e99b5), and the two sides
+   carry 73.6 and 74.0 fF.
+
+Supply rejection on the way
+   The psrr bench at typical with no mismatch gave these figures, with both
+   cells drawn unless the row says otherwise (2026-12-22).
+
+   ==========  ==================================================  ========  ==========
+   Commit      Change                                              psrr      Input gain
+   ==========  ==================================================  ========  ==========
+   6fe8eee     drawn cells before this work                        39.5 dB
+   d181a6c     network's summing buses shielded                    48.4 dB   0.1265
+   b33a32c     sampler's summing track shielded                    49.7 dB   0.1265
+   80d9254     equal column lengths, Metal1 vss strip              49.4 dB   0.1264
+   13e99b5     equal inner-plate tracks                            50.8 dB   0.1268
+   13e99b5     the same, op-amp from its schematic                 54.4 dB   0.1285
+   b33a32c     network from its schematic, op-amp drawn            54.4 dB   0.1303
+   ==========  ==================================================  ========  ==========
+
+   The specification's limit is 35 dB for the worst of 20 mismatch samples.
+   The nominal figure stays below 55 dB. Either drawn cell alone gives about
+   54.4 dB, and the op-amp's drawn input pair still couples 2.0 fF from inp
+   to pbias against 0.1 fF from inn, which lies outside the network.
