@@ -63,6 +63,13 @@ class Frame:
         self.d.place(cell, x, self.y(y), x_reflection=self.s < 0)
 
 
+def strip_centres(cell):
+    """Centres of a MOS cell's source and drain strips."""
+    act = max(shapes(cell, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+    tall = [b for b in shapes(cell, "m1") if b[1][1] - b[0][1] > 0.3 * (act[1][1] - act[0][1])]
+    return sorted({round((b[0][0] + b[1][0]) / 2, 4) for b in tall})
+
+
 class Mos:
     """A MOS device placed in a frame, with its Metal1 strips and gate fingers."""
 
@@ -72,8 +79,7 @@ class Mos:
         act = max(shapes(cell, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
         self.x0, self.x1 = x + act[0][0], x + act[1][0]
         self.y0, self.y1 = y + act[0][1], y + act[1][1]
-        tall = [b for b in shapes(cell, "m1") if b[1][1] - b[0][1] > 0.3 * (act[1][1] - act[0][1])]
-        self.strips = sorted({round(x + (b[0][0] + b[1][0]) / 2, 4) for b in tall})
+        self.strips = [round(x + centre, 4) for centre in strip_centres(cell)]
         self.gates = sorted({(round(x + b[0][0], 4), round(x + b[1][0], 4))
                              for b in shapes(cell, "gatpoly")})
         polys = shapes(cell, "gatpoly")
@@ -208,11 +214,15 @@ def draw_centre(d, c, cells):
         c.via(CORRIDOR["vdd"], sign * 2.05, "m2", "m3")
 
     # bring pbias to the left edge
-    for tail in (tail_left, tail_right):
-        strap = tail.gate("top")
-        for x in (strap[0] + 0.3, strap[2] - 0.3):
-            c.via(x, 3.48, "m1", "m2")
-    c.rect("m2", 0, 3.3, tail_right.gates[-1][1], 3.66)
+    # The tail gates are strapped on both sides of the axis and pbias runs
+    # past the pair on both, because a run on one side only coupled the
+    # supply into one input.
+    for sign, side in ((1, "top"), (-1, "bottom")):
+        for tail in (tail_left, tail_right):
+            strap = tail.gate(side)
+            for x in (strap[0] + 0.3, strap[2] - 0.3):
+                c.via(x, sign * 3.48, "m1", "m2")
+        Frame(d, sign).rect("m2", 0, 3.3, tail_right.gates[-1][1], 3.66)
     c.via(0.5, 3.48, "m2", "m3")
     d.pin("pbias", "m3", 0, 3.23, PIN, 3.73)
 
@@ -224,7 +234,9 @@ def draw_centre(d, c, cells):
         mirror = Mos.__new__(Mos)
         mirror.__dict__.update(pair.__dict__)
         mirror.f = f
-        mirror.bus(drains, 1.5, 3.0)
+        # span strips 0 to 12 on both sides to cover the same tail strips
+        mirror.bus(drains, 1.5, 3.0, extend=(pair.strips[drains[0]] - pair.strips[0],
+                                             pair.strips[12] - pair.strips[drains[-1]]))
         side = "top" if sign > 0 else "bottom"
         strap = pair.gate(side, fingers, gap=0.4)
         c.via(strap[0] + 0.2, sign * 4.33, "m1", "m2")
@@ -319,14 +331,20 @@ def draw_output_stage(d, f, cells, half):
         f.rect("m1", diode.strips[0] - 0.08, g[1], diode.strips[0] + 0.08, 14.3)
         diode.bus([0], 14.2, 15.2)
         diode.bus([1], 19.95, 20.95)
-        # join cmref to the diode and the switches
-        x = replica.strips[0]
-        f.rect("m3", x - 0.195, 6.1, x + 0.195, 14.9)
-        f.via(x, 6.3, "m2", "m3")
-        f.via(x, 14.7, "m2", "m3")
-        f.via(x, 11.2, "m3", "m4")
-        f.rect("m4", x - 0.195, 11.0, RIGHT["cmref"] + 0.195, 11.4)
-        f.via(RIGHT["cmref"], 11.2, "m3", "m4")
+
+    # join cmref to the diode and the switches
+    # The n half has no replica, but it gets the same riser, pads and
+    # Metal4 run, so that both outputs see cmref alike.
+    x = 34.31 + strip_centres(cells["replica"])[0]
+    if not p:
+        f.rect("m2", x - 0.195, 6.0, x + 0.195, 6.6)
+        f.rect("m2", x - 0.195, 14.2, x + 0.195, 15.2)
+    f.via(x, 6.3, "m2", "m3")
+    f.via(x, 14.7, "m2", "m3")
+    f.rect("m3", x - 0.195, 6.1, x + 0.195, 14.9)
+    f.via(x, 11.2, "m3", "m4")
+    f.rect("m4", x - 0.195, 11.0, RIGHT["cmref"] + 0.195, 11.4)
+    f.via(RIGHT["cmref"], 11.2, "m3", "m4")
 
     # join the output drains and run the output trunk
     for k in (2, 6, 10, 14, 21, 25, 29):
@@ -415,8 +433,10 @@ SWITCHES = {
               ("park", ["cmfb", "vdd"], "pdb")],
     },
 }
-TRACKS = ["phi1", "phi1b", "rst", "ref", "top", "out", "idlerst", "idle", "bottom",
-          "cmref", "cmfb", "phi2", "phi2b", "vdd", "pdb"]
+# The idle chain exists in the p half only, so its tracks lie last, away
+# from the output track.
+TRACKS = ["phi1", "phi1b", "rst", "ref", "top", "out", "bottom", "cmref", "cmfb",
+          "phi2", "phi2b", "vdd", "pdb", "idlerst", "idle"]
 # global verticals right of the switch block
 RIGHT = {"cmfb": 77.5, "cmref": 78.3, "phi1": 79.1, "phi1b": 79.9, "phi2": 80.7,
          "phi2b": 81.5, "rst": 82.3, "ref": 83.1}
@@ -545,13 +565,16 @@ def draw_corridors(d):
     d.pin("refn", "m3", x - 0.195, -TOP, x + 0.195, -yr + 0.195)
     d.pin("nbias", "m3", 12.0, TOP - 1.0, 12.4, TOP)
 
-    # run pdb across the top to the park device
+    # run pdb along the top and bottom edges to the park device
+    # The bottom run carries no current of its own. It gives outn the
+    # coupling to pdb that the top run gives outp.
     xr = RIGHT["rst"] + 1.6
-    c.rect("m4", CORRIDOR["pdb"] - 0.195, TOP - 0.7, xr + 0.195, TOP - 0.3)
-    c.via(CORRIDOR["pdb"], TOP - 0.5, "m3", "m4")
-    c.via(xr, TOP - 0.5, "m3", "m4")
+    for sign in (1, -1):
+        Frame(d, sign).rect("m4", CORRIDOR["pdb"] - 0.195, TOP - 0.7, xr + 0.195, TOP - 0.3)
+        c.via(CORRIDOR["pdb"], sign * (TOP - 0.5), "m3", "m4")
+        c.via(xr, sign * (TOP - 0.5), "m3", "m4")
     yp = NROW + 2.7 + 0.7 * TRACKS.index("pdb")
-    c.rect("m3", xr - 0.195, -yp - 0.195, xr + 0.195, TOP - 0.3)
+    c.rect("m3", xr - 0.195, -TOP + 0.3, xr + 0.195, TOP - 0.3)
     n = Frame(d, -1)
     n.rect("m2", BLOCK - 1.2, yp - 0.195, xr + 0.195, yp + 0.195)
     n.via(xr, yp, "m2", "m3")
