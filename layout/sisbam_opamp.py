@@ -250,6 +250,16 @@ def draw_centre(d, c, cells):
             f.rect("m3", x - 0.195, 2.05, x + 0.195, 5.72)
             f.via(x, 5.52, "m2", "m3")
 
+        # cover part of firstn's bus with tail plates
+        # The pair's end strips belong to firstp and lie beside the tail-tied
+        # dummies, so the pair alone couples firstp 1.7 fF more to tail. The
+        # plates' height is set to even that out in the extracted netlist.
+        if half == "n":
+            for a, b in ((1, 5), (5, 7), (7, 11)):
+                x0, x1 = pair.strips[a] + 0.405, pair.strips[b] - 0.405
+                f.rect("m3", x0, 0.0, x1, 2.7)
+                f.via((x0 + x1) / 2, 0.3, "m2", "m3")
+
 
 def draw_output_stage(d, f, cells, half):
     p = half == "p"
