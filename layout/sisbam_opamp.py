@@ -213,17 +213,27 @@ def draw_centre(d, c, cells):
         c.via(42.26, sign * 2.05, "m1", "m2")
         c.via(CORRIDOR["vdd"], sign * 2.05, "m2", "m3")
 
-    # bring pbias to the left edge
-    # The tail gates are strapped on both sides of the axis and pbias runs
-    # past the pair on both, because a run on one side only coupled the
-    # supply into one input.
+    # strap the tail gates on both sides of the axis
+    xr = tail_right.gates[0][0] + 0.3
     for sign, side in ((1, "top"), (-1, "bottom")):
         for tail in (tail_left, tail_right):
             strap = tail.gate(side)
             for x in (strap[0] + 0.3, strap[2] - 0.3):
                 c.via(x, sign * 3.48, "m1", "m2")
-        Frame(d, sign).rect("m2", 0, 3.3, tail_right.gates[-1][1], 3.66)
-    c.via(0.5, 3.48, "m2", "m3")
+            x0 = 0 if tail is tail_left else strap[0]
+            Frame(d, sign).rect("m2", x0, 3.3, strap[2], 3.66)
+        c.via(0.5, sign * 3.48, "m2", "m3")
+        c.via(xr, sign * 3.48, "m2", "m3")
+
+    # bring pbias to the left edge
+    # pbias follows vdd, so it crosses the pair on Metal4 along the axis,
+    # where it sees both halves alike. A Metal2 run beside one half's input
+    # and drain bus coupled the supply into that half only.
+    c.rect("m3", 0.305, -3.675, 0.695, 3.675)
+    c.rect("m3", xr - 0.195, -3.675, xr + 0.195, 3.675)
+    c.rect("m4", 0.305, -0.195, xr + 0.195, 0.195)
+    c.via(0.5, 0.0, "m3", "m4")
+    c.via(xr, 0.0, "m3", "m4")
     d.pin("pbias", "m3", 0, 3.23, PIN, 3.73)
 
     # wire drains, inputs and first-stage nodes of each half
