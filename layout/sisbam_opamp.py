@@ -214,13 +214,13 @@ def draw_centre(d, c, cells):
         c.via(CORRIDOR["vdd"], sign * 2.05, "m2", "m3")
 
     # strap the tail gates on both sides of the axis
-    xr = tail_right.gates[0][0] + 0.3
+    xr = tail_right.x0 - 0.7
     for sign, side in ((1, "top"), (-1, "bottom")):
         for tail in (tail_left, tail_right):
             strap = tail.gate(side)
             for x in (strap[0] + 0.3, strap[2] - 0.3):
                 c.via(x, sign * 3.48, "m1", "m2")
-            x0 = 0 if tail is tail_left else strap[0]
+            x0 = 0 if tail is tail_left else xr - 0.195
             Frame(d, sign).rect("m2", x0, 3.3, strap[2], 3.66)
         c.via(0.5, sign * 3.48, "m2", "m3")
         c.via(xr, sign * 3.48, "m2", "m3")
