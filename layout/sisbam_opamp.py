@@ -63,11 +63,15 @@ class Frame:
         self.d.place(cell, x, self.y(y), x_reflection=self.s < 0)
 
 
+def strip_boxes(cell):
+    """Metal1 source and drain strips of a MOS cell."""
+    act = max(shapes(cell, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+    return [b for b in shapes(cell, "m1") if b[1][1] - b[0][1] > 0.3 * (act[1][1] - act[0][1])]
+
+
 def strip_centres(cell):
     """Centres of a MOS cell's source and drain strips."""
-    act = max(shapes(cell, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
-    tall = [b for b in shapes(cell, "m1") if b[1][1] - b[0][1] > 0.3 * (act[1][1] - act[0][1])]
-    return sorted({round((b[0][0] + b[1][0]) / 2, 4) for b in tall})
+    return sorted({round((b[0][0] + b[1][0]) / 2, 4) for b in strip_boxes(cell)})
 
 
 class Mos:
@@ -353,18 +357,24 @@ def draw_output_stage(d, f, cells, half):
         diode.bus([1], 19.95, 20.95)
 
     # join cmref to the diode and the switches
-    # The n half has no replica, but it gets the same riser, pads and
-    # Metal4 run, so that both outputs see cmref alike.
+    # The n half has no replica or diode, but it gets their cmref strips
+    # beside the last output strips, the same riser and the same Metal4 run,
+    # so that both outputs see cmref alike.
     x = 34.31 + strip_centres(cells["replica"])[0]
     if not p:
+        for name, y in (("replica", 6.0), ("diode", 14.2)):
+            (x0, y0), (x1, y1) = min(strip_boxes(cells[name]))
+            f.rect("m1", 34.31 + x0, y + y0, 34.31 + x1, y + y1)
         f.rect("m2", x - 0.195, 6.0, x + 0.195, 6.6)
         f.rect("m2", x - 0.195, 14.2, x + 0.195, 15.2)
+        f.via(x, 6.3, "m1", "m2")
+        f.via(x, 14.7, "m1", "m2")
     f.via(x, 6.3, "m2", "m3")
     f.via(x, 14.7, "m2", "m3")
     f.rect("m3", x - 0.195, 6.1, x + 0.195, 14.9)
-    f.via(x, 11.2, "m3", "m4")
-    f.rect("m4", x - 0.195, 11.0, RIGHT["cmref"] + 0.195, 11.4)
-    f.via(RIGHT["cmref"], 11.2, "m3", "m4")
+    f.via(x, 10.7, "m3", "m4")
+    f.rect("m4", x - 0.195, 10.5, RIGHT["cmref"] + 0.195, 10.9)
+    f.via(RIGHT["cmref"], 10.7, "m3", "m4")
 
     # join the output drains and run the output trunk
     for k in (2, 6, 10, 14, 21, 25, 29):
