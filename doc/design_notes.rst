@@ -1380,3 +1380,112 @@ Summing nodes unequal once the sampler was placed
    their rows above the sampler lie on either side of the vss row. With the
    op-amp's pins read from its layout (same check, 2026-12-22), sump and
    sumn carry 142.8 and 143.5 fF.
+
+Op-amp wiring balance
+---------------------
+
+Supply coupled into one half of the op-amp
+   With every bench on the extracted cells, the psrr bench without mismatch
+   read 39.5 dB at typical on commit 6fe8eee (``signoff sim
+   signoff/sisbam.toml psrr --corner typical --samples 0``, 2026-12-22).
+   With both cells from their schematics (``--schematic``) the same bench
+   reads 58.2 dB on commit a503efa, whose schematics are those of 6fe8eee.
+   In the op-amp's extracted netlist the two halves met the nets that follow
+   the supply unequally. pbias, a PMOS gate bias, ran on Metal2 from the
+   left edge to the right tail on the p side of the axis only, 0.5 um from
+   inp's lead and 0.3 um from firstp's drain bus. On the outputs, the idle
+   chain's idlerst track lay beside the p half's output track, cmref ran on
+   Metal4 beside the p half's output trunk only, and pdb crossed the cell on
+   Metal4 along the top edge, just past the p half's Miller plate. The input
+   pair adds an imbalance of its own, because its end strips belong to
+   firstp and lie beside the tail-tied dummies, so the pair alone couples
+   firstp 1.7 fF more to tail.
+
+   ``layout/sisbam_opamp.py`` now draws the following:
+
+   - The tail gates are strapped on both sides of the axis, and pbias
+     crosses the pair on Metal4 along the axis.
+   - The idle chain's two tracks are the last of the switch block, away
+     from the output track.
+   - The n half has the replica's and diode's cmref strips beside its last
+     output strips, and the same cmref riser and Metal4 run as the p half.
+     Both runs lie 1.3 um from the output trunk.
+   - pdb has a second Metal4 run along the bottom edge.
+   - firstn's drain bus spans the same strips as firstp's, and three Metal3
+     tail plates cover part of it.
+
+   The couplings below come from the extracted op-amp (``make layout``,
+   then the Cw lines of ``build/layout/sisbam_opamp.extracted.spice``) on
+   commits 6fe8eee and a503efa. Each entry gives the p side, then the n
+   side, in fF.
+
+   ==============  =========  ===========  ===========  =============
+   Nodes           Other net  6fe8eee      a503efa      Aim
+   ==============  =========  ===========  ===========  =============
+   inp, inn        pbias      2.04, 0.10   1.36, 1.28   within 0.2 fF
+   inp, inn        vdd        0.05, 0.34   0.06, 0.06   within 0.2 fF
+   inp, inn        tail       3.68, 3.68   3.86, 3.73   within 0.2 fF
+   inp, inn        vss        1.52, 1.56   1.55, 1.43   within 0.2 fF
+   firstp, firstn  pbias      2.70, 0.11   0.53, 0.46   within 0.2 fF
+   firstp, firstn  tail       5.79, 3.96   6.01, 5.99   within 0.2 fF
+   firstp, firstn  vdd        0.48, 0.65   0.48, 0.52   within 0.2 fF
+   firstp, firstn  vss        9.64, 9.87   9.70, 9.80   within 0.2 fF
+   firstp, firstn  cmref      0.12, 0.00   0.13, 0.13   within 0.2 fF
+   outp, outn      idlerst    4.39, 0.00   0.10, 0.00   within 0.5 fF
+   outp, outn      cmref      2.14, 0.13   1.77, 1.71   within 0.5 fF
+   outp, outn      pdb        1.54, 0.37   1.54, 1.60   within 0.5 fF
+   outp, outn      phi2b      0.35, 0.27   0.35, 0.27   within 0.5 fF
+   ==============  =========  ===========  ===========  =============
+
+   phi2b is the clock line with the largest difference. Every other clock
+   line, and every other net that is not a half's own node, differs by
+   less than its aim. The op-amp and the first resonator pass DRC, LVS and
+   pex on commit a503efa (``signoff run signoff/sisbam_res1.toml --only
+   drc,lvs,pex``).
+
+   The first resonator's stability bench (``signoff sim
+   signoff/sisbam_res1.toml stability1 --corner typical``) and the psrr
+   bench without mismatch at typical gave these figures.
+
+   ===============  =======  =======  =============
+   Figure           6fe8eee  a503efa  Change
+   ===============  =======  =======  =============
+   pm_deg           73.487   73.467   -0.020 deg
+   cm_pm_deg        107.99   107.85   -0.14 deg
+   op_error_mv      0.395    0.396    +0.001 mV
+   psrr_db          39.5     39.8     +0.3 dB
+   ===============  =======  =======  =============
+
+   Both phase margins fell slightly, because the balanced layout adds
+   wiring on the side that had less. Running pbias on Metal4 along the axis
+   instead of on Metal2 beside both drain buses (commit 28a408f) took back
+   part of the differential margin.
+
+Balanced wiring did not restore the supply rejection
+   The psrr figure hardly moved, so the op-amp's wiring is not what costs
+   the supply rejection. The runs below are the psrr bench at typical
+   without mismatch on commit a503efa (2026-12-22). Except in the last two
+   rows, the network is extracted and the op-amp is a changed copy of its
+   extracted netlist, given with ``-D opamp_extracted=``. A key left empty
+   (``-D network_extracted=``) makes signoff extract the cell itself, with
+   every finger a device of its own.
+
+   ====================================================  =======
+   Op-amp netlist                                        psrr_db
+   ====================================================  =======
+   extracted, as built                                   39.8
+   each wiring capacitor averaged with its mirror image  39.7
+   every wiring capacitor to vdd, pbias and pdb removed  40.3
+   every wiring capacitor at 0.51 of its value           39.7
+   junction areas and perimeters left to the model       40.4
+   mirrored wiring, junctions left to the model          40.1
+   every MOS device with pre_layout=1                    40.7
+   extracted, with the network as Magic writes it        37.6
+   both cells from their schematics (``--schematic``)    58.2
+   ====================================================  =======
+
+   The loss stays with the extracted op-amp however its wiring is scaled
+   or mirrored, and without its junction figures. Its cause is not found.
+   Note that with the op-amp as Magic writes it (``-D opamp_extracted=``)
+   the bench stops at its input-gain check, with 0.173 a cycle against the
+   allowed 0.094 to 0.156, at typical in the same runs.
