@@ -231,8 +231,7 @@ def draw_centre(d, c, cells):
 
     # bring pbias to the left edge
     # pbias follows vdd, so it crosses the pair on Metal4 along the axis,
-    # where it sees both halves alike. A Metal2 run beside one half's input
-    # and drain bus coupled the supply into that half only.
+    # where both halves see it alike and the drain buses lie well clear.
     c.rect("m3", 0.305, -3.675, 0.695, 3.675)
     c.rect("m3", xr - 0.195, -3.675, xr + 0.195, 3.675)
     c.rect("m4", 0.305, -0.195, xr + 0.195, 0.195)
@@ -596,8 +595,8 @@ def draw_corridors(d):
     d.pin("nbias", "m3", 12.0, TOP - 1.0, 12.4, TOP)
 
     # run pdb along the top and bottom edges to the park device
-    # The bottom run carries no current of its own. It gives outn the
-    # coupling to pdb that the top run gives outp.
+    # The bottom run only gives outn the coupling to pdb that the top run
+    # gives outp.
     xr = RIGHT["rst"] + 1.6
     for sign in (1, -1):
         Frame(d, sign).rect("m4", CORRIDOR["pdb"] - 0.195, TOP - 0.7, xr + 0.195, TOP - 0.3)
