@@ -1599,3 +1599,42 @@ Balanced wiring did not restore the supply rejection
    Note that with the op-amp as Magic writes it (``-D opamp_extracted=``)
    the bench stops at its input-gain check, with 0.173 a cycle against the
    allowed 0.094 to 0.156, at typical in the same runs.
+
+Extraction of the first resonator
+---------------------------------
+
+Magic's netlist tripled the cost of a psrr sample
+   With both drawn cells simulated from Magic's own netlist, a psrr sample
+   took 250 to 310 s of analysis at typical against 77 s in the CI run of
+   commit a4d3b11, with the same number of time points and iterations
+   (``make signoff`` of commit 399ebda, 2026-12-22, stopped early). Magic
+   writes each finger as a transistor of its own, 251 in the op-amp and 376
+   in the network against 38 and 122 in the schematics. ``make layout`` now
+   merges each device's fingers into one instance (``sisbam/fingers.py``),
+   and both configurations simulate that netlist through their
+   ``extracted`` keys. The dac bench then took 110 s against 106 s on the
+   schematic in the same loaded machine.
+
+A schematic-only fault no longer reached the op-amp
+   The planted fault ``opamp_miller_cap`` changed the Miller capacitors in
+   the schematic only. Once the op-amp was simulated from its layout, the
+   benches would have run the unchanged drawn capacitors, and LVS would have
+   refused the pair. The patch now draws the smaller capacitors in the
+   layout script as well, and its build remakes the layout.
+
+The planted Miller fault stopped a measure
+   At a tenth of their area (7.3 um square) the Miller capacitors left the
+   common-mode loop of stability1 at slow_cold with no unity-gain crossing,
+   so a measure failed and signoff refused the run (``signoff run --only
+   faults``, 2026-12-22), while typical and fast_hot read 7.8 and 5.8
+   degrees. At a quarter of their area (11.6 um square) every measure works
+   and the margin reads 25.6, 20.5 and 25.4 degrees at typical, slow_cold
+   and fast_hot against the 55 degrees of the row.
+
+The first resonator's own row rests on undrawn cells
+   The stability1 deck loads the first resonator with the second
+   resonator's network and biases it from sisbam_bias, which are not
+   drawn, so the analog configuration holds its row on their schematics
+   although it reads 72.4, 68.3 and 69.8 degrees (``signoff run
+   signoff/sisbam_res1.toml``, 2026-12-22). The row stays in
+   ``signoff/pending`` until the load is drawn.

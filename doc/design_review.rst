@@ -177,7 +177,9 @@ Second review
      - The second op-amp's margin would be judged on the schematic only.
      - serious
      - Extract the drawn op-amp as its own cell and use it in stability2.
-     - Not built yet (no layout exists). Listed in ``signoff/pending``.
+     - The cells.spice of every stability2 run holds the extracted
+       sisbam_opamp, and rows phase_margin_res2 and cm_phase_margin_res2
+       are judged on it at every corner in CI.
 
 Review of the first whole circuit
 ---------------------------------
@@ -334,8 +336,8 @@ Review of the repaired circuit and of the two-leaf split
        decks break both loops at the ports of a probed copy of the parent.
      - ``tests/test_deck_rules.py`` fails on any device path or altermod in a
        deck. The split moved no margin by more than 0.011 degrees at any
-       corner (design notes). The extracted run waits for the layout
-       (``layout_res1`` in ``signoff/pending``).
+       corner (design notes). Both stability decks run unchanged on the
+       extracted op-amps and first network in CI.
    * - Q1
      - The common-mode loop closes inside the op-amp, so a probe at its
        input ports cannot open it.
@@ -358,8 +360,12 @@ Review of the repaired circuit and of the two-leaf split
      - No estimates under the drawn network, the sampler and dac benches on
        the network cells, and an analog configuration that lists every cell
        the network needs.
-     - Not covered yet. It comes with the layout (``layout_res1`` in
-       ``signoff/pending``).
+     - LVS of sisbam_res1_network in ``signoff run signoff/sisbam_res1.toml``
+       (CI), which also plants ``res1_dummy_column``. The sampler and dac
+       benches instantiate sisbam_res1_network and sisbam_res2_network with
+       their summing nodes held, so sampler_hd3 and the dac rows come from
+       the drawn devices. The analog configuration's own row stays open
+       while its load cells are schematics (``signoff/pending``).
    * - Q4
      - A 10 mV common-mode bound did not fit the replica's own offset and the
        channel charge of wider switches.

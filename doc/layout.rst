@@ -28,7 +28,7 @@ pins. The parent's GDS places the two cells and draws no wire. Its netlist
 reference and supply ports that both cells share, and the wiring of those
 joins is left to the level above, which is not drawn.
 
-.. list-table:: Cell sizes (``make layout``, commit e121e62)
+.. list-table:: Cell sizes (``make layout``, commit 9fb000b)
    :header-rows: 1
 
    * - Cell
@@ -36,17 +36,17 @@ joins is left to the level above, which is not drawn.
      - Height (um)
      - Area (um2)
    * - sisbam_res1_network
-     - 210.9
-     - 323.5
-     - 68,205
+     - 214.9
+     - 327.1
+     - 70,272
    * - sisbam_opamp
      - 84.1
      - 61.2
      - 5,147
    * - sisbam_res1 (bounding box)
-     - 295.0
-     - 323.5
-     - 95,433
+     - 299.0
+     - 327.1
+     - 97,776
 
 About 60 by 250 um of the network above its switch rows is empty, because the
 sampler block was placed above the array rather than beside the switch rows.
@@ -112,7 +112,7 @@ table compares those estimates with the extracted wiring capacitance, which
 counts every wiring capacitor on the net, to ground and to other signals. It
 was read with ``python3 -m sisbam.wiring`` from ``signoff extract
 signoff/sisbam_res1.toml sisbam_opamp sisbam_res1_network`` at commit
-e121e62.
+9fb000b.
 
 .. list-table::
    :header-rows: 1
@@ -123,37 +123,69 @@ e121e62.
      - Extracted, op-amp (fF)
    * - sump (op-amp inn)
      - 5
-     - 142.8
-     - 9.2
+     - 235.9
+     - 10.1
    * - sumn (op-amp inp)
      - 5
-     - 143.5
-     - 10.8
+     - 235.6
+     - 10.4
    * - outp
      - 10 + 20
-     - 74.1
-     - 74.3
+     - 119.3
+     - 74.0
    * - outn
      - 10 + 20
-     - 82.3
-     - 67.7
+     - 119.0
+     - 72.4
    * - firstp, firstn
      - 10
      -
-     - 34.0, 29.9
+     - 32.4, 32.4
    * - cmfb
      - 10
      -
-     - 61.5
+     - 63.0
    * - platep, platen
      - 5
-     - 61.0, 68.3
+     - 61.2, 70.1
      -
 
-The summing nodes carry about 30 times their estimate, because the buses
+The summing nodes carry about 47 times their estimate, because the buses
 from the sampler and the four storage switch rows run about 250 um between
-vss shields. Against the 9 pF that the summing node sees through the storage
-and sampling capacitors this is under 2 %. Each storage capacitor's top-plate
+vss shields, and 200 fF of it is to vss. Against the 9 pF that the summing
+node sees through the storage and sampling capacitors this is under 3 %. Each storage capacitor's top-plate
 track couples 130 to 137 fF into its own bottom-plate track, which adds about
 3 % to the 4 pF capacitor in parallel and matches within 6.3 fF between the
 four capacitors.
+
+Balance
+-------
+
+A supply tone reaches the summing nodes differentially through any wiring
+that differs between the two sides, and every clock line, pbias and vdd
+carry it. In the first drawn network sumn coupled 14.0 fF to vdd against
+1.7 fF on sump, and the op-amp's inp coupled 2.0 fF to pbias against 0.1 fF
+on inn, so the psrr bench without mismatch read 39.5 dB at typical against
+63.1 dB on the schematic. The summing buses now run between vss shields on
+their own tracks, the sampler's inner switches and inner-plate tracks are
+mirrored, and pbias crosses the input pair on its axis. Every net except
+each side's own nodes couples to sump and sumn within 0.17 fF, and to inp
+and inn within 0.2 fF, and the bench reads 50.9 dB (``signoff sim
+signoff/sisbam.toml psrr --corner typical --samples 0``, commit 9fb000b).
+The design notes give each step.
+
+Extracted netlist
+-----------------
+
+Magic writes each finger of a transistor as an instance of its own, which
+took the op-amp from 38 to 251 transistors and the network from 122 to 376,
+and every bench evaluates each of them at every Newton step. ``make layout``
+therefore merges the fingers of each device (same model, gate, bulk, length,
+finger width and pair of diffusion nets) into one instance with the summed
+width, junction areas and perimeters and ``ng`` set to the number of fingers
+(``sisbam/fingers.py``), and both configurations simulate that netlist
+through their ``extracted`` keys. signoff's LVS matches it to the schematic
+and checks that it keeps Magic's wiring capacitance. The merged op-amp gives
+stability1 72.4 degrees and 125 MHz at typical against 70.6 degrees and
+121 MHz with Magic's own netlist. With Magic's own op-amp the psrr bench's
+input run does not grow evenly (``magic_fingers`` in ``signoff/pending``).
