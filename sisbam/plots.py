@@ -38,7 +38,7 @@ def carrier_plot(folder, out):
     bottom.set_ylabel("bs (V)")
     bottom.set_xlabel("time (us)")
 
-    figure.suptitle("Carrier run at typical, -6 dBFS at 4 MHz, schematic", fontsize=10)
+    figure.suptitle("Carrier run at typical, -6 dBFS at 4 MHz, first resonator and op-amps extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     print(f"wrote {out}")

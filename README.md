@@ -41,74 +41,81 @@ leaf is simulated extracted wherever a parent places it.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire
-loads) in the CI run of commit a4d3b11 (`bash .ci/run` in a fresh clone beside
-a copy of the shared documents, with an empty HOME, 2026-12-21), which ended
-SIGNOFF OPEN with every failed row on the pending list. Nothing is drawn or
-extracted yet, and the model does not exist yet. Mismatch rows give the worst
-of 20 fixed-seed samples. The margin is the worst corner's distance to the
-limit.
+Every figure below comes from the CI run of commit 9fb000b (`bash .ci/run` in
+a fresh clone beside a copy of the shared documents, with an empty HOME,
+2026-12-22), which ended SIGNOFF OPEN for both configurations with every
+failed row on the pending list. The first resonator's network and both
+op-amps are simulated from their extracted layouts (Magic's capacitance,
+fingers merged, `doc/layout.rst`); every other block is a schematic with
+estimated wire loads. The model does not exist yet. Mismatch rows give the
+worst of 20 fixed-seed samples. The margin is the worst corner's distance to
+the limit.
 
-| Row | Limit | Typical | Slow cold | Fast hot | Margin |
-|---|---|---|---|---|---|
-| function_typical, carrier amplitude error | at most 3 % | 0.220 | | | 2.78 % |
-| carrier_amplitude | at most 3 % | 0.220 | 0.102 | 0.030 | 2.78 % |
-| first_resonator_swing | at most 70 % | 45.4 | 62.0 | 45.2 | 8.0 % |
-| first_resonator_headroom | at most 100 % | 55.3 | 71.1 | 57.1 | 28.9 % |
-| active_power | at most 4.6 mW | 3.26 | | | 1.34 mW |
-| phase_margin_res1 | at least 55 deg | 78.5 | 74.2 | 74.6 | 19.2 deg |
-| phase_margin_res2 | at least 55 deg | 89.3 | 85.0 | 87.0 | 30.0 deg |
-| cm_phase_margin_res1 | at least 45 deg | 111.1 | 107.2 | 113.2 | 62.2 deg |
-| cm_phase_margin_res2 | at least 45 deg | 115.9 | 111.8 | 117.8 | 66.8 deg |
-| supply_rejection | at least 35 dB | 43.5 | 47.6 | 44.0 | 8.5 dB |
-| wakeup_time | at most 2 us | 1.642 | 1.642 | 1.642 | 0.358 us |
-| wakeup_amplitude | at most 3 % | 0.055 | 0.100 | 0.027 | 2.90 % |
-| powerdown_current | at most 2 uA | 0.035 | 0.003 | 1.60 | 0.40 uA |
+| Row | Limit | Typical | Slow cold | Fast hot | Margin | Netlist |
+|---|---|---|---|---|---|---|
+| function_typical, carrier amplitude error | at most 3 % | 0.083 | | | 2.92 % | extracted res1 and op-amps |
+| carrier_amplitude | at most 3 % | 0.083 | 0.207 | 0.111 | 2.79 % | extracted res1 and op-amps |
+| first_resonator_swing | at most 70 % | 43.9 | 60.1 | 45.3 | 9.9 % | extracted res1 and op-amps |
+| first_resonator_headroom | at most 100 % | 49.8 | 65.2 | 53.5 | 34.8 % | extracted res1 and op-amps |
+| active_power | at most 4.6 mW | 3.28 | | | 1.32 mW | extracted res1 and op-amps |
+| phase_margin_res1 | at least 55 deg | 72.4 | 68.3 | 69.8 | 13.3 deg | extracted res1 and op-amps |
+| phase_margin_res2 | at least 55 deg | 89.4 | 85.1 | 87.3 | 30.1 deg | extracted op-amp 2 |
+| cm_phase_margin_res1 | at least 45 deg | 107.8 | 100.9 | 109.5 | 55.9 deg | extracted res1 and op-amps |
+| cm_phase_margin_res2 | at least 45 deg | 112.5 | 105.0 | 114.0 | 60.0 deg | extracted op-amp 2 |
+| supply_rejection | at least 35 dB | 47.7 | 46.8 | 37.4 | 2.4 dB | extracted res1 |
+| wakeup_time | at most 2 us | 1.642 | 1.642 | 1.642 | 0.358 us | extracted res1 and op-amps |
+| wakeup_amplitude | at most 3 % | 0.228 | 0.187 | 0.022 | 2.77 % | extracted res1 and op-amps |
+| powerdown_current | at most 2 uA | 0.034 | 0.003 | 1.60 | 0.40 uA | extracted res1 and op-amps |
 
 The SNDR, model agreement, logic and flow rows wait on parts that are not
-built yet. The supply rejection comes from the psrr bench, which without
-mismatch reads within 0.1 dB of a tone-on and tone-off reference of its own
-circuit at slow_cold and 2.4 dB above it at typical (`make psrr-reference`,
-see the design notes). In 4, 0 and 3 of the 20 samples at typical, slow_cold
-and fast_hot the supply's growth lies below the fit's resolution, so those
-figures are lower bounds. The worst sample at typical, 43.5 dB, is not one of
-them. The power-down current at fast_hot is kept below 1.7 uA by the
-sequencer's header, and `doc/leakage.rst` splits it by cell.
+built yet. The supply rejection fell at fast_hot from 44.0 dB on the schematic
+to 37.4 dB, and without mismatch the bench reads 50.9 dB at typical against
+63.1 dB on the schematic, because the drawn wiring still leaves small
+differences between the two sides (`doc/layout.rst`). The power-down current
+at fast_hot is kept below 1.7 uA by the sequencer's header, and
+`doc/leakage.rst` splits it by cell.
 
 Rows of the project's own hold the block figures that the locked rows depend
-on, at every corner in the same run.
+on, at every corner in the same run. The drawn first resonator's own
+configuration, `signoff/sisbam_res1.toml`, passed DRC, LVS and extraction of
+both leaves in the same run and caught its planted layout fault. Its phase
+margin row reads 72.4, 68.3 and 69.8 degrees, and stays open because its
+deck's load (the second resonator's network and the bias cell) is not drawn.
 
 | Row | Figure | Bound | Typical | Slow cold | Fast hot |
 |---|---|---|---|---|---|
-| res1_residual | carrier.res1_residual_pct | at most 0.5 % | 0.093 | 0.071 | 0.132 |
-| res2_residual | carrier.res2_residual_pct | at most 0.5 % | 0.149 | 0.111 | 0.207 |
-| res1_cm_error | carrier.res1_cm_error_mv | at most 20 mV | 17.6 | 17.7 | 18.1 |
-| replay_swing | replay.res1_swing_pct | at most 70 % | 49.1 | 67.2 | 48.7 |
-| replay_peak | replay.res1_peak_pct | at most 100 % | 59.3 | 76.5 | 61.5 |
+| res1_residual | carrier.res1_residual_pct | at most 0.5 % | 0.323 | 0.288 | 0.379 |
+| res2_residual | carrier.res2_residual_pct | at most 0.5 % | 0.139 | 0.100 | 0.192 |
+| res1_cm_error | carrier.res1_cm_error_mv | at most 20 mV | 13.8 | 12.8 | 19.4 |
+| replay_swing | replay.res1_swing_pct | at most 70 % | 47.0 | 65.0 | 48.4 |
+| replay_peak | replay.res1_peak_pct | at most 100 % | 54.5 | 70.2 | 57.9 |
 | phase_advance | phases.advance_ns | at least 0.3 ns | 0.46 | 0.60 | 0.38 |
 | phase_nonoverlap | phases.nonoverlap_ns | at least 0.5 ns | 1.21 | 1.62 | 1.02 |
 | storage_phase_order | phases.order_errors | 0 | 0 | 0 | 0 |
 | comparator_decisions | comparator.decide_errors | 0 | 0 | 0 | 0 |
-| operating_point_res1 | stability1.op_error_mv | at most 20 mV | 0.40 | 0.10 | 5.34 |
-| operating_point_res2 | stability2.op_error_mv | at most 20 mV | 0.39 | 0.10 | 2.49 |
-| sampler_hd3 | sampler.hd3_dbc | at most -78 dBc | -113.2 | -107.8 | -117.5 |
-| dac_plate_settling | dac.plate_settling_ns | at most 3 ns | 2.09 | 2.64 | 1.70 |
-| dac_plate_edge | dac.plate_edge_min_ns | at least 1 ns | 1.23 | 1.69 | 1.04 |
+| operating_point_res1 | stability1.op_error_mv | at most 20 mV | 0.39 | 0.09 | 5.18 |
+| operating_point_res2 | stability2.op_error_mv | at most 20 mV | 0.35 | 0.09 | 2.37 |
+| sampler_hd3 | sampler.hd3_dbc | at most -78 dBc | -116.1 | -105.6 | -106.0 |
+| dac_plate_settling | dac.plate_settling_ns | at most 3 ns | 2.12 | 2.57 | 1.77 |
+| dac_plate_edge | dac.plate_edge_min_ns | at least 1 ns | 1.64 | 2.17 | 1.32 |
 
-The first resonator's output common mode sits 10 to 18 mV below
-(VREFP + VREFN)/2 at every corner, an offset that only the phase generator's
-phases show and whose cause is not found (`cmfb_phase_offset` in
-`signoff/pending`). It leaves res1_cm_error about 2 mV of margin, and it adds
-to the replay's swing, which reads 67.2 % at slow_cold against 63.2 % before
-the CMFB change.
+The first resonator's output common mode sits below (VREFP + VREFN)/2 at
+every corner, an offset that only the phase generator's phases show and whose
+cause is not found (`cmfb_phase_offset` in `signoff/pending`). On the drawn
+cells it leaves res1_cm_error 0.6 mV of margin at fast_hot. The first
+resonator's residual rose from about 0.1 % on the schematic to 0.29 to 0.38 %,
+inside its 0.5 % bound.
 
-The planted fault `opamp_miller_cap` (both Miller capacitors drawn at a tenth
-of their area) fails phase_margin_res1 in the same run.
+The planted fault `opamp_miller_cap` (both Miller capacitors drawn at a
+quarter of their area, in the schematic and the layout alike) fails
+phase_margin_res1 in the same run, and `res1_dummy_column` (the storage
+array's right-hand dummy column wired into a2 and b2) fails LVS in the first
+resonator's configuration.
 
 ![Carrier run at typical](doc/carrier_typical.png)
 
 The plot shows the first resonator's outputs and the bitstream of the carrier
-run at typical in the CI run of commit a4d3b11, with the room to 0.15 V from
+run at typical in the CI run of commit 9fb000b, with the room to 0.15 V from
 either rail dashed. It is made by
 `python3 -m sisbam.plots` from that run's record. The outputs dip toward vss
 from about 60 to 240 ns after the pd release, while the op-amps start up in
@@ -116,57 +123,52 @@ reset. The swing and headroom rows count from the end of reset.
 
 ## Run time
 
-The CI run took 43 minutes on 8 cores and 246 CPU-minutes, of which the
-sign-off took 42 minutes (2522 s). That is within the plan's 350 CPU-minutes
-and 60 minutes of wall time on this machine. Absolute times move by a third
-between machines, so `make budget` gives the cost as ratios within the run.
-A psrr sample took 0.033 to 0.034 of the carrier run at its corner, against
-0.048 in the plan, and the sign-off's wall time was 1.02 times its longest
-carrier run, against 1.44. The three carrier runs set the wall time, and the
+The CI run of commit 9fb000b took 60.2 minutes (3613 s) on 8 cores, of which
+the two sign-off runs took 59 minutes (3529 s), and 378 CPU-minutes of the
+whole machine, read from /proc/stat before and after and including the
+package install and the tests. That is over the plan's 350 CPU-minutes and at
+its 60 minutes of wall time on this machine (`cpu_budget` in
+`signoff/pending`). The earlier schematic run of commit a4d3b11 took 43
+minutes and 246 CPU-minutes. Absolute times move by a third between
+machines, so `make budget` gives the cost as ratios within the run. A psrr
+sample took 0.034 to 0.037 of the carrier run at its corner, against 0.048
+in the plan, and the sign-off's wall time was 1.05 times its longest carrier
+run, against 1.44. The three carrier runs set the wall time, and the
 slow_cold run ends last. The times of each bench's ngspice analysis in that
 run were:
 
 | Bench | Typical | Slow cold | Fast hot |
 |---|---|---|---|
-| carrier (14.1 us) | 2399 s | 2466 s | 2256 s |
-| psrr (2.0 us), average of 20 samples | 80 s (77 to 81 s) | 84 s | 77 s |
-| replay (84 cycles) | 412 s | 425 s | 383 s |
-| sampler (two networks, 72 cycles) | 227 s | 221 s | 206 s |
-| phases | 91 s | 99 s | 88 s |
-| powerdown (0.75 us) | 35 s | 44 s | 35 s |
-| dac | 16 s | 18 s | 16 s |
-| comparator | 6 s | 5 s | 6 s |
-| stability1, stability2 | 37 to 45 s and 17 to 21 s, from the run folders' file times | | |
+| carrier (14.1 us) | 3248 s | 3370 s | 3050 s |
+| psrr (2.0 us), average of 20 samples | 110 s (92 to 131 s) | 126 s | 105 s |
+| replay (84 cycles) | 611 s | 642 s | 529 s |
+| sampler (two networks, 72 cycles) | 890 s | 880 s | 846 s |
+| phases | 128 s | 127 s | 125 s |
+| dac | 98 s | 100 s | 96 s |
+| powerdown (0.75 us) | 54 s | 51 s | 52 s |
+| comparator | 7 s | 7 s | 7 s |
 
-Each ngspice run uses one thread, and `signoff run` spreads the runs over the
-cores that `make signoff` gives it. The psrr samples and the short benches
-finish within the first 10 minutes, and the carrier runs take the rest.
-
-A second CI run, of commit f3e7fba (which changes documents and takes the two
-budget rows off `signoff/pending`), gave every figure unchanged in 47 minutes
-and 262 CPU-minutes, with ratios of 0.031 to 0.032 and 1.03.
+The extracted cells cost about a third more in the carrier and psrr runs.
+The sampler and dac benches now run the two resonators' whole networks, so
+that their rows come from the drawn devices, and cost four to six times their
+schematic runs. Each ngspice run uses one thread, and `signoff run` spreads
+the runs over the cores that `make signoff` gives it.
 
 ## Status
 
-The whole circuit works on transistors at the three locked corners, and every
-locked row that has a bench is met there, as is every row of the project's
-own. Each resonator is split into its op-amp and its network, so every bench
-runs unchanged once a leaf is drawn and extracted, and no deck alters or
-addresses a device inside a cell. The op-amp's CMFB switches are 0.3 um
-transmission gates of at most 3.8 kOhm at slow_cold and the crossings, and the
-first resonator's output common mode no longer follows the signal. It keeps an
-offset of 10 to 18 mV whose cause is not found. The replay bench holds the
-first resonator's swing at the ideal loop's worst carrier phase. Each block's
-shortest bench passes at five crossing corners outside CI
-(`doc/crossings.rst`), and the leakage table is in `doc/leakage.rst`.
-Nothing is drawn or extracted yet, so every figure comes from the schematic
-with estimated wire loads. The behavioural model, the sequencer's own bench
-and flow, the first resonator's layout, three of the four planted faults and
-the datasheet are not built yet. `signoff/pending` lists them with every row
-that waits on them, the figures that are still missed with their recorded
-attempts (the sizing model's settling agreement at slow_cold, the psrr bench
-against its reference and its shunts) and the open findings, and CI prints it
-at the end.
+The whole circuit works on transistors at the three locked corners, with the
+first resonator's network and both op-amps drawn, checked and simulated from
+their extracted layouts. Every locked row that has a bench is met there, as is
+every row of the project's own. The first resonator's layout (`doc/layout.rst`)
+passes the kit's DRC and LVS in its own configuration, whose phase-margin row
+is met but stays open while its load cells are schematics. Each block's
+shortest bench passes at five crossing corners outside CI on the schematic
+(`doc/crossings.rst`), and the leakage table is in `doc/leakage.rst`. The
+behavioural model, the sequencer's own bench and flow, two of the four
+planted faults and the datasheet are not built yet. `signoff/pending` lists
+them with every row that waits on them, the figures that are still missed
+with their recorded attempts and the open findings, and CI prints it at the
+end.
 
 ## Ports
 
@@ -255,8 +257,8 @@ corners of `signoff/crossings.toml` and writes `doc/crossings_results.rst`
 | psrr | first resonator with the second one's sampling network as its load and the phase generator, an input run and an 18-cycle supply run whose 4 MHz tone flips its phase halfway, 20 mismatch samples a corner | psrr_db |
 | phases | phase generator with both resonators' and the comparator's gate loads | advance_ns, nonoverlap_ns, order_errors |
 | comparator | comparator on a 1 mV input alternating each cycle, driven through 300 Ohm and 1 pF | t_decide_ns, decide_errors, kick_mv |
-| sampler | the first resonator's sampling network (bootstrapped carrier switches, sampling capacitors, inner switches, DAC) on an ideal virtual ground, -6 dBFS at 17/64 fs through 1 kOhm a side, at input common modes of 0.55 and 0.65 V, 64 coherent cycles | hd3_dbc (the worse of hd3_dbc_cm055 and hd3_dbc_cm065) |
-| dac | both DACs on their real plate loads, both bits, the carrier at 0.8 V | plate_settling_ns (slowest plate to 90 % of its step after phi2), plate_edge_min_ns (fastest) |
+| sampler | two copies of the first resonator's network (sampler with bootstrapped carrier switches, sampling capacitors, inner switches and DAC, storage switches open, outputs held), summing nodes on an ideal virtual ground, -6 dBFS at 17/64 fs through 1 kOhm a side, at input common modes of 0.55 and 0.65 V, 64 coherent cycles | hd3_dbc (the worse of hd3_dbc_cm055 and hd3_dbc_cm065) |
+| dac | both DACs in their resonators' networks with the summing nodes held, both bits, the carrier at 0.8 V | plate_settling_ns (slowest plate to 90 % of its step after phi2), plate_edge_min_ns (fastest) |
 
 The residuals compare each resonator's settled output at the end of phi2
 with its difference equation, y[k] = -y[k-2] + a1 (x[k] - v[k]) for the
