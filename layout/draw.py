@@ -97,19 +97,34 @@ def gate_strap(d, device, x, y, side="top", gap=0.3):
     gates = shapes(device, "gatpoly")
     if not gates:
         raise ValueError(f"{device.name} has no gate poly")
-    gx0 = min(b[0][0] for b in gates) + x
-    gx1 = max(b[1][0] for b in gates) + x
+    fingers = [(b[0][0] + x, b[1][0] + x) for b in gates]
     if side == "top":
-        yend = max(b[1][1] for b in gates) + y
-        b0, b1 = yend + gap - 0.15, yend + gap + 0.15
-        for b in gates:
-            d.rect("gatpoly", b[0][0] + x, yend - 0.01, b[1][0] + x, b1)
+        end = max(b[1][1] for b in gates) + y
     else:
-        yend = min(b[0][1] for b in gates) + y
-        b0, b1 = yend - gap - 0.15, yend - gap + 0.15
-        for b in gates:
-            d.rect("gatpoly", b[0][0] + x, b0, b[1][0] + x, yend + 0.01)
+        end = min(b[0][1] for b in gates) + y
+    return strap_fingers(d, fingers, end, side, gap)
+
+
+def strap_fingers(d, fingers, end, side, gap=0.3, left=0.0, right=0.0, min_width=0.0):
+    """Poly bar, contacts and Metal1 strip over gate fingers (x0, x1) whose poly ends at `end`.
+
+    A bar narrower than min_width is widened about its centre; the strip
+    reaches `left` and `right` beyond the contacts. Returns the strip's box."""
+    gx0 = min(a for a, _ in fingers)
+    gx1 = max(b for _, b in fingers)
+    if side == "top":
+        b0, b1 = end + gap - 0.15, end + gap + 0.15
+        for a, b in fingers:
+            d.rect("gatpoly", a, end - 0.01, b, b1)
+    else:
+        b0, b1 = end - gap - 0.15, end - gap + 0.15
+        for a, b in fingers:
+            d.rect("gatpoly", a, b0, b, end + 0.01)
+    if gx1 - gx0 < min_width:
+        mid = (gx0 + gx1) / 2
+        gx0, gx1 = mid - min_width / 2, mid + min_width / 2
     d.rect("gatpoly", gx0, b0, gx1, b1)
+
     # contacts of 0.16 um at 0.36 um pitch, 0.07 um inside the poly
     n = max(1, int((gx1 - gx0 - 0.14 + 0.20) // 0.36))
     span = n * 0.36 - 0.20
@@ -118,6 +133,6 @@ def gate_strap(d, device, x, y, side="top", gap=0.3):
     for k in range(n):
         cx = c0 + k * 0.36
         d.rect("cont", cx, cy - 0.08, cx + 0.16, cy + 0.08)
-    m = (min(gx0, c0 - 0.05), cy - 0.13, max(gx1, c0 + span + 0.05), cy + 0.13)
+    m = (min(gx0, c0 - 0.05) - left, cy - 0.13, max(gx1, c0 + span + 0.05) + right, cy + 0.13)
     d.rect("m1", *m)
     return m

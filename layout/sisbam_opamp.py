@@ -5,7 +5,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Drawing, devices, shapes, snap  # noqa: E402
+from draw import Drawing, devices, shapes, snap, strap_fingers  # noqa: E402
 
 OUT = "build/layout"
 CELL = "sisbam_opamp"
@@ -105,33 +105,9 @@ class Mos:
 
     def gate(self, side, fingers=None, gap=0.3, left=0.0, right=0.0):
         """Join gate fingers with a poly bar and contacts; returns the Metal1 strip."""
-        f = self.f
         sel = self.gates if fingers is None else [self.gates[k] for k in fingers]
-        gx0, gx1 = sel[0][0], sel[-1][1]
-        if side == "top":
-            yend = self.g1
-            b0, b1 = yend + gap - 0.15, yend + gap + 0.15
-            for a, b in sel:
-                f.rect("gatpoly", a, yend - 0.01, b, b1)
-        else:
-            yend = self.g0
-            b0, b1 = yend - gap - 0.15, yend - gap + 0.15
-            for a, b in sel:
-                f.rect("gatpoly", a, b0, b, yend + 0.01)
-        if gx1 - gx0 < 0.46:
-            mid = (gx0 + gx1) / 2
-            gx0, gx1 = mid - 0.23, mid + 0.23
-        f.rect("gatpoly", gx0, b0, gx1, b1)
-        n = max(1, int((gx1 - gx0 - 0.14 + 0.20) // 0.36))
-        span = n * 0.36 - 0.20
-        c0 = (gx0 + gx1) / 2 - span / 2
-        cy = (b0 + b1) / 2
-        for k in range(n):
-            cx = c0 + k * 0.36
-            f.rect("cont", cx, cy - 0.08, cx + 0.16, cy + 0.08)
-        m = (min(gx0, c0 - 0.05) - left, cy - 0.13, max(gx1, c0 + span + 0.05) + right, cy + 0.13)
-        f.rect("m1", *m)
-        return m
+        end = self.g1 if side == "top" else self.g0
+        return strap_fingers(self.f, sel, end, side, gap, left, right, min_width=0.46)
 
 
 def main():
