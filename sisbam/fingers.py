@@ -39,7 +39,7 @@ def parse_mos(fields):
 
 def merge(lines):
     """The netlist with every set of parallel fingers of one device written as one instance."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for number_, line in enumerate(lines, 1):
         fields = line.split()
         if len(fields) < 6 or fields[0][0] not in "xX" or fields[5] not in MOS:
@@ -50,7 +50,7 @@ def merge(lines):
         except FingerError as error:
             raise FingerError(f"line {number_}: {error}") from None
 
-        # fingers merge when model, gate, bulk, length and finger width agree
+        # fingers merge when model, gate, bulk, diffusion nets, length and finger width agree
         ng = int(number(params.get("ng", "1")))
         finger = round(number(params["w"]) / ng, 12)
         key = (model, gate, bulk, frozenset((drain, source)), params["l"], finger)
@@ -58,7 +58,6 @@ def merge(lines):
             groups[key] = {"name": name, "drain": drain, "source": source, "model": model,
                            "gate": gate, "bulk": bulk, "l": params["l"], "ng": 0,
                            **{k: 0.0 for k in SUMMED}}
-            order.append(key)
             out.append(key)
         group = groups[key]
 
