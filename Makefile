@@ -24,15 +24,22 @@ loop:
 
 # drawn cells of the first resonator, written to build/layout/CELL.gds, and
 # their extracted netlists with each device's fingers merged
-EXTRACTED := $(LAYOUT)/sisbam_opamp.extracted.spice $(LAYOUT)/sisbam_res1_network.extracted.spice
+EXTRACTED := $(LAYOUT)/sisbam_opamp.extracted.spice $(LAYOUT)/sisbam_res1_network.extracted.spice \
+	$(LAYOUT)/sisbam_res1.extracted.spice
 
-layout: $(LAYOUT)/sisbam_res1.gds $(EXTRACTED)
+layout: $(LAYOUT)/sisbam_res1.gds $(EXTRACTED) $(LAYOUT)/stability_res1.spice
 
 # Magic writes each finger as a transistor of its own, which multiplies the
 # devices that every bench evaluates by up to seven
 $(LAYOUT)/%.extracted.spice: $(LAYOUT)/%.gds spice/%.spice spice/sisbam_sampler.spice spice/sisbam_dac.spice sisbam/fingers.py
-	signoff extract -D opamp_extracted= -D network_extracted= --out build/extract signoff/sisbam_res1.toml $*
+	signoff extract -D opamp_extracted= -D network_extracted= -D res1_extracted= --out build/extract signoff/sisbam_res1.toml $*
 	$(PYTHON) -m sisbam.fingers build/extracted/$*.spice $@
+
+$(LAYOUT)/sisbam_res1.extracted.spice: spice/sisbam_opamp.spice spice/sisbam_res1_network.spice
+
+# the first resonator as extracted, opened at its op-amp's gates for stability1's probes
+$(LAYOUT)/stability_res1.spice: $(LAYOUT)/sisbam_res1.extracted.spice sisbam/probed.py spice/sisbam_opamp.spice
+	$(PYTHON) -m sisbam.probed $< $@
 
 $(LAYOUT)/sisbam_opamp.gds: layout/sisbam_opamp.py layout/draw.py layout/devices.py
 	$(PYTHON) layout/sisbam_opamp.py

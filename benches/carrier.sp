@@ -45,9 +45,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.xnetwork.platep) v(xdut.xres1.xnetwork.platen) v(xdut.xres2.xnetwork.platep) v(xdut.xres2.xnetwork.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
+save v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.xnetwork_platep) v(xdut.xres1.xnetwork_platen) v(xdut.xres2.xnetwork.platep) v(xdut.xres2.xnetwork.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
 tran 0.1n 14.1u 0 0.5n
-wrdata carrier.txt v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.xnetwork.platep) v(xdut.xres1.xnetwork.platen) v(xdut.xres2.xnetwork.platep) v(xdut.xres2.xnetwork.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
+wrdata carrier.txt v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.xnetwork_platep) v(xdut.xres1.xnetwork_platen) v(xdut.xres2.xnetwork.platep) v(xdut.xres2.xnetwork.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
 rusage time
 .endc
 .end

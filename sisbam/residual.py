@@ -72,7 +72,7 @@ def cycle_samples(record, start, stop, vdd, full_scale=wave.FULL_SCALE_V):
     opening = sampled - BEFORE_OPENING
     return {
         "time": sampled,
-        "x": _differential(record, "v(xdut.xres1.xnetwork.platep)", "v(xdut.xres1.xnetwork.platen)", opening, full_scale),
+        "x": _differential(record, "v(xdut.xres1.xnetwork_platep)", "v(xdut.xres1.xnetwork_platen)", opening, full_scale),
         "s": _differential(record, "v(xdut.xres2.xnetwork.platep)", "v(xdut.xres2.xnetwork.platen)", opening, full_scale),
         "v": 2.0 * bits - 1.0,
         "y1": _differential(record, "v(xdut.o1p)", "v(xdut.o1n)", edges, full_scale),

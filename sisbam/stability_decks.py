@@ -14,6 +14,8 @@ PROBE_NODES = ("firstp", "firstn", "firstcm", "tail", "cmref")
 BIAS_GUESSES = (("ibias", 0.45), ("pbias", 0.65), ("nbias", 0.45))
 LATCH_GUESSES = (("xcomparator.latchp", 1.1), ("xcomparator.latchn", 1.1), ("decision", 1.1), ("decisionb", 0))
 PROBED = "stability_res{number}"
+# the first resonator's probed copy, written from its extracted netlist
+EXTRACTED_PROBED = "build/layout/stability_res1.spice"
 NETWORK_SIDE = ("sump", "sumn", "cmfb")
 OPAMP_SIDE = ("gate_inp", "gate_inn", "cmgate")
 
@@ -127,13 +129,21 @@ def param_lines(resonators, strobe):
     defaults = " ".join(f"{n}_dc=0" for n in names)
     lines = [f".param {defaults}", ".param hold=1e15"]
     lines.append(".param " + " ".join(f"{param}={guess}" for node, param, guess in guides(strobe)))
-    for tag, instance, cell in resonators:
+    for tag, instance, cell, flat in resonators:
         held = " ".join(f"{tag}_{n}=0.3" for n in ("sump", "sumn")) + f" {tag}_cmfb=0.65"
         guesses = " ".join(f"{tag}_{n}=0.5" for n in PROBE_NODES + ("outp", "outn"))
         lines.append(f".param {held} {guesses}")
         plates = " ".join(f"{tag}_{n}=0.6 hold_{tag}_{n}=1e15" for n in floating_all(cell))
         lines.append(f".param {plates}")
     return lines
+
+
+def inside(instance, leaf, node, flat):
+    """A node of the op-amp or network leaf under a resonator instance.
+
+    In a flat extracted netlist the leaf's nets keep its instance name as a
+    prefix (xopamp/firstp becomes xopamp_firstp)."""
+    return f"{instance}.{leaf}_{node}" if flat else f"{instance}.{leaf}.{node}"
 
 
 def held_nets(tag, instance):
@@ -148,7 +158,7 @@ def holds(resonators, outputs, strobe):
              "* They are 1 MOhm when frozen, because through 1 TOhm the kit's gate and",
              "* junction leakage moved the summing nodes by millivolts, which rails the",
              "* op-amp in open loop. The hold pole stays below 200 kHz."]
-    for tag, instance, cell in resonators:
+    for tag, instance, cell, flat in resonators:
         for node, path in held_nets(tag, instance).items():
             lines.append(f"Rhold_{tag}_{node} {path} hold_{tag}_{node} {{hold}}")
             lines.append(f"Vhold_{tag}_{node} hold_{tag}_{node} 0 {{{tag}_{node}}}")
@@ -156,18 +166,19 @@ def holds(resonators, outputs, strobe):
               "* hold the open capacitor plates in the frozen phase",
               "* Left to leakage, these plates made the frozen .op fail at tt, and",
               "* ngspice's transient fallback then solved the reset state instead."]
-    for tag, instance, cell in resonators:
+    for tag, instance, cell, flat in resonators:
         for node in floating_all(cell):
-            lines.append(f"Rhold_{tag}_{node} {instance}.xnetwork.{node} hold_{tag}_{node} {{hold_{tag}_{node}}}")
+            lines.append(f"Rhold_{tag}_{node} {inside(instance, 'xnetwork', node, flat)} hold_{tag}_{node} "
+                         f"{{hold_{tag}_{node}}}")
             lines.append(f"Vhold_{tag}_{node} hold_{tag}_{node} 0 {{{tag}_{node}}}")
     lines += ["",
               "* start the bias and the latch at their transient values",
               "* From 0 V the bias diode sent the frozen .op into gmin stepping, which at",
               "* ss left the comparator's StrongARM latch metastable in phi2."]
     nodeset = [f"v({node})={{{param}}}" for node, param, guess in guides(strobe)]
-    for tag, instance, cell in resonators:
+    for tag, instance, cell, flat in resonators:
         for node in PROBE_NODES:
-            nodeset.append(f"v({instance}.xopamp.{node})={{{tag}_{node}}}")
+            nodeset.append(f"v({inside(instance, 'xopamp', node, flat)})={{{tag}_{node}}}")
         outp, outn = outputs[tag]
         nodeset.append(f"v({outp})={{{tag}_outp}}")
         nodeset.append(f"v({outn})={{{tag}_outn}}")
@@ -340,11 +351,11 @@ def freeze(phase, resonators, outputs, strobe, index):
     levels = frozen(phase)
     outp, outn = outputs["dut"]
     lines = [f"* freeze {phase} at {at} ns, before its advanced phase opens", "setplot tran1"]
-    for tag, inst, cell in resonators:
+    for tag, inst, cell, flat in resonators:
         reads = list(held_nets(tag, inst).items())
-        reads += [(node, f"{inst}.xopamp.{node}") for node in PROBE_NODES]
+        reads += [(node, inside(inst, "xopamp", node, flat)) for node in PROBE_NODES]
         reads += list(zip(("outp", "outn"), outputs[tag]))
-        reads += [(node, f"{inst}.xnetwork.{node}") for node in floating(cell, phase)]
+        reads += [(node, inside(inst, "xnetwork", node, flat)) for node in floating(cell, phase)]
         for node, path in reads:
             lines += measure("tran", f"{tag}_{node}_{phase}", f"find v({path}) at={at}n", UNREAD)
     for node, param, guess in guides(strobe):
@@ -352,7 +363,7 @@ def freeze(phase, resonators, outputs, strobe, index):
     lines += control_levels(levels, strobe)
     for node, param, guess in guides(strobe):
         lines.append(f"alterparam {param}=$&{param}_{phase}")
-    for tag, inst, cell in resonators:
+    for tag, inst, cell, flat in resonators:
         for node in NETWORK_SIDE + PROBE_NODES + ("outp", "outn"):
             lines.append(f"alterparam {tag}_{node}=$&{tag}_{node}_{phase}")
         for node in floating_all(cell):
@@ -419,11 +430,12 @@ def freeze(phase, resonators, outputs, strobe, index):
     return lines
 
 
-def plate_check():
+def plate_check(flat):
     """Largest distance of the CMFB charge capacitors' bottom plates from cmref at each phi1 end."""
+    bottomp, bottomn, cmref = (inside("xdut", "xopamp", node, flat) for node in ("bottomp", "bottomn", "cmref"))
     lines = ["* read the CMFB plates at the end of every phi1 after reset",
-             "let plate_p = v(xdut.xopamp.bottomp) - v(xdut.xopamp.cmref)",
-             "let plate_n = v(xdut.xopamp.bottomn) - v(xdut.xopamp.cmref)"]
+             f"let plate_p = v({bottomp}) - v({cmref})",
+             f"let plate_n = v({bottomn}) - v({cmref})"]
     names = []
     for cycle in range(RESET, CYCLES):
         for side in ("p", "n"):
@@ -486,12 +498,21 @@ def summary():
     return lines
 
 
-def deck(number):
+def deck(number, extracted=True):
+    """stability1 or stability2; stability1 holds the first resonator as drawn
+    and extracted unless extracted is False, which builds its probed copy from
+    the schematic parent as stability2 does."""
     strobe = number == 2
+    dut_flat = number == 1 and extracted
     lines = [title_line(number),
              "* Generated by python3 -m sisbam.stability_decks from spice/sisbam_opamp.spice and the parents"]
     lines += [".include spice/sisbam_res2.spice"] if number == 1 else []
-    lines += [""] + probed_parent(number) + [""]
+    if dut_flat:
+        lines += ["", f"* {EXTRACTED_PROBED}: sisbam_res1 as drawn and extracted, opened at its op-amp's",
+                  "* input and source gates (python3 -m sisbam.probed, make layout)",
+                  f".include {EXTRACTED_PROBED}", ""]
+    else:
+        lines += [""] + probed_parent(number) + [""]
     lines += ["* supply, references and bias",
               "Vvdd vdd 0 {vdd}",
               "Vrefp refp_src 0 {vrefp}",
@@ -523,7 +544,7 @@ def deck(number):
                   "Cw_o1p o1p 0 15f",
                   "Cw_o1n o1n 0 15f",
                   ""]
-        resonators = [("dut", "xdut", "sisbam_res1"), ("load", "xload", "sisbam_res2")]
+        resonators = [("dut", "xdut", "sisbam_res1", dut_flat), ("load", "xload", "sisbam_res2", False)]
         outputs = {"dut": ("o1p", "o1n"), "load": ("o2p", "o2n")}
     else:
         lines += ["* first-resonator output stand-in at 0.6 V through 200 Ohm a side",
@@ -537,7 +558,7 @@ def deck(number):
                   "Cw_o2p o2p 0 10f",
                   "Cw_o2n o2n 0 10f",
                   ""]
-        resonators = [("dut", "xdut", "sisbam_res2")]
+        resonators = [("dut", "xdut", "sisbam_res2", False)]
         outputs = {"dut": ("o2p", "o2n")}
     lines += probes()
     lines.append("")
@@ -546,12 +567,12 @@ def deck(number):
     lines += param_lines(resonators, strobe)
     lines += ["", "* A shunt on every node gives the capacitor plates that reset leaves open a", "* DC level, without which the first .op of the transient does not converge at ss.", ".option method=gear reltol=1e-4 rshunt=1e12", ".control", "set num_threads=1"]
     saves = ["v(vdd)"]
-    for tag, inst, cell in resonators:
+    for tag, inst, cell, flat in resonators:
         saves += [f"v({path})" for path in held_nets(tag, inst).values()]
-        saves += [f"v({inst}.xopamp.{node})" for node in PROBE_NODES]
-        saves += [f"v({inst}.xnetwork.{node})" for node in floating_all(cell)]
+        saves += [f"v({inside(inst, 'xopamp', node, flat)})" for node in PROBE_NODES]
+        saves += [f"v({inside(inst, 'xnetwork', node, flat)})" for node in floating_all(cell)]
         saves += [f"v({n})" for n in outputs[tag]]
-    saves += ["v(xdut.xopamp.bottomp)", "v(xdut.xopamp.bottomn)"]
+    saves += [f"v({inside('xdut', 'xopamp', node, dut_flat)})" for node in ("bottomp", "bottomn")]
     saves += ["v(gate_inp)", "v(gate_inn)", "i(vtian_p)", "i(vtian_n)", "i(vtian_cm)"]
     saves += [f"v({name})" for name, level in control_lines(frozen("phi1"), strobe)]
     saves += [f"v({node})" for node, param, guess in guides(strobe)]
@@ -564,7 +585,7 @@ def deck(number):
               f"tran 0.1n {LAST * T + 61.6}n 0 0.5n"]
     lines += measure("tran", "supply", "find v(vdd) at=1n", 0)
     lines += ['set supply = "$&supply"', ""]
-    lines += plate_check()
+    lines += plate_check(dut_flat)
     lines.append("")
     for index, phase in enumerate(("phi1", "phi2")):
         lines += freeze(phase, resonators, outputs, strobe, index)
@@ -580,7 +601,7 @@ def settling_deck(swing):
     with the bit toggling every cycle the phi2 steps alternate between
     a1 (swing - FS) and a1 (swing + FS) and the larger one is the worst step.
     """
-    text = deck(1)
+    text = deck(1, extracted=False)
     carrier = ("Vcarrier carrier 0 {(vrefp + vrefn) / 2}\n"
                "Rinp carrier inp 1k\n"
                "Rinn carrier inn 1k\n")

@@ -15,7 +15,7 @@ COMMON_MODE = 0.6
 FULL_SCALE = 0.6
 NAMES = ["time", "v(bs)", "v(ready)", "v(clk)", "v(pd)", "v(xdut.rstin)", "v(xdut.phi1a)",
          "v(xdut.phi2a)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)",
-         "v(xdut.xres1.xnetwork.platep)", "v(xdut.xres1.xnetwork.platen)", "v(xdut.xres2.xnetwork.platep)",
+         "v(xdut.xres1.xnetwork_platep)", "v(xdut.xres1.xnetwork_platen)", "v(xdut.xres2.xnetwork.platep)",
          "v(xdut.xres2.xnetwork.platen)", "v(xdut.xres1.sump)", "v(xdut.xres1.sumn)",
          "i(vvdd)", "i(vrefp)", "i(vrefn)"]
 
@@ -136,8 +136,8 @@ def write_record(path, cycles=60, transfer=1.0, c2=residual.C2, names=NAMES, und
         "v(xdut.o1n)": COMMON_MODE + shift1 - FULL_SCALE * out1 / 2,
         "v(xdut.o2p)": COMMON_MODE + FULL_SCALE * out2 / 2,
         "v(xdut.o2n)": COMMON_MODE - FULL_SCALE * out2 / 2,
-        "v(xdut.xres1.xnetwork.platep)": COMMON_MODE + FULL_SCALE * plate1 / 2,
-        "v(xdut.xres1.xnetwork.platen)": COMMON_MODE - FULL_SCALE * plate1 / 2,
+        "v(xdut.xres1.xnetwork_platep)": COMMON_MODE + FULL_SCALE * plate1 / 2,
+        "v(xdut.xres1.xnetwork_platen)": COMMON_MODE - FULL_SCALE * plate1 / 2,
         "v(xdut.xres2.xnetwork.platep)": COMMON_MODE + FULL_SCALE * plate2 / 2,
         "v(xdut.xres2.xnetwork.platen)": COMMON_MODE - FULL_SCALE * plate2 / 2,
         "v(xdut.xres1.sump)": np.full_like(time, 0.3),

@@ -309,11 +309,13 @@ def subckt_lines(lines, cell):
 
 
 def test_probed_copy_differs_from_its_parent_only_at_the_probes(tmp_path):
+    # stability1 itself takes its probed copy from the extraction (tests/test_probed.py);
+    # the schematic copy is the settling deck's
     for number in (1, 2):
-        print(f"comparing stability{number}'s probed copy with sisbam_res{number}")
+        print(f"comparing stability{number}'s schematic probed copy with sisbam_res{number}")
         parent = subckt_lines(stability_decks.joined_lines(f"spice/sisbam_res{number}.spice"), f"sisbam_res{number}")
         deck = tmp_path / f"stability{number}.sp"
-        deck.write_text(stability_decks.deck(number))
+        deck.write_text(stability_decks.deck(number, extracted=False))
         copy = subckt_lines(stability_decks.joined_lines(deck), f"stability_res{number}")
         assert len(copy) == len(parent) == 2
         for original, probed in zip(parent, copy):
@@ -328,11 +330,15 @@ def test_probed_copy_differs_from_its_parent_only_at_the_probes(tmp_path):
 def test_decks_define_no_listed_cell_and_include_no_dut_parent():
     listed = set(re.findall(r'"(sisbam_\w+)"', Path("signoff/sisbam.toml").read_text()))
     assert "sisbam_opamp" in listed
-    for number in (1, 2):
-        print(f"checking the cells that stability{number} defines and includes")
-        text = stability_decks.deck(number)
+    for number, extracted in ((1, True), (1, False), (2, True)):
+        print(f"checking the cells that stability{number} defines and includes (extracted {extracted})")
+        text = stability_decks.deck(number, extracted)
         defined = set(re.findall(r"^\.subckt (\S+)", text, re.MULTILINE))
-        assert defined == {f"stability_res{number}"}
+        if number == 1 and extracted:
+            assert defined == set()
+            assert f".include {stability_decks.EXTRACTED_PROBED}" in text
+        else:
+            assert defined == {f"stability_res{number}"}
         assert not defined & (listed | {"sisbam_res1", "sisbam_res2"})
         assert f".include spice/sisbam_res{number}.spice" not in text
         assert "alter " not in text.replace("alter vtian", "").replace("alter itian", "")
@@ -348,7 +354,7 @@ def test_a_parent_joined_otherwise_stops_the_generator(tmp_path, monkeypatch):
     (tmp_path / "spice" / "sisbam_res1.spice").write_text(parent.replace("Xopamp sumn sump ", "Xopamp sump sumn "))
     monkeypatch.chdir(tmp_path)
     with pytest.raises(SystemExit, match="inp on sump"):
-        stability_decks.deck(1)
+        stability_decks.deck(1, extracted=False)
     assert "stability_res2" in stability_decks.deck(2)
     (tmp_path / "spice" / "sisbam_res2.spice").write_text("* empty\n")
     with pytest.raises(SystemExit, match="no .subckt sisbam_res2"):
