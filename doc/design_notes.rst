@@ -1638,3 +1638,47 @@ The first resonator's own row rests on undrawn cells
    although it reads 72.4, 68.3 and 69.8 degrees (``signoff run
    signoff/sisbam_res1.toml``, 2026-12-22). The row stays in
    ``signoff/pending`` until the load is drawn.
+
+The first resonator's parent
+----------------------------
+
+The parent drew none of the joins between its cells
+   ``layout/sisbam_res1.py`` placed the op-amp against the network and drew
+   nothing else. The summing-node and output wires joined by abutment, but
+   cmgate reached nothing, so the common-mode loop was open and the output
+   sources' gates floated, and the op-amp's supply, reference, power-down,
+   reset and clock pins reached none of the network's. The analog
+   configuration listed only the two leaves, and every bench joined their
+   extracted netlists through the schematic parent, so no check read the
+   parent's GDS. Listed as a drawn cell, sisbam_res1 failed LVS and could
+   not be extracted: the top cell labelled none of its 29 ports
+   (``signoff run --only drc,lvs`` and ``--only pex`` of
+   ``signoff/sisbam_res1.toml``, commit 1ffa792). The parent now draws the
+   cmgate to cmfb bar, the risers above the op-amp and the channel of tracks
+   above the network, and labels every port (``doc/layout.rst``). DRC and
+   LVS of the parent passed on the first run of the drawn joins.
+
+The first output risers coupled unevenly
+   The first routing took outp and outn up the column above the op-amp on
+   Metal5 at 224 and 230 um, beside pbias on one side and the 2 um vss and
+   vdd risers on the other. Read from the parent's extraction against the
+   two leaves, outn coupled 5.3 fF more to vss than outp did and outp 2.1 fF
+   more to pbias, where the leaves alone differ by 0.3 and 0 fF. The outputs
+   now rise 4 um apart in the middle of the column, with vdd and phi1 10 um
+   away on either side, and the parent adds 1.0 fF of uneven coupling to vss
+   and 0.7 fF to vdd out of 215 fF on each output. The summing nodes'
+   balance moved by at most 0.04 fF in both routings (``python3 -m
+   sisbam.wiring`` on the merged netlists, commit ae16c6b).
+
+The probed copy took the summing nodes in the wrong order
+   stability1 now takes its probed copy from the parent's extraction
+   (``sisbam/probed.py``). The first copy listed the probes' nets as sumn,
+   sump where the deck's instance lists sump, sumn, so the probes closed
+   the differential loop with positive feedback: the transient railed the
+   outputs (outp 0.02 V, outn 1.20 V) and the frozen operating point missed
+   it by 122.7 mV, which the bench refused (``signoff sim
+   signoff/sisbam.toml stability1 --corner typical``, 2026-12-22). The copy
+   now takes the order from the deck generator's own lists, and
+   ``tests/test_probed.py`` checks it against the deck. The bench then read
+   72.3 degrees and 106.6 degrees of common-mode margin at typical, against
+   72.4 and 107.8 on the two extracted leaves joined by the schematic.

@@ -380,3 +380,9 @@ Review of the repaired circuit and of the two-leaf split
        inside the sampler, bootstrap or DAC.
      - ``tests/test_deck_rules.py`` fails on any path through xsampler,
        xboost or xdac, or through a device instance.
+   * - Q6
+     - The parent placed its two cells and drew no join.
+     - serious
+     - The parent draws every join and labels every port.
+     - LVS and extraction of sisbam_res1 (CI); benches holding the first
+       resonator simulate it extracted.

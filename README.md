@@ -35,9 +35,12 @@ Each resonator is a parent of two leaf cells: the op-amp (`sisbam_opamp`) and
 its network (`sisbam_res1_network`, `sisbam_res2_network`), which holds
 everything else of the resonator. The op-amp brings out its CMFB sense node
 (`cmfb`) and its output sources' gates (`cmgate`), and each parent joins them.
-The parents (`spice/sisbam_res1.spice`, `spice/sisbam_res2.spice`) and the top
-level are included by the decks and are not listed cells, so that a drawn
-leaf is simulated extracted wherever a parent places it.
+The first resonator's parent (`spice/sisbam_res1.spice`) is drawn too and is
+a listed cell with its extraction, so every bench that holds the first
+resonator simulates its leaves and the joins between them as drawn. The
+second resonator's parent (`spice/sisbam_res2.spice`) and the top level are
+included by the decks and are not listed cells, so that the drawn op-amp is
+simulated extracted where the second resonator places it.
 
 ## Results
 
@@ -159,9 +162,10 @@ the runs over the cores that `make signoff` gives it.
 The whole circuit works on transistors at the three locked corners, with the
 first resonator's network and both op-amps drawn, checked and simulated from
 their extracted layouts. Every locked row that has a bench is met there, as is
-every row of the project's own. The first resonator's layout (`doc/layout.rst`)
-passes the kit's DRC and LVS in its own configuration, whose phase-margin row
-is met but stays open while its load cells are schematics. Each block's
+every row of the project's own. The first resonator's layout (`doc/layout.rst`),
+its two leaves and the parent that joins them, passes the kit's DRC and LVS
+in its own configuration, whose phase-margin row is met but stays open while
+its load cells are schematics. Each block's
 shortest bench passes at five crossing corners outside CI on the schematic
 (`doc/crossings.rst`), and the leakage table is in `doc/leakage.rst`. The
 behavioural model, the sequencer's own bench and flow, two of the four
@@ -214,10 +218,12 @@ same corner (at most 0.048, the plan's 2 CPU-minutes against a third of its
 carrier run (at most 1.44, the plan's 60 minutes against the same third).
 CI runs it after the sign-off and fails if it cannot read a run or a ratio is
 missed without a row in `signoff/pending`.
-`make layout` draws the first resonator's leaf cells into `build/layout/`
-(`doc/layout.rst`), has `signoff extract` extract them with Magic, and writes
-their netlists with each device's fingers merged into one instance
-(`build/layout/CELL.extracted.spice`), which every bench then simulates.
+`make layout` draws the first resonator's leaf cells and their parent into
+`build/layout/` (`doc/layout.rst`), has `signoff extract` extract them with
+Magic, and writes their netlists with each device's fingers merged into one
+instance (`build/layout/CELL.extracted.spice`), which the benches then
+simulate, and the parent's netlist opened at the op-amp's gates for
+stability1's probes (`build/layout/stability_res1.spice`).
 `make build` includes it. `make layout-plots` redraws `doc/layout_res1.png`
 and `doc/layout_opamp.png` from the built GDS.
 `make bench-carrier` (or any bench name) runs one bench at the typical corner,
