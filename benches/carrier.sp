@@ -34,9 +34,11 @@ Xready_load ready_next ready vdd 0 sg13g2_inv_1
 * Add 1 TOhm from every node to ground so that the power-down operating
 * point converges at slow_cold, where switches that are off leave
 * capacitor-only nodes with no conductance. It adds about 1 nA in all.
-* Keep the default abstol and chgtol and a 0.5 ns TMAX. Raised tolerances
-* and a 2 ns TMAX let steps on the flip-flops' small nodes grow coarse
-* enough for a Newton iterate to reach NaN, which stops the run.
+* Keep the default abstol and chgtol and a 0.2 ns TMAX. Raised tolerances
+* and a longer TMAX let steps on the flip-flops' small nodes grow coarse
+* enough for a Newton iterate to reach NaN, which stops the run: 2 ns
+* stopped it, and 0.5 ns stopped it at slow_cold 1.6 ns after the pd
+* release once the first resonator's parent was drawn.
 * Write 12 digits, because the run can take steps shorter than a
 * picosecond late in the run, and 7 digits printed them as equal times.
 .option method=gear reltol=1e-3 rshunt=1e12
@@ -46,7 +48,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.xnetwork_platep) v(xdut.xres1.xnetwork_platen) v(xdut.xres2.xnetwork.platep) v(xdut.xres2.xnetwork.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
-tran 0.1n 14.1u 0 0.5n
+tran 0.1n 14.1u 0 0.2n
 wrdata carrier.txt v(bs) v(ready) v(clk) v(pd) v(xdut.rstin) v(xdut.phi1a) v(xdut.phi2a) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xres1.xnetwork_platep) v(xdut.xres1.xnetwork_platen) v(xdut.xres2.xnetwork.platep) v(xdut.xres2.xnetwork.platen) v(xdut.xres1.sump) v(xdut.xres1.sumn) i(vvdd) i(vrefp) i(vrefn)
 rusage time
 .endc

@@ -1682,3 +1682,28 @@ The probed copy took the summing nodes in the wrong order
    ``tests/test_probed.py`` checks it against the deck. The bench then read
    72.3 degrees and 106.6 degrees of common-mode margin at typical, against
    72.4 and 107.8 on the two extracted leaves joined by the schematic.
+
+The carrier run stopped at slow_cold after the pd release
+   With the parent simulated extracted, the carrier run at slow_cold stopped
+   at 316.8 ns, 1.6 ns after the pd release, on a timestep of 6.25e-22 s
+   with node refp named, while typical and fast_hot ran to the end (CI run
+   of commit f03270b). The stop repeats at the same instant in a run cut to
+   0.7 us. Over those 0.7 us at slow_cold, reltol = 1e-4 and 5e-4 failed the
+   transient's first operating point, and chgtol = 1e-15 and a 0.2 ns TMAX
+   ran through, in 78 and 83 s of analysis. Over the whole 14.1 us with six
+   runs at once, the 0.2 ns TMAX ran to the end at typical, slow_cold and
+   fast_hot in 2703, 2748 and 2471 s of analysis, while chgtol = 1e-15 had
+   not ended at any corner after 47 minutes and was stopped (``signoff
+   sim`` runs of a copy of the deck, 2026-12-22). The carrier deck now takes
+   a 0.2 ns TMAX. Its figures at typical and fast_hot lie within 0.04 % of
+   amplitude error, 0.05 mV of common mode and 0.01 % of swing and residual
+   of the 0.5 ns runs of that CI run. As before, no device was found that
+   returns the first NaN.
+
+The parent's joins moved the first resonator's common mode
+   On the parent's extraction the carrier runs read res1_cm_error 9.2 and
+   14.5 mV at typical and fast_hot, against 13.8 and 19.4 mV on the two
+   leaves joined by the schematic (CI runs of commits f03270b and 9fb000b,
+   the same deck). The joins add 10 fF to the joined cmfb and cmgate and
+   about 22 fF to each output; which of them moves the common mode was not
+   run apart.

@@ -262,7 +262,7 @@ Review of the first whole circuit
      - The carrier run stopped at slow_cold on a timestep too small.
      - serious
      - The carrier deck keeps ngspice's default abstol and chgtol and a
-       0.5 ns TMAX, with which it runs to the end at every corner. The NaN
+       0.2 ns TMAX, with which it runs to the end at every corner. The NaN
        that stopped it is not traced to a device (design notes).
      - The carrier bench's figures at every corner in CI.
    * - RV8

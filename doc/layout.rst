@@ -237,7 +237,11 @@ drawn parent joins to their nets directly, so ``make layout`` also writes
 MOS gate on sumn, sump and cmfb moved onto the probes' own nets
 (``sisbam/probed.py``), and the wiring left on the network side. It stops
 unless exactly the gates that the op-amp's schematic puts on inp, inn and
-cmgate move. The merged op-amp gives
+cmgate move. signoff cannot tell that this copy is the extraction: in the
+first resonator's configuration it notes that no bench measured
+sisbam_res1 or its network, and that stability1 holds 299 kit devices that
+are in no layout (CI run of commit f03270b). Its row stays open on the load
+cells either way. The merged op-amp gives
 stability1 72.4 degrees and 125 MHz at typical against 70.6 degrees and
 121 MHz with Magic's own netlist. With Magic's own op-amp the psrr bench's
 input run does not grow evenly (``magic_fingers`` in ``signoff/pending``).

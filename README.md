@@ -278,7 +278,7 @@ The whole-circuit decks and psrr run at reltol = 1e-3, the other block decks at
 shunt from each node to ground (1 TOhm, 1 GOhm in psrr), because
 capacitor-only nodes left the power-down and reset operating points without a
 solution at slow_cold. The carrier deck keeps ngspice's default abstol and
-chgtol and a 0.5 ns TMAX, because coarser steps let a Newton iterate reach
+chgtol and a 0.2 ns TMAX, because coarser steps let a Newton iterate reach
 NaN at a flip-flop edge and stop the run (see `doc/design_notes.rst`). The
 powerdown deck raises abstol and chgtol, and psrr raises trtol.
 
