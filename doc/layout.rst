@@ -213,7 +213,9 @@ The design notes give each step. The parent's joins moved no pair of these
 by more than 0.04 fF (pbias to sump and sumn, 0.11 fF apart against
 0.08 fF on the leaves), and they couple the outputs to vss 1.0 fF and to vdd
 0.7 fF more unevenly than the leaves do, out of 215 fF on each output
-(``python3 -m sisbam.wiring`` on both netlists, commit ae16c6b).
+(``python3 -m sisbam.wiring`` on both netlists, commit ae16c6b). On the
+parent's extraction the psrr bench without mismatch reads 52.1 dB at typical
+(the same command, commit f638cb3).
 
 Extracted netlist
 -----------------
@@ -240,7 +242,7 @@ unless exactly the gates that the op-amp's schematic puts on inp, inn and
 cmgate move. signoff cannot tell that this copy is the extraction: in the
 first resonator's configuration it notes that no bench measured
 sisbam_res1 or its network, and that stability1 holds 299 kit devices that
-are in no layout (CI run of commit f03270b). Its row stays open on the load
+are in no layout (CI run of commit f638cb3). Its row stays open on the load
 cells either way. The merged op-amp gives
 stability1 72.4 degrees and 125 MHz at typical against 70.6 degrees and
 121 MHz with Magic's own netlist. With Magic's own op-amp the psrr bench's

@@ -44,35 +44,36 @@ simulated extracted where the second resonator places it.
 
 ## Results
 
-Every figure below comes from the CI run of commit 9fb000b (`bash .ci/run` in
+Every figure below comes from the CI run of commit f638cb3 (`bash .ci/run` in
 a fresh clone beside a copy of the shared documents, with an empty HOME,
 2026-12-22), which ended SIGNOFF OPEN for both configurations with every
-failed row on the pending list. The first resonator's network and both
-op-amps are simulated from their extracted layouts (Magic's capacitance,
-fingers merged, `doc/layout.rst`); every other block is a schematic with
-estimated wire loads. The model does not exist yet. Mismatch rows give the
+failed row on the pending list. The first resonator (its op-amp, its network
+and the parent's joins between them) and the second op-amp are simulated
+from their extracted layouts (Magic's capacitance, fingers merged,
+`doc/layout.rst`); every other block is a schematic with estimated wire
+loads. The model does not exist yet. Mismatch rows give the
 worst of 20 fixed-seed samples. The margin is the worst corner's distance to
 the limit.
 
 | Row | Limit | Typical | Slow cold | Fast hot | Margin | Netlist |
 |---|---|---|---|---|---|---|
-| function_typical, carrier amplitude error | at most 3 % | 0.083 | | | 2.92 % | extracted res1 and op-amps |
-| carrier_amplitude | at most 3 % | 0.083 | 0.207 | 0.111 | 2.79 % | extracted res1 and op-amps |
-| first_resonator_swing | at most 70 % | 43.9 | 60.1 | 45.3 | 9.9 % | extracted res1 and op-amps |
-| first_resonator_headroom | at most 100 % | 49.8 | 65.2 | 53.5 | 34.8 % | extracted res1 and op-amps |
-| active_power | at most 4.6 mW | 3.28 | | | 1.32 mW | extracted res1 and op-amps |
-| phase_margin_res1 | at least 55 deg | 72.4 | 68.3 | 69.8 | 13.3 deg | extracted res1 and op-amps |
+| function_typical, carrier amplitude error | at most 3 % | 0.076 | | | 2.92 % | extracted res1 and op-amps |
+| carrier_amplitude | at most 3 % | 0.076 | 0.035 | 0.111 | 2.89 % | extracted res1 and op-amps |
+| first_resonator_swing | at most 70 % | 42.9 | 60.1 | 44.2 | 9.95 % | extracted res1 and op-amps |
+| first_resonator_headroom | at most 100 % | 49.8 | 64.9 | 53.3 | 35.1 % | extracted res1 and op-amps |
+| active_power | at most 4.6 mW | 3.29 | | | 1.31 mW | extracted res1 and op-amps |
+| phase_margin_res1 | at least 55 deg | 72.3 | 68.2 | 69.6 | 13.2 deg | extracted res1 and op-amps |
 | phase_margin_res2 | at least 55 deg | 89.4 | 85.1 | 87.3 | 30.1 deg | extracted op-amp 2 |
-| cm_phase_margin_res1 | at least 45 deg | 107.8 | 100.9 | 109.5 | 55.9 deg | extracted res1 and op-amps |
+| cm_phase_margin_res1 | at least 45 deg | 106.6 | 99.0 | 108.0 | 54.0 deg | extracted res1 and op-amps |
 | cm_phase_margin_res2 | at least 45 deg | 112.5 | 105.0 | 114.0 | 60.0 deg | extracted op-amp 2 |
-| supply_rejection | at least 35 dB | 47.7 | 46.8 | 37.4 | 2.4 dB | extracted res1 |
+| supply_rejection | at least 35 dB | 50.4 | 46.3 | 37.6 | 2.6 dB | extracted res1 |
 | wakeup_time | at most 2 us | 1.642 | 1.642 | 1.642 | 0.358 us | extracted res1 and op-amps |
 | wakeup_amplitude | at most 3 % | 0.228 | 0.187 | 0.022 | 2.77 % | extracted res1 and op-amps |
 | powerdown_current | at most 2 uA | 0.034 | 0.003 | 1.60 | 0.40 uA | extracted res1 and op-amps |
 
 The SNDR, model agreement, logic and flow rows wait on parts that are not
 built yet. The supply rejection fell at fast_hot from 44.0 dB on the schematic
-to 37.4 dB, and without mismatch the bench reads 50.9 dB at typical against
+to 37.6 dB, and without mismatch the bench reads 52.1 dB at typical against
 63.1 dB on the schematic, because the drawn wiring still leaves small
 differences between the two sides (`doc/layout.rst`). The power-down current
 at fast_hot is kept below 1.7 uA by the sequencer's header, and
@@ -81,17 +82,18 @@ at fast_hot is kept below 1.7 uA by the sequencer's header, and
 Rows of the project's own hold the block figures that the locked rows depend
 on, at every corner in the same run. The drawn first resonator's own
 configuration, `signoff/sisbam_res1.toml`, passed DRC, LVS and extraction of
-both leaves in the same run and caught its planted layout fault. Its phase
-margin row reads 72.4, 68.3 and 69.8 degrees, and stays open because its
-deck's load (the second resonator's network and the bias cell) is not drawn.
+both leaves and the parent in the same run and caught its planted layout
+fault. Its phase margin row reads 72.3, 68.2 and 69.6 degrees, and stays open
+because its deck's load (the second resonator's network and the bias cell)
+is not drawn.
 
 | Row | Figure | Bound | Typical | Slow cold | Fast hot |
 |---|---|---|---|---|---|
-| res1_residual | carrier.res1_residual_pct | at most 0.5 % | 0.323 | 0.288 | 0.379 |
-| res2_residual | carrier.res2_residual_pct | at most 0.5 % | 0.139 | 0.100 | 0.192 |
-| res1_cm_error | carrier.res1_cm_error_mv | at most 20 mV | 13.8 | 12.8 | 19.4 |
-| replay_swing | replay.res1_swing_pct | at most 70 % | 47.0 | 65.0 | 48.4 |
-| replay_peak | replay.res1_peak_pct | at most 100 % | 54.5 | 70.2 | 57.9 |
+| res1_residual | carrier.res1_residual_pct | at most 0.5 % | 0.322 | 0.288 | 0.378 |
+| res2_residual | carrier.res2_residual_pct | at most 0.5 % | 0.143 | 0.100 | 0.194 |
+| res1_cm_error | carrier.res1_cm_error_mv | at most 20 mV | 9.2 | 12.8 | 14.5 |
+| replay_swing | replay.res1_swing_pct | at most 70 % | 46.5 | 65.0 | 47.4 |
+| replay_peak | replay.res1_peak_pct | at most 100 % | 54.3 | 70.2 | 57.8 |
 | phase_advance | phases.advance_ns | at least 0.3 ns | 0.46 | 0.60 | 0.38 |
 | phase_nonoverlap | phases.nonoverlap_ns | at least 0.5 ns | 1.21 | 1.62 | 1.02 |
 | storage_phase_order | phases.order_errors | 0 | 0 | 0 | 0 |
@@ -105,7 +107,8 @@ deck's load (the second resonator's network and the bias cell) is not drawn.
 The first resonator's output common mode sits below (VREFP + VREFN)/2 at
 every corner, an offset that only the phase generator's phases show and whose
 cause is not found (`cmfb_phase_offset` in `signoff/pending`). On the drawn
-cells it leaves res1_cm_error 0.6 mV of margin at fast_hot. The first
+parent res1_cm_error reads 14.5 mV at fast_hot, 5.5 mV inside its bound,
+against 19.4 mV on the two leaves joined by the schematic (design notes). The first
 resonator's residual rose from about 0.1 % on the schematic to 0.29 to 0.38 %,
 inside its 0.5 % bound.
 
@@ -118,7 +121,7 @@ resonator's configuration.
 ![Carrier run at typical](doc/carrier_typical.png)
 
 The plot shows the first resonator's outputs and the bitstream of the carrier
-run at typical in the CI run of commit 9fb000b, with the room to 0.15 V from
+run at typical in the CI run of commit f638cb3, with the room to 0.15 V from
 either rail dashed. It is made by
 `python3 -m sisbam.plots` from that run's record. The outputs dip toward vss
 from about 60 to 240 ns after the pd release, while the op-amps start up in
@@ -126,42 +129,42 @@ reset. The swing and headroom rows count from the end of reset.
 
 ## Run time
 
-The CI run of commit 9fb000b took 60.2 minutes (3613 s) on 8 cores, of which
-the two sign-off runs took 59 minutes (3529 s), and 378 CPU-minutes of the
+The CI run of commit f638cb3 took 45.2 minutes (2711 s) on 8 cores, of which
+the two sign-off runs took 44 minutes (2652 s), and 238 CPU-minutes of the
 whole machine, read from /proc/stat before and after and including the
-package install and the tests. That is over the plan's 350 CPU-minutes and at
-its 60 minutes of wall time on this machine (`cpu_budget` in
-`signoff/pending`). The earlier schematic run of commit a4d3b11 took 43
-minutes and 246 CPU-minutes. Absolute times move by a third between
-machines, so `make budget` gives the cost as ratios within the run. A psrr
-sample took 0.034 to 0.037 of the carrier run at its corner, against 0.048
-in the plan, and the sign-off's wall time was 1.05 times its longest carrier
-run, against 1.44. The three carrier runs set the wall time, and the
+package install and the tests. That is inside the plan's 60 minutes and about
+350 CPU-minutes on this machine. The CI run of commit 9fb000b took 60.2
+minutes and 378 CPU-minutes on the machine of an earlier session, whose
+psrr samples took 110 s at typical against 59 s here. Absolute times move
+between machines, so `make budget` gives the cost as ratios within the run.
+A psrr sample took 0.024 to 0.026 of the carrier run at its corner, against
+0.048 in the plan, and the sign-off's wall time was 1.05 times its longest
+carrier run, against 1.44. The three carrier runs set the wall time, and the
 slow_cold run ends last. The times of each bench's ngspice analysis in that
 run were:
 
 | Bench | Typical | Slow cold | Fast hot |
 |---|---|---|---|
-| carrier (14.1 us) | 3248 s | 3370 s | 3050 s |
-| psrr (2.0 us), average of 20 samples | 110 s (92 to 131 s) | 126 s | 105 s |
-| replay (84 cycles) | 611 s | 642 s | 529 s |
-| sampler (two networks, 72 cycles) | 890 s | 880 s | 846 s |
-| phases | 128 s | 127 s | 125 s |
-| dac | 98 s | 100 s | 96 s |
-| powerdown (0.75 us) | 54 s | 51 s | 52 s |
-| comparator | 7 s | 7 s | 7 s |
+| carrier (14.1 us) | 2498 s | 2517 s | 2343 s |
+| psrr (2.0 us), average of 20 samples | 59 s (53 to 71 s) | 60 s | 61 s |
+| replay (84 cycles) | 322 s | 311 s | 275 s |
+| sampler (two networks, 72 cycles) | 385 s | 407 s | 419 s |
+| phases | 68 s | 104 s | 61 s |
+| dac | 50 s | 56 s | 38 s |
+| powerdown (0.75 us) | 39 s | 40 s | 25 s |
+| comparator | 4 s | 4 s | 4 s |
 
-The extracted cells cost about a third more in the carrier and psrr runs.
-The sampler and dac benches now run the two resonators' whole networks, so
-that their rows come from the drawn devices, and cost four to six times their
-schematic runs. Each ngspice run uses one thread, and `signoff run` spreads
+The carrier deck's step is capped at 0.2 ns (design notes). With a 0.5 ns
+cap the carrier ran typical and fast_hot in 2050 and 1884 s in the CI run of
+commit f03270b on the same machine, where it stopped at slow_cold, so the cap
+costs about 23 % more. Each ngspice run uses one thread, and `signoff run` spreads
 the runs over the cores that `make signoff` gives it.
 
 ## Status
 
 The whole circuit works on transistors at the three locked corners, with the
-first resonator's network and both op-amps drawn, checked and simulated from
-their extracted layouts. Every locked row that has a bench is met there, as is
+first resonator (its network, its op-amp and the parent's joins) and the
+second op-amp drawn, checked and simulated from their extracted layouts. Every locked row that has a bench is met there, as is
 every row of the project's own. The first resonator's layout (`doc/layout.rst`),
 its two leaves and the parent that joins them, passes the kit's DRC and LVS
 in its own configuration, whose phase-margin row is met but stays open while
