@@ -217,7 +217,6 @@ def main():
     # axis at the op-amp's left edge, the outputs from their Metal4 lines in the
     # free strip beside the Miller capacitors; outn (the right one) steps
     # right first, then outp
-    pbias = amp_pins["pbias"]
     axis_y = mid_y(amp_pins["inn"]) + (mid_y(amp_pins["inp"]) - mid_y(amp_pins["inn"])) / 2
     m5 = {"pbias": (ax + 1.0, axis_y), "outp": (ax + 4.8, mid_y(amp_pins["outp"])),
           "outn": (ax + 5.6, mid_y(amp_pins["outn"]))}

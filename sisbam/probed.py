@@ -20,7 +20,7 @@ import argparse
 import sys
 
 from sisbam.fingers import MOS
-from sisbam.stability_decks import NETWORK_SIDE, OPAMP_SIDE
+from sisbam.stability_decks import NETWORK_SIDE, OPAMP_SIDE, join_continuations
 
 CELL = "sisbam_res1"
 PROBED = "stability_res1"
@@ -37,22 +37,10 @@ class ProbeError(Exception):
     pass
 
 
-def joined(lines):
-    """Netlist lines with continuation lines joined."""
-    out = []
-    for line in lines:
-        line = line.rstrip("\n")
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def schematic_gates(lines):
     """{port: number of MOS devices whose gate is on it} of the op-amp's schematic."""
     count = {port: 0 for _, port in CUTS.values()}
-    for line in joined(lines):
+    for line in join_continuations(lines):
         words = line.split()
         if len(words) >= 6 and words[0][0].lower() == "x" and words[5] in MOS and words[2] in count:
             count[words[2]] += 1
@@ -64,7 +52,7 @@ def probe(lines, expected):
     out = []
     moved = {net: 0 for net in CUTS}
     inside = found = False
-    for line in joined(lines):
+    for line in join_continuations(lines):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             if words[1] != CELL:

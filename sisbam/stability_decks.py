@@ -189,15 +189,21 @@ def holds(resonators, outputs, strobe):
     return lines
 
 
-def joined_lines(path):
-    """Lines of a netlist with its continuation lines joined."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
+def join_continuations(lines):
+    """Netlist lines with each '+' continuation joined onto the line before it."""
+    joined = []
+    for line in lines:
+        line = line.rstrip("\n")
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
         else:
-            lines.append(line)
-    return lines
+            joined.append(line)
+    return joined
+
+
+def joined_lines(path):
+    """Lines of a netlist file with its continuation lines joined."""
+    return join_continuations(Path(path).read_text().splitlines())
 
 
 def subckt_ports(lines, cell, path):
