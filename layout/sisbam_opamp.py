@@ -347,9 +347,11 @@ def draw_output_stage(d, f, cells, half):
     f.via(x, 6.3, "m2", "m3")
     f.via(x, 14.7, "m2", "m3")
     f.rect("m3", x - 0.195, 6.1, x + 0.195, 14.9)
-    f.via(x, 10.7, "m3", "m4")
-    f.rect("m4", x - 0.195, 10.5, RIGHT["cmref"] + 0.195, 10.9)
-    f.via(RIGHT["cmref"], 10.7, "m3", "m4")
+    # the run's lower edge is 0.25 um above the Miller resistor's Metal4
+    # strap, which is 0.66 um wide (Mn.e: 0.24 um beside a line wider than 0.39 um)
+    f.via(x, 10.73, "m3", "m4")
+    f.rect("m4", x - 0.195, 10.53, RIGHT["cmref"] + 0.195, 10.93)
+    f.via(RIGHT["cmref"], 10.73, "m3", "m4")
 
     # join the output drains and run the output trunk
     for k in (2, 6, 10, 14, 21, 25, 29):
