@@ -1707,3 +1707,12 @@ The parent's joins moved the first resonator's common mode
    the same deck). The joins add 10 fF to the joined cmfb and cmgate and
    about 22 fF to each output; which of them moves the common mode was not
    run apart.
+
+The op-amp's cmref run stood too close to the Miller resistor's strap
+   In both halves of sisbam_opamp, the 0.40 um cmref run on Metal4 lay
+   0.22 um from the Miller resistor's 0.66 um strap over 3.93 um; two lines
+   wider than 0.39 um need 0.24 um (M4.e). The kit's deck, as signoff runs
+   it, does not report two wide lines facing each other (``doc/layout.rst``,
+   Checks), so DRC passed on the op-amp and the parent. The run now lies
+   0.25 um from the strap (commit bec783c); a KLayout script reading M1.e
+   and Mn.e as written found no pair after it.

@@ -128,6 +128,17 @@ run on these cells. The planted fault ``res1_dummy_column`` drops the
 storage array's right-hand dummy column into a2 and b2 (20 units each) and
 must fail LVS.
 
+The kit's deck checks M1.e (0.22 um of space beside a Metal1 line wider
+than 0.30 um) and Mn.e (0.24 um beside a Metal2 to Metal5 line wider than
+0.39 um), each over a parallel run of more than 1.0 um, as a separation
+between the metal and its own wide part. That form reports a narrow line
+beside a wide one, but not two wide lines facing each other, so signoff's
+DRC does not show that case. The three cells were read for M1.e and Mn.e
+once, outside CI, at commit bec783c, with a short KLayout script that takes
+the rules as written (space check with projection, one side on the wide
+part); it is not kept in the repository. It found no pair in sisbam_opamp,
+sisbam_res1_network or sisbam_res1.
+
 Wiring capacitance
 ------------------
 
