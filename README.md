@@ -44,9 +44,9 @@ simulated extracted where the second resonator places it.
 
 ## Results
 
-Every figure below comes from the CI run of commit f638cb3 (`bash .ci/run` in
+Every figure below comes from the CI run of commit 2a11f0a (`bash .ci/run` in
 a fresh clone beside a copy of the shared documents, with an empty HOME,
-2026-12-22), which ended SIGNOFF OPEN for both configurations with every
+2026-12-24), which ended SIGNOFF OPEN for both configurations with every
 failed row on the pending list. The first resonator (its op-amp, its network
 and the parent's joins between them) and the second op-amp are simulated
 from their extracted layouts (Magic's capacitance, fingers merged,
@@ -57,8 +57,8 @@ the limit.
 
 | Row | Limit | Typical | Slow cold | Fast hot | Margin | Netlist |
 |---|---|---|---|---|---|---|
-| function_typical, carrier amplitude error | at most 3 % | 0.076 | | | 2.92 % | extracted res1 and op-amps |
-| carrier_amplitude | at most 3 % | 0.076 | 0.035 | 0.111 | 2.89 % | extracted res1 and op-amps |
+| function_typical, carrier amplitude error | at most 3 % | 0.114 | | | 2.89 % | extracted res1 and op-amps |
+| carrier_amplitude | at most 3 % | 0.114 | 0.035 | 0.111 | 2.89 % | extracted res1 and op-amps |
 | first_resonator_swing | at most 70 % | 42.9 | 60.1 | 44.2 | 9.95 % | extracted res1 and op-amps |
 | first_resonator_headroom | at most 100 % | 49.8 | 64.9 | 53.3 | 35.1 % | extracted res1 and op-amps |
 | active_power | at most 4.6 mW | 3.29 | | | 1.31 mW | extracted res1 and op-amps |
@@ -66,14 +66,14 @@ the limit.
 | phase_margin_res2 | at least 55 deg | 89.4 | 85.1 | 87.3 | 30.1 deg | extracted op-amp 2 |
 | cm_phase_margin_res1 | at least 45 deg | 106.6 | 99.0 | 108.0 | 54.0 deg | extracted res1 and op-amps |
 | cm_phase_margin_res2 | at least 45 deg | 112.5 | 105.0 | 114.0 | 60.0 deg | extracted op-amp 2 |
-| supply_rejection | at least 35 dB | 50.4 | 46.3 | 37.6 | 2.6 dB | extracted res1 |
+| supply_rejection | at least 35 dB | 50.5 | 46.3 | 37.6 | 2.6 dB | extracted res1 |
 | wakeup_time | at most 2 us | 1.642 | 1.642 | 1.642 | 0.358 us | extracted res1 and op-amps |
-| wakeup_amplitude | at most 3 % | 0.228 | 0.187 | 0.022 | 2.77 % | extracted res1 and op-amps |
+| wakeup_amplitude | at most 3 % | 0.191 | 0.187 | 0.022 | 2.81 % | extracted res1 and op-amps |
 | powerdown_current | at most 2 uA | 0.034 | 0.003 | 1.60 | 0.40 uA | extracted res1 and op-amps |
 
 The SNDR, model agreement, logic and flow rows wait on parts that are not
 built yet. The supply rejection fell at fast_hot from 44.0 dB on the schematic
-to 37.6 dB, and without mismatch the bench reads 52.1 dB at typical against
+to 37.6 dB, and without mismatch the bench read 52.1 dB at typical (commit f638cb3) against
 63.1 dB on the schematic, because the drawn wiring still leaves small
 differences between the two sides (`doc/layout.rst`). The power-down current
 at fast_hot is kept below 1.7 uA by the sequencer's header, and
@@ -89,9 +89,9 @@ is not drawn.
 
 | Row | Figure | Bound | Typical | Slow cold | Fast hot |
 |---|---|---|---|---|---|
-| res1_residual | carrier.res1_residual_pct | at most 0.5 % | 0.322 | 0.288 | 0.378 |
-| res2_residual | carrier.res2_residual_pct | at most 0.5 % | 0.143 | 0.100 | 0.194 |
-| res1_cm_error | carrier.res1_cm_error_mv | at most 20 mV | 9.2 | 12.8 | 14.5 |
+| res1_residual | carrier.res1_residual_pct | at most 0.5 % | 0.323 | 0.288 | 0.378 |
+| res2_residual | carrier.res2_residual_pct | at most 0.5 % | 0.141 | 0.100 | 0.194 |
+| res1_cm_error | carrier.res1_cm_error_mv | at most 20 mV | 9.1 | 12.8 | 14.5 |
 | replay_swing | replay.res1_swing_pct | at most 70 % | 46.5 | 65.0 | 47.4 |
 | replay_peak | replay.res1_peak_pct | at most 100 % | 54.3 | 70.2 | 57.8 |
 | phase_advance | phases.advance_ns | at least 0.3 ns | 0.46 | 0.60 | 0.38 |
@@ -121,7 +121,7 @@ resonator's configuration.
 ![Carrier run at typical](doc/carrier_typical.png)
 
 The plot shows the first resonator's outputs and the bitstream of the carrier
-run at typical in the CI run of commit f638cb3, with the room to 0.15 V from
+run at typical in the CI run of commit 2a11f0a, with the room to 0.15 V from
 either rail dashed. It is made by
 `python3 -m sisbam.plots` from that run's record. The outputs dip toward vss
 from about 60 to 240 ns after the pd release, while the op-amps start up in
@@ -129,35 +129,35 @@ reset. The swing and headroom rows count from the end of reset.
 
 ## Run time
 
-The CI run of commit f638cb3 took 45.2 minutes (2711 s) on 8 cores, of which
-the two sign-off runs took 44 minutes (2652 s), and 238 CPU-minutes of the
+The CI run of commit 2a11f0a took 46.6 minutes (2793 s) on 8 cores, of which
+the two sign-off runs took 45 minutes (2727 s), and 238 CPU-minutes of the
 whole machine, read from /proc/stat before and after and including the
 package install and the tests. That is inside the plan's 60 minutes and about
 350 CPU-minutes on this machine. The CI run of commit 9fb000b took 60.2
 minutes and 378 CPU-minutes on the machine of an earlier session, whose
-psrr samples took 110 s at typical against 59 s here. Absolute times move
+psrr samples took 110 s at typical against 56 s here. Absolute times move
 between machines, so `make budget` gives the cost as ratios within the run.
-A psrr sample took 0.024 to 0.026 of the carrier run at its corner, against
-0.048 in the plan, and the sign-off's wall time was 1.05 times its longest
-carrier run, against 1.44. The three carrier runs set the wall time, and the
-slow_cold run ends last. The times of each bench's ngspice analysis in that
-run were:
+A psrr sample took 0.022 to 0.025 of the carrier run at its corner, against
+0.048 in the plan, and the sign-off's wall time was 1.04 times its longest
+carrier run, against 1.44. The three carrier runs set the wall time. The
+times of each bench's ngspice analysis in that run were:
 
 | Bench | Typical | Slow cold | Fast hot |
 |---|---|---|---|
-| carrier (14.1 us) | 2498 s | 2517 s | 2343 s |
-| psrr (2.0 us), average of 20 samples | 59 s (53 to 71 s) | 60 s | 61 s |
-| replay (84 cycles) | 322 s | 311 s | 275 s |
-| sampler (two networks, 72 cycles) | 385 s | 407 s | 419 s |
-| phases | 68 s | 104 s | 61 s |
-| dac | 50 s | 56 s | 38 s |
-| powerdown (0.75 us) | 39 s | 40 s | 25 s |
-| comparator | 4 s | 4 s | 4 s |
+| carrier (14.1 us) | 2614 s | 2548 s | 2335 s |
+| psrr (2.0 us), average of 20 samples | 56 s (47 to 65 s) | 63 s | 55 s |
+| replay (84 cycles) | 325 s | 339 s | 272 s |
+| sampler (two networks, 72 cycles) | 437 s | 426 s | 419 s |
+| phases | 68 s | 74 s | 65 s |
+| dac | 44 s | 45 s | 33 s |
+| powerdown (0.75 us) | 30 s | 30 s | 28 s |
+| comparator | 5 s | 4 s | 5 s |
 
 The carrier deck's step is capped at 0.2 ns (design notes). With a 0.5 ns
 cap the carrier ran typical and fast_hot in 2050 and 1884 s in the CI run of
-commit f03270b on the same machine, where it stopped at slow_cold, so the cap
-costs about 23 % more. Each ngspice run uses one thread, and `signoff run` spreads
+commit f03270b, where it stopped at slow_cold, against 2498 and 2343 s with
+the cap in the CI run of commit f638cb3 on the same machine (an earlier
+session's), so the cap costs about 23 % more. Each ngspice run uses one thread, and `signoff run` spreads
 the runs over the cores that `make signoff` gives it.
 
 ## Status
